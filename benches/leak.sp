@@ -1,0 +1,59 @@
+Finro standby leakage per bit: one cell in each data state, idle levels, settled
+* Two copies of finro_cell, each with its own sources: WWL = RWL = 0; RBL held at VDD
+* (precharged); WBL = D and WBLB = not D from the write driver's idle levels. Cell A
+* stores 1 (Q = 1), cell B stores 0 (Q = 0, its read stack's lower device on, the state
+* that leaks into RBL). Each cell starts from its state (.ic) and runs 200 ns; currents
+* are averaged over the last 50 ns. A cell's current is all that the sources at VDD
+* deliver into it: the cell supply, RBL and the high write bitline.
+*   per_bit_na = the larger of the two cells' currents, in nA.
+*   states = cells still holding their data at the end (2), the check that both states
+*   were compared.
+
+* cell A: D = 1
+VddA vddA 0 {vdd}
+VrblA rblA 0 {vdd}
+VwblA wblA 0 {vdd}
+VwblbA wblbA 0 0
+VwwlA wwlA 0 0
+VrwlA rwlA 0 0
+XA wblA wblbA wwlA rwlA rblA qA qbA vddA 0 finro_cell
+
+* cell B: D = 0
+VddB vddB 0 {vdd}
+VrblB rblB 0 {vdd}
+VwblB wblB 0 0
+VwblbB wblbB 0 {vdd}
+VwwlB wwlB 0 0
+VrwlB rwlB 0 0
+XB wblB wblbB wwlB rwlB rblB qB qbB vddB 0 finro_cell
+
+.ic v(qA)={vdd} v(qbA)=0 v(qB)=0 v(qbB)={vdd}
+.save v(qA) v(qB) v(vddA) i(VddA) i(VrblA) i(VwblA) i(VddB) i(VrblB) i(VwblbB)
+.tran 1n 200n
+
+.control
+run
+* a source's current is positive into its + node: delivered current is -i()
+meas tran iddA avg i(VddA) from=150n to=200n
+meas tran irblA avg i(VrblA) from=150n to=200n
+meas tran iwblA avg i(VwblA) from=150n to=200n
+meas tran iddB avg i(VddB) from=150n to=200n
+meas tran irblB avg i(VrblB) from=150n to=200n
+meas tran iwblbB avg i(VwblbB) from=150n to=200n
+let ia = -(iddA + irblA + iwblA)*1e9
+let ib = -(iddB + irblB + iwblbB)*1e9
+let rblb = -irblB*1e9
+let n = length(time)
+let h = v(vddA)[0]/2
+let states = (v(qA)[n-1] gt h) + (v(qB)[n-1] lt h)
+let worst = ia
+if ib gt ia
+  let worst = ib
+end
+echo "one_na = $&ia"
+echo "zero_na = $&ib"
+echo "zero_rbl_na = $&rblb"
+echo "states = $&states"
+echo "per_bit_na = $&worst"
+.endc
+.end

@@ -1,0 +1,30 @@
+# Finro logic: synthesis onto sky130_fd_sc_hd, its SPICE netlist, and the RTL bench.
+# Included from the top Makefile; run from the project root.
+
+CTRL_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_SPICE   := $(CTRL_KIT)/spice/sky130_fd_sc_hd.spice
+CTRL_KIT_V   := $(CTRL_KIT)/verilog
+CTRL_IVFLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -I$(CTRL_KIT_V)
+
+.PHONY: ctrl ctrl-icarus
+
+ctrl: build/finro_ctrl.sp
+
+# Mapped Verilog (generated: not committed).
+build/finro_ctrl_mapped.v: rtl/finro_ctrl.sv scripts/synth_ctrl.tcl
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/finro_ctrl_synth.log -c scripts/synth_ctrl.tcl
+
+# SPICE netlist of the mapped logic, kit port order (generated: not committed).
+build/finro_ctrl.sp: build/finro_ctrl_mapped.v scripts/ctrl_spice.py
+	python3 scripts/ctrl_spice.py $< $(CTRL_SPICE) $@
+
+# RTL bench: the kit cells instantiated in the RTL come from the kit's functional models,
+# sequential ones with a 100 ps unit delay (the kit models' UNIT_DELAY).
+build/tb_ctrl.vvp: tests/rtl/tb_ctrl.sv rtl/finro_ctrl.sv mk/ctrl.mk
+	@mkdir -p build
+	iverilog $(CTRL_IVFLAGS) -o $@ -s tb_ctrl \
+	  $(CTRL_KIT_V)/primitives.v $(CTRL_KIT_V)/sky130_fd_sc_hd.v rtl/finro_ctrl.sv tests/rtl/tb_ctrl.sv
+
+ctrl-icarus: build/tb_ctrl.vvp
+	vvp -n $<

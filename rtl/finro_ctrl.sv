@@ -1,0 +1,104 @@
+// Finro control logic: address and enable latches, write-data flops, read-data latches,
+// and the three timing signals of the core (WEN, REN, PRE_B), all off one clock root.
+// Architecture, "Interface and timing" and the Logic row of "Blocks"; design review R3, R4,
+// R8, R11.
+//
+// The cells that set the timing (clock root, enable gates, latch-gate interlock, precharge
+// interlock and its delay) are kit cells instantiated by name, so that synthesis and the
+// flow's buffer removal keep their structure and their drive, and the latches are kit
+// latches with a clear; the write-data flops and the SO inverters are inferred.
+//
+// Interlocks:
+// - Address and enable latches are transparent while lg_n = CLK | WEN | REN is low
+//   (kit latch with an active-low gate). At CLK fall they reopen only after both decoder
+//   enables have fallen, so a new address never reaches a decoder's final gate while its
+//   EN is high (R4: no unselected wordline pulse at CLK fall). The loop latch Q -> WEN ->
+//   lg_n -> latch gate is false: while CLK is high lg_n is 1 whatever WEN and REN are, and
+//   while CLK is low WEN = REN = 0. Static timing cuts it at the interlock gate's B and C
+//   pins; the transistor bench checks the ordering itself.
+// - PRE_B = CLK | delay(REN | RDG). It rises one gate after the clock root (precharge off
+//   before any read wordline rises) and falls only a delay cell after both REN and the RD
+//   latch gate have fallen, so the RD latches are closed before the sense output moves
+//   (R3: at least 150 ps from RDG falling to SO moving). The delayed term is causal: it
+//   cannot fall before its input has fallen, at any corner.
+//
+// RST_N (active low, asynchronous) clears every state: the address and enable latches
+// (so WEN = REN = RDG = 0), the write-data flops and the read-data latches (RD = 0) (R8).
+
+module finro_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        WE,
+    input  logic [3:0]  WA,
+    input  logic [15:0] WD,
+    input  logic        RE,
+    input  logic [3:0]  RA,
+    input  logic [15:0] SO,     // sense outputs: high = read bitline discharged = stored 0
+    output logic [3:0]  WA_L,
+    output logic        WE_L,
+    output logic [3:0]  RA_L,
+    output logic        RE_L,
+    output logic [15:0] WD_Q,
+    output logic        WEN,    // write decoder EN
+    output logic        REN,    // read decoder EN
+    output logic        PRE_B,  // read bitline precharge, active low
+    output logic [15:0] RD
+);
+
+    logic clk_r;   // clock root: the only load on the CLK pin (R11)
+    logic lg_n;    // address/enable latch gate, active low
+    logic rdg;     // RD latch gate = CLK & RE_L
+    logic rd_or;   // REN | RDG
+    logic rd_dly;  // REN | RDG, delayed
+
+    // Clock root. Size 8: about 4 fF on the pin, and sharp edges into the 16 flops, the
+    // enable gates and the interlocks (about 45 fF).
+    sky130_fd_sc_hd__clkbuf_8 u_clk_root (.A(CLK), .X(clk_r));
+
+    // Decoder enables: a decoder EN input plus wire, about 10 fF each. Size 2.
+    sky130_fd_sc_hd__and2_2 u_wen (.A(clk_r), .B(WE_L), .X(WEN));
+    sky130_fd_sc_hd__and2_2 u_ren (.A(clk_r), .B(RE_L), .X(REN));
+
+    // RD latch gate: 16 latch gate inputs, about 30 fF. Own gate, size 4, so that REN's
+    // load stays that of the decoder.
+    sky130_fd_sc_hd__and2_4 u_rdg (.A(clk_r), .B(RE_L), .X(rdg));
+
+    // Latch-gate interlock: 10 latch gates, about 18 fF. OR3 size 2 (buffered output).
+    sky130_fd_sc_hd__or3_2 u_lg (.A(clk_r), .B(WEN), .C(REN), .X(lg_n));
+
+    // Precharge interlock: REN | RDG, then one delay cell, then OR with the clock root:
+    // RDG falling to PRE_B falling is 0.86 ns at tt 1.8 V (1.7 ns at 1.4 V), far above the
+    // 150 ps of R3 and inside the low phase with the 2 ns precharge. The output gate, size 4,
+    // drives 16 precharge gates and the PRE_B wire (about 80 fF).
+    sky130_fd_sc_hd__or2_1        u_pre_or  (.A(REN), .B(rdg), .X(rd_or));
+    sky130_fd_sc_hd__dlygate4sd1_1 u_pre_dly (.A(rd_or), .X(rd_dly));
+    sky130_fd_sc_hd__or2_4        u_pre_b   (.A(clk_r), .B(rd_dly), .X(PRE_B));
+
+    // Address and enable latches: kit latches with an active-low gate and an asynchronous
+    // clear, transparent while lg_n is low (CLK low and both enables fallen), closed while
+    // CLK is high. Instantiated by name: Yosys turns an inferred latch with a clear into a
+    // plain latch with the clear folded into its gate and data, which is no asynchronous
+    // reset.
+    logic [9:0] al_d, al_q;
+    assign al_d = {RE, RA, WE, WA};
+    assign {RE_L, RA_L, WE_L, WA_L} = al_q;
+    for (genvar i = 0; i < 10; i++) begin : g_al
+        sky130_fd_sc_hd__dlrtn_1 u_al (.D(al_d[i]), .GATE_N(lg_n), .RESET_B(RST_N), .Q(al_q[i]));
+    end
+
+    // Write-data flops: capture WD at CLK rise.
+    always_ff @(posedge clk_r or negedge RST_N) begin
+        if (!RST_N) WD_Q <= '0;
+        else        WD_Q <= WD;
+    end
+
+    // Read-data latches: transparent while RDG is high, D = not SO, so RD is the stored
+    // bit; hold from CLK fall to the next read; cleared by reset. Kit latches by name, as
+    // above; the inverters are inferred.
+    logic [15:0] so_n;
+    assign so_n = ~SO;
+    for (genvar i = 0; i < 16; i++) begin : g_rd
+        sky130_fd_sc_hd__dlrtp_1 u_rd (.D(so_n[i]), .GATE(rdg), .RESET_B(RST_N), .Q(RD[i]));
+    end
+
+endmodule

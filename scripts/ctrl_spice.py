@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+"""Write the SPICE netlist of the mapped Finro logic.
+
+Reads the Yosys netlist (build/finro_ctrl_mapped.v, from scripts/synth_ctrl.tcl) and writes
+`.subckt finro_ctrl <pins> VDD VSS` with every kit cell instantiated in the port order of the
+kit's own .subckt lines (inputs, VGND VNB VPB VPWR, outputs), VPWR and VPB on VDD, VGND and
+VNB on VSS. Yosys' write_spice uses Liberty's pin order and no supplies, so it is not used.
+
+Usage: ctrl_spice.py MAPPED_V KIT_SPICE OUT_SP
+Fails on an unknown cell, an unknown or missing input pin, a constant or an unparsed line.
+"""
+import re
+import sys
+
+TOP = "finro_ctrl"
+# Pin order of the subcircuit (architecture, Logic row of Blocks), buses LSB first.
+PINS = ([("CLK", 0), ("RST_N", 0), ("WE", 0), ("WA", 4), ("WD", 16), ("RE", 0), ("RA", 4),
+         ("SO", 16), ("WA_L", 4), ("WE_L", 0), ("RA_L", 4), ("RE_L", 0), ("WD_Q", 16),
+         ("WEN", 0), ("REN", 0), ("PRE_B", 0), ("RD", 16)])
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+
+
+def die(msg):
+    sys.exit("ctrl_spice.py: error: " + msg)
+
+
+def kit_ports(path):
+    """Port lists of every kit subcircuit, from its .subckt lines (with + continuations)."""
+    ports = {}
+    cur = None
+    with open(path) as f:
+        for line in f:
+            s = line.strip()
+            if s.lower().startswith(".subckt"):
+                w = s.split()
+                cur = w[1]
+                ports[cur] = [x for x in w[2:] if "=" not in x]
+            elif cur and s.startswith("+"):
+                ports[cur] += [x for x in s[1:].split() if "=" not in x]
+            else:
+                cur = None
+    return ports
+
+
+def safe(name):
+    """SPICE-safe net name: bus bit a[3] -> a3, escaped names stripped, others to '_'."""
+    name = name.strip().lstrip("\\").strip()
+    m = re.fullmatch(r"(.*)\[(\d+)\]", name)
+    if m:
+        name = m.group(1) + m.group(2)
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    if not re.match(r"[A-Za-z_]", name):
+        name = "n" + name
+    return name
+
+
+def parse(path):
+    text = open(path).read()
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    m = re.search(r"\bmodule\s+%s\s*\((.*?)\);(.*?)\bendmodule" % TOP, text, re.S)
+    if not m:
+        die("module %s not found in %s" % (TOP, path))
+    body = m.group(2)
+    widths = {}
+    insts = []
+    alias = {}
+    # Statements end at ';'. Instances: TYPE NAME ( .PIN(NET), ... );
+    for stmt in body.split(";"):
+        s = " ".join(stmt.split())
+        if not s:
+            continue
+        d = re.fullmatch(r"(input|output|wire)\s+(?:\[(\d+):(\d+)\]\s+)?(\S+)", s)
+        if d:
+            if d.group(2):
+                widths[d.group(4)] = (int(d.group(2)), int(d.group(3)))
+            continue
+        a = re.fullmatch(r"assign\s+(\S+)\s*=\s*(\S+)", s)
+        if a:
+            if re.match(r"\d+'", a.group(2)):
+                die("constant assignment, no tie cell: " + s)
+            alias[a.group(1)] = a.group(2)
+            continue
+        i = re.fullmatch(r"(\S+)\s+(\\\S+\s|\S+)\s*\((.*)\)", s)
+        if i:
+            pins = re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", i.group(3))
+            for p, n in pins:
+                if not n:
+                    die("unconnected pin %s on %s" % (p, i.group(2)))
+                if re.match(r"\d+'", n):
+                    die("constant on pin %s of %s: %s" % (p, i.group(2), n))
+                if n.startswith("{"):
+                    die("concatenation on pin %s of %s" % (p, i.group(2)))
+            insts.append((i.group(1), i.group(2).strip(), pins))
+            continue
+        die("unparsed statement in mapped netlist: " + s[:80])
+    return insts, alias, widths
+
+
+def main():
+    if len(sys.argv) != 4:
+        die("usage: ctrl_spice.py MAPPED_V KIT_SPICE OUT_SP")
+    mapped, kit, out = sys.argv[1:]
+    kports = kit_ports(kit)
+    insts, alias, widths = parse(mapped)
+
+    pins = []
+    for name, w in PINS:
+        if w:
+            if widths.get(name) != (w - 1, 0):
+                die("port %s is not [%d:0] in the mapped netlist" % (name, w - 1))
+            pins += ["%s[%d]" % (name, b) for b in range(w)]
+        else:
+            pins.append(name)
+    # assign a = b joins two nets into one; the pin's name wins. Two pins joined would need
+    # a buffer between them: refuse.
+    rename = {}
+
+    def root(n):
+        while n in rename:
+            n = rename[n]
+        return n
+
+    for lhs, rhs in alias.items():
+        a, b = root(lhs), root(rhs)
+        if a == b:
+            continue
+        if a in pins and b in pins:
+            die("assign joins two pins (%s = %s): a buffer is needed" % (lhs, rhs))
+        if b in pins:
+            a, b = b, a
+        rename[b] = a
+
+    def net(n):
+        return safe(root(n))
+
+    pins = [safe(p) for p in pins]
+
+    lines = []
+    names = {}
+    for cell, inst, conn in insts:
+        if cell not in kports:
+            die("unknown cell %s (instance %s): not in the kit's SPICE" % (cell, inst))
+        if not cell.startswith("sky130_fd_sc_hd__") or "lpflow" in cell:
+            die("cell %s is outside the allowed kit cells" % cell)
+        cmap = dict(conn)
+        for p in cmap:
+            if p not in kports[cell] or p in SUPPLY:
+                die("cell %s has no signal port %s (instance %s)" % (cell, p, inst))
+        iname = "X" + safe(inst)
+        if iname.lower() in names:
+            die("instance names collide: %s and %s" % (inst, names[iname.lower()]))
+        names[iname.lower()] = inst
+        nodes = []
+        for p in kports[cell]:
+            if p in SUPPLY:
+                nodes.append(SUPPLY[p])
+            elif p in cmap:
+                nodes.append(net(cmap[p]))
+            else:
+                die("pin %s of %s (%s) is not connected" % (p, inst, cell))
+        lines.append("%s %s %s" % (iname, " ".join(nodes), cell))
+
+    # Net names must not collide once SPICE folds case.
+    allnets = {}
+    for ln in lines:
+        for n in ln.split()[1:-1]:
+            prev = allnets.setdefault(n.lower(), n)
+            if prev != n:
+                die("nets %s and %s collide in SPICE" % (prev, n))
+
+    with open(out, "w") as f:
+        f.write("* finro_ctrl: the Finro logic mapped onto sky130_fd_sc_hd.\n")
+        f.write("* Generated by scripts/ctrl_spice.py from %s (Yosys, scripts/synth_ctrl.tcl);\n"
+                % mapped)
+        f.write("* do not edit. Kit cell port order from the kit's SPICE library.\n")
+        f.write("* %d cells.\n" % len(lines))
+        f.write(".subckt %s\n" % TOP)
+        for k in range(0, len(pins), 12):
+            f.write("+ " + " ".join(pins[k:k + 12]) + "\n")
+        f.write("+ VDD VSS\n")
+        for ln in sorted(lines, key=lambda x: x.split()[-1] + x.split()[0]):
+            f.write(ln + "\n")
+        f.write(".ends %s\n" % TOP)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+"""Tests of finro.macro and finro.wave on synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from finro import macro, wave
+
+NS = 1e-9
+VDD = 1.0
+
+
+def ramp(t, points):
+    """Piecewise-linear waveform through (ns, volts) points."""
+    times, values = zip(*points)
+    return np.interp(t, np.array(times) * NS, values)
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    count, points = len(names), len(vectors["time"])
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {count}",
+              f"No. Points: {points}", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    body = np.column_stack([vectors[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def plan(expect_words):
+    """Two 10 ns cycles of a 2-row, 2-bit macro; both read row 1 and write row 0."""
+    cycles = [{"we": 1, "wa": 0, "wd": 0, "re": 1, "ra": 1, "expect": word} for word in expect_words]
+    return {"bits": 2, "rows": 2, "idd_cycles": [0], "ranges": {"full": {"period": 10.0, "rises": [1.0, 11.0], "cycles": cycles}}}
+
+
+def waves(glitches=(0.12, 0.05)):
+    t = np.linspace(0, 21 * NS, 21001)
+    w = {"time": t, "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -0.2e-3)}
+    w["v(p_clk)"] = ramp(t, [(0, 0), (0.95, 0), (1.05, 1), (5.95, 1), (6.05, 0), (10.95, 0), (11.05, 1), (15.95, 1), (16.05, 0), (21, 0)])
+    w["v(xm.xctrl.rdg)"] = ramp(t, [(0, 0), (1.2, 0), (1.3, 1), (6.2, 1), (6.3, 0), (11.2, 0), (11.3, 1), (16.2, 1), (16.3, 0), (21, 0)])
+    # Cycle 0 reads 01 (bit 0 = 1, bit 1 = 0); cycle 1 reads 10.
+    # RD0: shows the precharged 1 (rises at 1.2 ns) and stays: access 0.2 ns in cycle 0;
+    # in cycle 1 it rises to 1 again and then falls through 0.5 V at 12.8 ns: access 1.8 ns.
+    w["v(rd0)"] = ramp(t, [(0, 0), (1.15, 0), (1.25, 1), (11.0, 1), (12.75, 1), (12.85, 0), (21, 0)])
+    # RD1: falls to its 0 at 1.6 ns (access 0.6 ns), rises at 11.3 ns (access 0.3 ns).
+    w["v(rd1)"] = ramp(t, [(0, 1), (1.55, 1), (1.65, 0), (11.25, 0), (11.35, 1), (21, 1)])
+    # SO0 stays low; SO1 was high in cycle 0 and falls from 6.5 ns (10% point at 6.54 ns).
+    w["v(xm.so0)"] = np.zeros_like(t)
+    w["v(xm.so1)"] = ramp(t, [(0, 0), (1.5, 0), (1.6, 1), (6.5, 1), (6.9, 0), (12.5, 0), (12.6, 1), (16.7, 1), (17.1, 0), (21, 0)])
+    # Wordlines: row 0 written and row 1 read each cycle; the others glitch.
+    w["v(xm.wwl0)"] = ramp(t, [(0, 0), (1.3, 0), (1.4, 1), (6.3, 1), (6.4, 0), (11.3, 0), (11.4, 1), (16.3, 1), (16.4, 0), (21, 0)])
+    w["v(xm.rwl1)"] = w["v(xm.wwl0)"]
+    w["v(xm.wwl1)"] = ramp(t, [(0, 0), (6.3, 0), (6.4, glitches[0]), (6.5, 0), (16.3, 0), (16.4, glitches[1]), (16.5, 0), (21, 0)])
+    w["v(xm.rwl0)"] = np.zeros_like(t)
+    return w
+
+
+def test_known_answers():
+    got = macro.figures(waves(), plan([0b01, 0b10]))
+    assert got["errors_full"] == 0 and got["checked_full"] == 4
+    assert got["access_full_ns"] == pytest.approx(1.8, abs=0.01)   # the last crossing, not the first
+    assert got["access_full_checked"] == 4
+    assert got["glitch_full_mv"] == pytest.approx(120, abs=1)
+    assert got["capture_full_ps"] == pytest.approx(290, abs=5)     # 6.54 ns - 6.25 ns
+    assert got["idd_ma"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_worst_glitch_in_either_order():
+    assert macro.figures(waves((0.05, 0.12)), plan([0b01, 0b10]))["glitch_full_mv"] == pytest.approx(120, abs=1)
+
+
+def test_wrong_word_counts_errors():
+    got = macro.figures(waves(), plan([0b10, 0b10]))
+    assert got["errors_full"] == 2 and got["checked_full"] == 4
+
+
+def test_raw_round_trip_and_missing_vector(tmp_path):
+    w = waves()
+    write_raw(tmp_path / "macro.raw", w)
+    back = wave.read_raw(tmp_path / "macro.raw")
+    assert np.array_equal(back["v(rd1)"], w["v(rd1)"])
+    del back["v(xm.so1)"]
+    with pytest.raises(wave.WaveError):
+        macro.figures(back, plan([0b01, 0b10]))
+
+
+def test_cut_or_missing_raw_fails(tmp_path):
+    write_raw(tmp_path / "macro.raw", waves())
+    data = (tmp_path / "macro.raw").read_bytes()
+    (tmp_path / "macro.raw").write_bytes(data[:-100])
+    with pytest.raises(wave.WaveError):
+        wave.read_raw(tmp_path / "macro.raw")
+    with pytest.raises(wave.WaveError):
+        wave.read_raw(tmp_path / "none.raw")
