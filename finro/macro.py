@@ -28,6 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .figures import emit
 from .wave import WaveError, average, crossings, read_raw, value_at
 
 NS = 1e-9
@@ -109,16 +110,8 @@ def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m finro.macro RUN_FOLDER PATTERN_JSON", file=sys.stderr)
         return 2
-    try:
-        plan = json.loads(Path(argv[2]).read_text())
-        values = figures(read_raw(Path(argv[1]) / "macro.raw"), plan)
-    except (WaveError, OSError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return emit(lambda: figures(read_raw(Path(argv[1]) / "macro.raw"), json.loads(Path(argv[2]).read_text())),
+                (WaveError, OSError, KeyError, ValueError))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

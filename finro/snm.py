@@ -31,6 +31,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .figures import emit
+
 SQRT2 = math.sqrt(2.0)
 GRID = 4001          # points of the common u grid
 TRIM = 0.05          # share of the u span left out at each end: both curves meet at the rail corners
@@ -208,15 +210,7 @@ def main(argv):
     if len(argv) != 3 or argv[1] not in ("hold", "retention"):
         print("usage: python3 -m finro.snm hold|retention FOLDER", file=sys.stderr)
         return 2
-    try:
-        figures = (report_hold if argv[1] == "hold" else report_retention)(argv[2])
-    except SweepError as error:
-        print(f"Error: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return emit(lambda: (report_hold if argv[1] == "hold" else report_retention)(argv[2]), SweepError)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

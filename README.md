@@ -42,7 +42,42 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written blocks with wire-load estimates,
+kit cells of the logic and the bench drivers extracted from the kit's layout), simulated by
+`signoff sim` on 2026-12-25 from the sources committed with this table: the macro bench at
+all five corners (`signoff sim signoff/finro.toml macro --corner tt,ss,ff,snfp,fnsp`), the
+cell and column benches at their rows' corners and samples (`signoff sim signoff/finro.toml
+snm retention write hold leak`). "Worst" is the worst corner or mismatch sample of the run.
+No block is drawn yet, so the rows that the specification holds on the extracted column
+(read access, read-bitline hold, model) have schematic figures only; they stay open in
+signoff/pending until the column is drawn.
+
+| Row | Limit | Worst (schematic) | Where | Budget |
+|---|---|---|---|---|
+| Function, full range, 100 MHz | 0 bits wrong | 0 of 864 bits read | every corner | |
+| Function, low-voltage range, 40 MHz | 0 bits wrong | 0 of 864 bits read | every corner | |
+| Read access, full range | at most 4 ns | 1.96 ns (tt 1.19 ns) | ss | 2.9 ns |
+| Read access, low-voltage range | at most 10 ns | 4.25 ns (tt 2.21 ns) | ss | 7.1 ns |
+| Hold noise margin at 1.33 V, 30 mismatch samples | at least 150 mV | 385 mV | fnsp, sample 18 | 300 mV |
+| Write margin at 1.33 V, -40 and 125 C | at least 250 mV | 471 mV | snfp, -40 C | 400 mV |
+| Read-bitline hold, 1.98 V, both keeper legs, 10 ns | at least 200 mV | 802 mV (trip 1.18 V) | ff, 125 C | 400 mV |
+| Read-bitline hold, 1.47 V, one keeper leg, 25 ns | at least 200 mV | 598 mV (trip 0.87 V) | ff, 125 C | 300 mV |
+| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.431 mA | tt, 27 C | 0.41 mA |
+| Model against read access | within 15% | not built yet | | |
+| Logic bench, reset test, flow slack and violations | 0 / 0 / >= 0 ns / 0 | not built yet | | |
+| Stretch: retention voltage, 30 mismatch samples | at most 0.5 V | 520 mV (missed) | ss, -40 C, sample 1 | 0.3 V |
+| Stretch: per-bit standby leakage at 1.47 V | at most 2 nA | 0.187 nA | ff, 125 C | 1 nA |
+| Project row: highest unselected wordline, both ranges | at most 100 mV | 9.0 mV | tt, full range | 100 mV |
+| Project row: RD latch gate falling to SO moving | at least 150 ps | 758 ps | ff, full range | 150 ps |
+
+Other figures of the same runs: sense trip point 1.18 V at 1.98 V and 0.87 V at 1.47 V (ff,
+125 C; bench hold); hold noise margin 448 mV worst sample at tt; retention 291 mV worst
+sample at tt; supply current 0.38 to 0.50 mA over the other corners (the row holds tt only).
+
+Datasheet input timing (the times at which bench macro changes the inputs, all corners
+met): setup 1.5 ns and hold 1.0 ns in the full range, 3.5 ns and 2.5 ns in the low-voltage
+range; setup includes the decoders' settling before the wordline enables. Reading and
+writing the same row in one cycle is undefined (each bit may return old, new or unknown).
 
 ## Commands
 
@@ -63,7 +98,25 @@ in signoff/finro.toml. Its last line is the verdict, and only SIGNOFF PASS is si
 SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints.
 
-CI_BUDGET
+## CI budget
+
+Measured on this machine (8 cores), schematic, with the committed sources: core-minutes
+of each bench over all the runs that `signoff run` makes of it.
+
+| Bench | Runs | Core-minutes | Notes |
+|---|---|---|---|
+| macro | 5 corners | 128 | per corner 23 to 31 min: subcircuit and parameter expansion 12-13 s and parsing 4-5 s, transient 1,390-1,847 s (ngspice `rusage all`; tt: 12.3 s, 4.4 s and 1,469 s; ff is the longest); KLU, no operating point (`uic` from the cells' .ic and reset) |
+| retention | 5 corners x 30 samples | 21 | 31 supplies, two sweeps each |
+| snm | 5 corners x 30 samples | 2.2 | four sweeps a sample |
+| hold | 1 (ff, 125 C) | 0.3 | |
+| write | 2 (snfp, -40 and 125 C) | 0.03 | |
+| leak | 1 (ff, 125 C) | 0.02 | |
+| pytest, Icarus, synthesis | | under 0.1 each | |
+
+The five macro runs go in parallel, so the whole of `make check` takes about 32 minutes of
+wall time (the macro bench at ff sets it), a little over the 30 minutes CI aims at and far
+inside its 120-minute limit. An operating point for the whole macro cost 80 to 100 s at tt,
+and KLU cut the transient's time by about 40% (20 ns and 60 ns trial runs at tt, schematic).
 
 ## Layout of the repository
 

@@ -28,3 +28,68 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Cause: the generator folded repeated levels out of each PWL, dropping the point that holds
   a level until the next edge.
 - Fix: every edge writes both its points; the generator asserts that times are in order.
+
+## Bit cell: write margin too thin at slow-NMOS fast-PMOS
+- Seen: bench write at snfp, 1.33 V, -40 C (schematic): 409 mV with pull-ups 0.42/0.25 um
+  and access devices 0.64 um wide: just over the 400 mV budget, within three sigma of
+  mismatch of the 250 mV limit.
+- Cause: the flip point is capped by the other inverter's trip, and Q did not follow WBL
+  closely enough against a fast PMOS.
+- Fix: pull-up length 0.35 um (431 mV), then access width 0.84 um (471 mV at -40 C, 488 mV
+  at 125 C, same bench).
+
+## Sense: a longer NMOS lowered the trip point at low supply
+- Seen: sense NMOS lengths of 0.5 and 1.0 um put the trip point at 0.63 and 0.62 V at ss,
+  -40 C, 1.33 V, against 0.66 V at 0.15 um (column DC sweeps, schematic).
+- Cause: in this kit's nfet_01v8 the minimum-length device has the highest threshold.
+- Fix: NMOS 0.42/0.15 um and the PMOS widened to 3.0 um: 0.67 V at ss -40 C 1.33 V and
+  0.95 V at tt 1.8 V.
+
+## Bench hold: trip value lost between analyses
+- Seen: runs voided with "&trip_full_v: no such variable".
+- Cause: each analysis opens a new plot, and a measure from the earlier DC plot is no
+  longer visible.
+- Fix: each trip point is kept as a control-language string right after its measure.
+
+## Bench hold: DC sweeps 40 times slower under signoff
+- Seen: 76 s for a 1000-point DC sweep under signoff, 2 s in plain ngspice.
+- Cause: signoff runs ngspice with ngbehavior=hsa, in which these DC sweeps run far slower.
+- Fix: the trip sweep covers 0.3-1.6 V in 4 mV steps; the bench takes about 20 s.
+
+## Bench write: start state read at the first time step
+- Seen: q_start_v = 1.366 V, above the 1.33 V supply.
+- Cause: the first step after .ic releases the node.
+- Fix: the start state is sampled at 5 ns, settled and before WBL moves.
+
+## Column: cell nodes not reachable by their instance path
+- Seen: ngspice names a port node after the parent's net (xcol.q3), so benches could not
+  set or probe xcol.xc3.q.
+- Fix: each cell's Q and QB go to column nets named xcI.q and xcI.qb.
+
+## Logic: asynchronous reset lost in synthesis
+- Seen: Yosys mapped the latches with asynchronous clear onto plain dlxtp latches, folding
+  the clear into gate and data through and2_0 and nand2 cells: no asynchronous reset (R8).
+- Fix: the RTL names the kit's dlrtn_1 and dlrtp_1 latches.
+
+## Logic bench: blind to the interlocks
+- Seen: the RTL bench's ordering monitors passed with either interlock removed.
+- Cause: the kit's functional models have zero-delay gates, so ordering never showed.
+- Fix: the bench holds WEN, REN or RDG high in the low phase and checks that the latches
+  stay closed and PRE_B stays high; with either interlock removed it now fails.
+
+## Logic bench: unit delay of 1 ns
+- Seen: the reset check failed.
+- Cause: -DUNIT_DELAY=#1 means 1 ns under the kit models' 1 ns time unit.
+- Fix: #0.1.
+
+## Kit cells of the logic inherited the library's schematic path
+- Seen: "schematic of sky130_fd_sc_hd__buf_2: there is no file cells/sky130_fd_sc_hd__buf_2.sp".
+- Cause: [[cell]] entries take [library]'s schematic = "cells/{cell}.sp".
+- Fix: schematic = "" on each kit cell entry; signoff then extracts them from the kit's layout.
+
+## Macro bench: hold and setup times too short for the logic's latch path
+- Seen (by analysis, before any failing run): the address latches close on the clock root
+  through an OR3, about 0.3 ns after the pin at tt and longer at slow corners, while the
+  first pattern changed inputs 0.5 ns after CLK rose (full range).
+- Fix: datasheet input timing of 1.0 ns hold and 1.5 ns setup (full range), 2.5 ns and
+  3.5 ns (low-voltage range), the setup covering decoder settling.
