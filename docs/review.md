@@ -14,7 +14,7 @@ README's results, which name the run that made them.
 | R5 | Write-bitline swing couples into the floating RBL. | An extracted-column macro pass with write data equal to read data, and a hold variant with the write swing inside the window. | Open: comes with the drawn column (stage 2); listed in signoff/pending. |
 | R6 | The logic simulated was not the logic routed. | Kit cells of the logic and the bench drivers listed with parasitics = "c" in signoff/finro.toml (simulated from the kit's layout); the flow's netlist replaces the Yosys one once the flow exists. | Partly: cells extracted; the flow is stage 3. |
 | R7 | One trip value served two supplies. | Bench hold measures trip_full_v and trip_lv_v on the same column, for each supply and LV setting. | Done: trip points 1.18 V (1.98 V) and 0.87 V (1.47 V) at ff, 125 C (schematic, bench hold). |
-| R8 | RST_N cleared only part of the state; cells left to the operating point. | RST_N clears every latch and flop (rtl/finro_ctrl.sv, tests/rtl/tb_ctrl.sv); bench macro sets every cell by .ic and holds RST_N low at the start; idd_ma over whole steady cycles with the macro's VDD alone. | Done; the logic_reset row (Icarus) is stage 3. |
+| R8 | RST_N cleared only part of the state; cells left to the operating point. | RST_N clears every latch and flop (rtl/finro_ctrl.sv, tests/rtl/tb_ctrl.sv); bench macro sets every cell by .ic and starts the logic's latches and flops from RST_N held low from t = 0 (the transient starts from these states with no operating point, `uic`); idd_ma over whole steady cycles with the macro's VDD alone. | Done; the logic_reset row (Icarus) is stage 3. |
 | R9 | Measurements could pass from a degenerate state. | finro.snm signs closed lobes negative (pytest: closed and one-sided cases); bench write fails unless Q starts high and flips once inside the sweep. | Done. |
 | R10 | CI time was not budgeted. | README, "CI budget": the macro bench's expansion and transient times (ngspice rusage) and every bench's core-minutes, measured; both ranges in one macro deck. | Done. |
 | R11 | The access budget left out the CLK pin's edge and undercounted the kit latch. | CLK enters one clock buffer (clkbuf_8) at the logic's root; access measured from the CLK pin to RD at the pin, RD loaded by a kit inverter and 10 fF. | Done. |
