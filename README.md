@@ -113,10 +113,13 @@ of each bench over all the runs that `signoff run` makes of it.
 | leak | 1 (ff, 125 C) | 0.02 | |
 | pytest, Icarus, synthesis | | under 0.1 each | |
 
-The five macro runs go in parallel, so the whole of `make check` takes about 32 minutes of
-wall time (the macro bench at ff sets it), a little over the 30 minutes CI aims at and far
-inside its 120-minute limit. An operating point for the whole macro cost 80 to 100 s at tt,
-and KLU cut the transient's time by about 40% (20 ns and 60 ns trial runs at tt, schematic).
+The five macro runs go in parallel, so the macro bench at its slowest corner sets the wall
+time of `make check`: 32 minutes in the run that made the table above, and 25.5 minutes for
+the whole of `.ci/run` (install, build, tests and `signoff run`, whose spec check took
+1,523 s) in a clean clone with an empty HOME on 2026-12-25. That is about the 30 minutes CI
+aims at, and far inside its 120-minute limit. An operating point for the whole macro cost 80
+to 100 s at tt, and KLU cut the transient's time by about 40% (20 ns and 60 ns trial runs at
+tt, schematic).
 
 ## Layout of the repository
 
