@@ -110,8 +110,12 @@ def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m finro.macro RUN_FOLDER PATTERN_JSON", file=sys.stderr)
         return 2
-    return emit(lambda: figures(read_raw(Path(argv[1]) / "macro.raw"), json.loads(Path(argv[2]).read_text())),
-                (WaveError, OSError, KeyError, ValueError))
+    def compute():
+        plan = json.loads(Path(argv[2]).read_text())
+        return figures(read_raw(Path(argv[1]) / "macro.raw"), plan)
+
+    return emit(compute, (WaveError, OSError, KeyError, ValueError))
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

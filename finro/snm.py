@@ -212,5 +212,6 @@ def main(argv):
         return 2
     return emit(lambda: (report_hold if argv[1] == "hold" else report_retention)(argv[2]), SweepError)
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -62,8 +62,9 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: the start state is sampled at 5 ns, settled and before WBL moves.
 
 ## Column: cell nodes not reachable by their instance path
-- Seen: ngspice names a port node after the parent's net (xcol.q3), so benches could not
-  set or probe xcol.xc3.q.
+- Seen: benches could not set or probe xcol.xc3.q.
+- Cause: ngspice names a subcircuit's port node after the parent's net it connects to
+  (xcol.q3), not by the instance path.
 - Fix: each cell's Q and QB go to column nets named xcI.q and xcI.qb.
 
 ## Logic: asynchronous reset lost in synthesis
@@ -88,8 +89,9 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: schematic = "" on each kit cell entry; signoff then extracts them from the kit's layout.
 
 ## Macro bench: hold and setup times too short for the logic's latch path
-- Seen (by analysis, before any failing run): the address latches close on the clock root
-  through an OR3, about 0.3 ns after the pin at tt and longer at slow corners, while the
-  first pattern changed inputs 0.5 ns after CLK rose (full range).
+- Seen (by analysis, before any failing run): the first pattern changed inputs 0.5 ns
+  after CLK rose (full range).
+- Cause: the address latches close on the clock root through an OR3, about 0.3 ns after
+  the pin at tt and longer at slow corners, leaving little or no hold margin.
 - Fix: datasheet input timing of 1.0 ns hold and 1.5 ns setup (full range), 2.5 ns and
   3.5 ns (low-voltage range), the setup covering decoder settling.
