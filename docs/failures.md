@@ -57,7 +57,7 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: the trip sweep covers 0.3-1.6 V in 4 mV steps; the bench takes about 20 s.
 
 ## Bench write: start state read at the first time step
-- Seen: q_start_v = 1.366 V, above the 1.33 V supply.
+- Seen: q_start_v = 1.366 V, above the 1.33 V supply (bench write at snfp, schematic).
 - Cause: the first step after .ic releases the node.
 - Fix: the start state is sampled at 5 ns, settled and before WBL moves.
 
