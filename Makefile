@@ -1,18 +1,17 @@
-# Finro: build, simulate and sign off the 16 x 16 register file.
-#   make          build everything from source (the logic's netlist, the generated benches)
-#   make sim      the typical whole-macro run, both supply ranges (signoff sim, bench macro)
-#   make check    the tests: pytest, the logic's Icarus bench, and signoff run on each
-#                 configuration in signoff/ (what CI runs)
+# ----------------------------------------------------------------------------
+# Makefile: build, simulate and sign off Finro
+# ----------------------------------------------------------------------------
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches sim check pytest signoff snm-sweep clean
+.PHONY: all benches sim check pytest signoff clean
 
-all: build/finro_ctrl.sp benches
+all: build/finro_ctrl.sp benches layout
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # Generated benches (committed with their generator; the rule rewrites them).
 benches: benches/macro.sp benches/macro_pattern.json
@@ -25,8 +24,19 @@ sim: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once: the column's is small beside the macro's, so the two
+# share the cores; each log is printed whole when its run ends.
 signoff: all
-	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs; status=0; \
+	for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status) & \
+	done; wait; \
+	for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 check: all pytest ctrl-icarus signoff
 
