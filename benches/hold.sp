@@ -1,118 +1,205 @@
-Finro read-bitline hold: a read one against 15 leaking cells, both ranges
-* Two copies of the column (finro_column with finro_wload_col on its bitlines), one at
-* {vdd} with LV = 0 (both keeper legs), one at {vdd_lv} with LV = 1 (one leg).
-* In each: row 0 is selected (RWL0 high) and stores a read one (Q = 1, its stack off);
-* rows 1-15 are unselected and store the leaking value (Q = 0, QB-gated device on).
-* RBL is precharged, PRE_B rises at 2 ns (100 ps edge), RWL0 rises at 2.1 ns.
-*   full_mv = lowest RBL from PRE_B high (2.1 ns) through 10 ns, minus trip_full_v;
-*   lv_mv   = the same through 25 ns, minus trip_lv_v.
-* Trip points (design review R7): a DC sweep of RBL on the same column instance, forced
-* through RF (0.01 ohm) from VF; SO crossing half its supply. RF is then set to 1e15 ohm,
-* so that RBL floats on the keeper in the transient. states_full / states_lv count the
-* cells still in their set state at the end (16 each), the check that the figure
-* compared what it says.
+Finro hold bench: read one on RBL against leakage and a write swing
+* ----------------------------------------------------------------------------
+* hold: read-bitline hold, both supply ranges
+* ----------------------------------------------------------------------------
 .include macro/wires.sp
 .include cells/finro_column.sp
+.include cells/finro_dec.sp
+.include cells/finro_wdrv.sp
 
-Vdd vdd 0 {vdd}
-Vddlv vdd_lv 0 {vdd_lv}
+* ----------------------------------------------------------------------------
+* Stand-ins for the other 15 columns of the macro
+* ----------------------------------------------------------------------------
+* Gate loads only, at their largest (channel under the gate at its source), with the
+* remaining 15/16 of each line's wire. This column's own segments and bitlines carry no
+* estimate, because the drawn column brings its own wiring.
+.subckt hold_rwl_rest WL VSS
+XA VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
+Cw WL VSS 9.4f
+.ends hold_rwl_rest
 
-* full range: LV = 0, supply {vdd}
+.subckt hold_preb_rest P VDD VSS
+XP VDD P VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
+Cw P VSS 47f
+.ends hold_preb_rest
+
+* ----------------------------------------------------------------------------
+* Supplies and unit stimuli
+* ----------------------------------------------------------------------------
+Vcolf   vcolf  0 {vdd}
+Vdrvf   vdrvf  0 {vdd}
+Vcoll   vcoll  0 {vdd_lv}
+Vdrvl   vdrvl  0 {vdd_lv}
+
+* clock root rises at 2 ns
+Vuclk   uclk   0 pwl(0 0 2n 0 2.1n 1)
+
+* write data pulses high at 6 ns and low at 9 ns
+* Each edge lowers one write bitline and raises the other, so a read one dips by the
+* difference of the two couplings into RBL. Only the drawn wiring sets that difference (on
+* the schematic neither edge moves RBL by 0.1 mV), so both edges are swung inside both windows.
+Vudat   udat   0 pwl(0 0 6n 0 6.1n 1 9n 1 9.1n 0)
+
+* ----------------------------------------------------------------------------
+* Full range: column at {vdd}, LV = 0
+* ----------------------------------------------------------------------------
+* PRE_B and the read wordlines, from the logic's gates and the read decoder
+Eclkf   sclkf  0 uclk 0 {vdd}
+XBclkf  sclkf  0 0 vdrvf vdrvf clkf sky130_fd_sc_hd__buf_2
+XGpref  clkf 0 0 0 vdrvf vdrvf prebf sky130_fd_sc_hd__or2_4
+XGenf   clkf vdrvf 0 0 vdrvf vdrvf enf sky130_fd_sc_hd__and2_2
+XDf 0 0 0 0 enf rwlf0 rwlf1 rwlf2 rwlf3 rwlf4 rwlf5 rwlf6 rwlf7 rwlf8 rwlf9 rwlf10
++ rwlf11 rwlf12 rwlf13 rwlf14 rwlf15 vdrvf 0 finro_dec
+XRf     rwlf0  0 hold_rwl_rest
+XPf     prebf  vdrvf 0 hold_preb_rest
+
+* write bitlines
+Edatf   sdatf  0 udat 0 {vdd}
+XBdatf  sdatf  0 0 vdrvf vdrvf datf sky130_fd_sc_hd__buf_2
+XWf     datf   wblf wblbf vdrvf 0 finro_wdrv
+
+* column: write wordlines held low
 Xf wblf wblbf
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl0f 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ prebf 0 rblf sof vdd 0 finro_column
-Xwf rblf wblf wblbf 0 finro_wload_col
-Xwrf rwl0f 0 finro_wload_wl
-Xwpf prebf 0 finro_wload_preb
-* SO's load: its wire and one kit latch input (about 2 fF)
-Xwsf sof 0 finro_wload_pin
-Clatf sof 0 2f
-Vwblf wblf 0 0
-Vwblbf wblbf 0 {vdd}
-Vprebf prebf 0 pwl(0 0 2n 0 2.1n {vdd})
-Vrwlf rwl0f 0 pwl(0 0 2.1n 0 2.2n {vdd})
-VFf vff 0 0
-RFf vff rblf 0.01
++ rwlf0 rwlf1 rwlf2 rwlf3 rwlf4 rwlf5 rwlf6 rwlf7 rwlf8 rwlf9 rwlf10 rwlf11 rwlf12 rwlf13 rwlf14 rwlf15
++ prebf 0 rblf sof vcolf 0 finro_column
 
-* low-voltage range: LV = 1, supply {vdd_lv}
+* SO: wire, and the logic's inverter into a transparent RD latch
+XSwf    sof    0 finro_wload_pin
+XSif    sof    0 0 vdrvf vdrvf sonf sky130_fd_sc_hd__clkinv_1
+XSlf    sonf vdrvf vdrvf 0 0 vdrvf vdrvf rdf sky130_fd_sc_hd__dlrtp_1
+
+* RBL forced for the trip point, released for the transient
+VFf     vff    0 0
+RFf     vff    rblf 0.01
+
+* ----------------------------------------------------------------------------
+* Low-voltage range: column at {vdd_lv}, LV = 1
+* ----------------------------------------------------------------------------
+* PRE_B and the read wordlines, from the logic's gates and the read decoder
+Eclkl   sclkl  0 uclk 0 {vdd_lv}
+XBclkl  sclkl  0 0 vdrvl vdrvl clkl sky130_fd_sc_hd__buf_2
+XGprel  clkl 0 0 0 vdrvl vdrvl prebl sky130_fd_sc_hd__or2_4
+XGenl   clkl vdrvl 0 0 vdrvl vdrvl enl sky130_fd_sc_hd__and2_2
+XDl 0 0 0 0 enl rwll0 rwll1 rwll2 rwll3 rwll4 rwll5 rwll6 rwll7 rwll8 rwll9 rwll10
++ rwll11 rwll12 rwll13 rwll14 rwll15 vdrvl 0 finro_dec
+XRl     rwll0  0 hold_rwl_rest
+XPl     prebl  vdrvl 0 hold_preb_rest
+
+* write bitlines
+Edatl   sdatl  0 udat 0 {vdd_lv}
+XBdatl  sdatl  0 0 vdrvl vdrvl datl sky130_fd_sc_hd__buf_2
+XWl     datl   wbll wblbl vdrvl 0 finro_wdrv
+
+* column: write wordlines held low
 Xl wbll wblbl
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl0l 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ prebl vdd_lv rbll sol vdd_lv 0 finro_column
-Xwl rbll wbll wblbl 0 finro_wload_col
-Xwrl rwl0l 0 finro_wload_wl
-Xwpl prebl 0 finro_wload_preb
-Xwsl sol 0 finro_wload_pin
-Clatl sol 0 2f
-Vwbll wbll 0 0
-Vwblbl wblbl 0 {vdd_lv}
-Vprebl prebl 0 pwl(0 0 2n 0 2.1n {vdd_lv})
-Vrwll rwl0l 0 pwl(0 0 2.1n 0 2.2n {vdd_lv})
-VFl vfl 0 0
-RFl vfl rbll 0.01
++ rwll0 rwll1 rwll2 rwll3 rwll4 rwll5 rwll6 rwll7 rwll8 rwll9 rwll10 rwll11 rwll12 rwll13 rwll14 rwll15
++ prebl vcoll rbll sol vcoll 0 finro_column
 
-* The written data on the bitlines (WBL = 0, WBLB = 1) matches the 15 leaking cells.
-.ic v(xf.xc0.q)={vdd} v(xf.xc0.qb)=0 v(xf.xc1.q)=0 v(xf.xc1.qb)={vdd} v(xf.xc2.q)=0 v(xf.xc2.qb)={vdd} v(xf.xc3.q)=0 v(xf.xc3.qb)={vdd}
-.ic v(xf.xc4.q)=0 v(xf.xc4.qb)={vdd} v(xf.xc5.q)=0 v(xf.xc5.qb)={vdd} v(xf.xc6.q)=0 v(xf.xc6.qb)={vdd} v(xf.xc7.q)=0 v(xf.xc7.qb)={vdd}
-.ic v(xf.xc8.q)=0 v(xf.xc8.qb)={vdd} v(xf.xc9.q)=0 v(xf.xc9.qb)={vdd} v(xf.xc10.q)=0 v(xf.xc10.qb)={vdd} v(xf.xc11.q)=0 v(xf.xc11.qb)={vdd}
-.ic v(xf.xc12.q)=0 v(xf.xc12.qb)={vdd} v(xf.xc13.q)=0 v(xf.xc13.qb)={vdd} v(xf.xc14.q)=0 v(xf.xc14.qb)={vdd} v(xf.xc15.q)=0 v(xf.xc15.qb)={vdd}
-.nodeset v(xf.xc0.q)={vdd} v(xf.xc0.qb)=0 v(xf.xc1.q)=0 v(xf.xc1.qb)={vdd} v(xf.xc2.q)=0 v(xf.xc2.qb)={vdd} v(xf.xc3.q)=0 v(xf.xc3.qb)={vdd}
-.nodeset v(xf.xc4.q)=0 v(xf.xc4.qb)={vdd} v(xf.xc5.q)=0 v(xf.xc5.qb)={vdd} v(xf.xc6.q)=0 v(xf.xc6.qb)={vdd} v(xf.xc7.q)=0 v(xf.xc7.qb)={vdd}
-.nodeset v(xf.xc8.q)=0 v(xf.xc8.qb)={vdd} v(xf.xc9.q)=0 v(xf.xc9.qb)={vdd} v(xf.xc10.q)=0 v(xf.xc10.qb)={vdd} v(xf.xc11.q)=0 v(xf.xc11.qb)={vdd}
-.nodeset v(xf.xc12.q)=0 v(xf.xc12.qb)={vdd} v(xf.xc13.q)=0 v(xf.xc13.qb)={vdd} v(xf.xc14.q)=0 v(xf.xc14.qb)={vdd} v(xf.xc15.q)=0 v(xf.xc15.qb)={vdd}
+XSwl    sol    0 finro_wload_pin
+XSil    sol    0 0 vdrvl vdrvl sonl sky130_fd_sc_hd__clkinv_1
+XSll    sonl vdrvl vdrvl 0 0 vdrvl vdrvl rdl sky130_fd_sc_hd__dlrtp_1
+
+VFl     vfl    0 0
+RFl     vfl    rbll 0.01
+
+* ----------------------------------------------------------------------------
+* Set states
+* ----------------------------------------------------------------------------
+* Row 0 is read and holds a one. Rows 1-15 hold a zero, whose read stack is on below its
+* closed access device, so each leaks into RBL.
+.ic v(xf.q0)={vdd} v(xf.qb0)=0
+.ic v(xf.q1)=0 v(xf.qb1)={vdd} v(xf.q2)=0 v(xf.qb2)={vdd} v(xf.q3)=0 v(xf.qb3)={vdd}
+.ic v(xf.q4)=0 v(xf.qb4)={vdd} v(xf.q5)=0 v(xf.qb5)={vdd} v(xf.q6)=0 v(xf.qb6)={vdd}
+.ic v(xf.q7)=0 v(xf.qb7)={vdd} v(xf.q8)=0 v(xf.qb8)={vdd} v(xf.q9)=0 v(xf.qb9)={vdd}
+.ic v(xf.q10)=0 v(xf.qb10)={vdd} v(xf.q11)=0 v(xf.qb11)={vdd} v(xf.q12)=0 v(xf.qb12)={vdd}
+.ic v(xf.q13)=0 v(xf.qb13)={vdd} v(xf.q14)=0 v(xf.qb14)={vdd} v(xf.q15)=0 v(xf.qb15)={vdd}
 .ic v(rblf)={vdd} v(sof)=0
-.ic v(xl.xc0.q)={vdd_lv} v(xl.xc0.qb)=0 v(xl.xc1.q)=0 v(xl.xc1.qb)={vdd_lv} v(xl.xc2.q)=0 v(xl.xc2.qb)={vdd_lv} v(xl.xc3.q)=0 v(xl.xc3.qb)={vdd_lv}
-.ic v(xl.xc4.q)=0 v(xl.xc4.qb)={vdd_lv} v(xl.xc5.q)=0 v(xl.xc5.qb)={vdd_lv} v(xl.xc6.q)=0 v(xl.xc6.qb)={vdd_lv} v(xl.xc7.q)=0 v(xl.xc7.qb)={vdd_lv}
-.ic v(xl.xc8.q)=0 v(xl.xc8.qb)={vdd_lv} v(xl.xc9.q)=0 v(xl.xc9.qb)={vdd_lv} v(xl.xc10.q)=0 v(xl.xc10.qb)={vdd_lv} v(xl.xc11.q)=0 v(xl.xc11.qb)={vdd_lv}
-.ic v(xl.xc12.q)=0 v(xl.xc12.qb)={vdd_lv} v(xl.xc13.q)=0 v(xl.xc13.qb)={vdd_lv} v(xl.xc14.q)=0 v(xl.xc14.qb)={vdd_lv} v(xl.xc15.q)=0 v(xl.xc15.qb)={vdd_lv}
-.nodeset v(xl.xc0.q)={vdd_lv} v(xl.xc0.qb)=0 v(xl.xc1.q)=0 v(xl.xc1.qb)={vdd_lv} v(xl.xc2.q)=0 v(xl.xc2.qb)={vdd_lv} v(xl.xc3.q)=0 v(xl.xc3.qb)={vdd_lv}
-.nodeset v(xl.xc4.q)=0 v(xl.xc4.qb)={vdd_lv} v(xl.xc5.q)=0 v(xl.xc5.qb)={vdd_lv} v(xl.xc6.q)=0 v(xl.xc6.qb)={vdd_lv} v(xl.xc7.q)=0 v(xl.xc7.qb)={vdd_lv}
-.nodeset v(xl.xc8.q)=0 v(xl.xc8.qb)={vdd_lv} v(xl.xc9.q)=0 v(xl.xc9.qb)={vdd_lv} v(xl.xc10.q)=0 v(xl.xc10.qb)={vdd_lv} v(xl.xc11.q)=0 v(xl.xc11.qb)={vdd_lv}
-.nodeset v(xl.xc12.q)=0 v(xl.xc12.qb)={vdd_lv} v(xl.xc13.q)=0 v(xl.xc13.qb)={vdd_lv} v(xl.xc14.q)=0 v(xl.xc14.qb)={vdd_lv} v(xl.xc15.q)=0 v(xl.xc15.qb)={vdd_lv}
+.ic v(xl.q0)={vdd_lv} v(xl.qb0)=0
+.ic v(xl.q1)=0 v(xl.qb1)={vdd_lv} v(xl.q2)=0 v(xl.qb2)={vdd_lv} v(xl.q3)=0 v(xl.qb3)={vdd_lv}
+.ic v(xl.q4)=0 v(xl.qb4)={vdd_lv} v(xl.q5)=0 v(xl.qb5)={vdd_lv} v(xl.q6)=0 v(xl.qb6)={vdd_lv}
+.ic v(xl.q7)=0 v(xl.qb7)={vdd_lv} v(xl.q8)=0 v(xl.qb8)={vdd_lv} v(xl.q9)=0 v(xl.qb9)={vdd_lv}
+.ic v(xl.q10)=0 v(xl.qb10)={vdd_lv} v(xl.q11)=0 v(xl.qb11)={vdd_lv} v(xl.q12)=0 v(xl.qb12)={vdd_lv}
+.ic v(xl.q13)=0 v(xl.qb13)={vdd_lv} v(xl.q14)=0 v(xl.qb14)={vdd_lv} v(xl.q15)=0 v(xl.qb15)={vdd_lv}
 .ic v(rbll)={vdd_lv} v(sol)=0
-.save v(rblf) v(sof) v(rbll) v(sol) v(vdd) v(vdd_lv) v(xf.xc0.q) v(xf.xc1.q) v(xf.xc2.q) v(xf.xc3.q) v(xf.xc4.q) v(xf.xc5.q) v(xf.xc6.q) v(xf.xc7.q) v(xf.xc8.q) v(xf.xc9.q) v(xf.xc10.q) v(xf.xc11.q) v(xf.xc12.q) v(xf.xc13.q) v(xf.xc14.q) v(xf.xc15.q) v(xl.xc0.q) v(xl.xc1.q) v(xl.xc2.q) v(xl.xc3.q) v(xl.xc4.q) v(xl.xc5.q) v(xl.xc6.q) v(xl.xc7.q) v(xl.xc8.q) v(xl.xc9.q) v(xl.xc10.q) v(xl.xc11.q) v(xl.xc12.q) v(xl.xc13.q) v(xl.xc14.q) v(xl.xc15.q)
+
+.save v(rblf) v(sof) v(prebf) v(rwlf0) v(wblf) v(vcolf)
+.save v(rbll) v(sol) v(prebl) v(rwll0) v(wbll) v(vcoll)
+.save v(xf.q0) v(xf.q1) v(xf.q2) v(xf.q3) v(xf.q4) v(xf.q5) v(xf.q6) v(xf.q7)
+.save v(xf.q8) v(xf.q9) v(xf.q10) v(xf.q11) v(xf.q12) v(xf.q13) v(xf.q14) v(xf.q15)
+.save v(xl.q0) v(xl.q1) v(xl.q2) v(xl.q3) v(xl.q4) v(xl.q5) v(xl.q6) v(xl.q7)
+.save v(xl.q8) v(xl.q9) v(xl.q10) v(xl.q11) v(xl.q12) v(xl.q13) v(xl.q14) v(xl.q15)
 
 .control
-* trip points: SO crosses half its supply as RBL is swept up through 0.3-1.6 V (4 mV
-* steps, interpolated; the range holds every corner's trip point)
-dc vff 0.3 1.6 4m
-let hf = v(vdd)[0]/2
-meas dc trip_full_v when v(sof)=$&hf cross=1
-echo "trip_full_v = $&trip_full_v"
-* each analysis opens a new plot: keep the figure as a string variable
+
+* trip points
+* SO crosses half its supply as RBL is forced up through 0.3-1.6 V.
+dc vff 0.3 1.6 10m
+let half = v(vcolf)[0]/2
+meas dc trip_full_v when v(sof)=$&half cross=1
 set tripf = "$&trip_full_v"
-dc vfl 0.3 1.6 4m
-let hl = v(vdd_lv)[0]/2
-meas dc trip_lv_v when v(sol)=$&hl cross=1
-echo "trip_lv_v = $&trip_lv_v"
+dc vfl 0.3 1.6 10m
+let half = v(vcoll)[0]/2
+meas dc trip_lv_v when v(sol)=$&half cross=1
 set tripl = "$&trip_lv_v"
-* release RBL: the forcing resistors open
+
+* hold window
+* RBL floats on the keeper from PRE_B rising through half its supply, for 10 ns in the
+* full range and 25 ns in the low-voltage range. WBLB falls at 6 ns and WBL at 9 ns.
 alter rff = 1e15
 alter rfl = 1e15
-alter vff dc = 0
-alter vfl dc = 0
-tran 10p 28n
-meas tran rbl_min_full min v(rblf) from=2.1n to=12.1n
-meas tran rbl_min_lv min v(rbll) from=2.1n to=27.1n
+tran 20p 29n
+let half = v(vcolf)[0]/2
+meas tran prebf_t when v(prebf)=$&half rise=1
+let endf = prebf_t + 10n
+meas tran rbl_min_full min v(rblf) from=$&prebf_t to=$&endf
+meas tran rbl_quiet_full min v(rblf) from=$&prebf_t to=6n
+meas tran rbl_wblb_full min v(rblf) from=6n to=9n
+meas tran rbl_wbl_full min v(rblf) from=9n to=$&endf
+let half = v(vcoll)[0]/2
+meas tran prebl_t when v(prebl)=$&half rise=1
+let endl = prebl_t + 25n
+meas tran rbl_min_lv min v(rbll) from=$&prebl_t to=$&endl
+meas tran rbl_quiet_lv min v(rbll) from=$&prebl_t to=6n
+meas tran rbl_wblb_lv min v(rbll) from=6n to=9n
+meas tran rbl_wbl_lv min v(rbll) from=9n to=$&endl
+
+* cells still in their set state at the end
+let last = length(time) - 1
+let half = v(vcolf)[0]/2
+let stf = (v(xf.q0)[last] gt half)
+let stf = stf + (v(xf.q1)[last] lt half) + (v(xf.q2)[last] lt half) + (v(xf.q3)[last] lt half)
+let stf = stf + (v(xf.q4)[last] lt half) + (v(xf.q5)[last] lt half) + (v(xf.q6)[last] lt half)
+let stf = stf + (v(xf.q7)[last] lt half) + (v(xf.q8)[last] lt half) + (v(xf.q9)[last] lt half)
+let stf = stf + (v(xf.q10)[last] lt half) + (v(xf.q11)[last] lt half) + (v(xf.q12)[last] lt half)
+let stf = stf + (v(xf.q13)[last] lt half) + (v(xf.q14)[last] lt half) + (v(xf.q15)[last] lt half)
+let half = v(vcoll)[0]/2
+let stl = (v(xl.q0)[last] gt half)
+let stl = stl + (v(xl.q1)[last] lt half) + (v(xl.q2)[last] lt half) + (v(xl.q3)[last] lt half)
+let stl = stl + (v(xl.q4)[last] lt half) + (v(xl.q5)[last] lt half) + (v(xl.q6)[last] lt half)
+let stl = stl + (v(xl.q7)[last] lt half) + (v(xl.q8)[last] lt half) + (v(xl.q9)[last] lt half)
+let stl = stl + (v(xl.q10)[last] lt half) + (v(xl.q11)[last] lt half) + (v(xl.q12)[last] lt half)
+let stl = stl + (v(xl.q13)[last] lt half) + (v(xl.q14)[last] lt half) + (v(xl.q15)[last] lt half)
+
+* figures
+let fullq = (rbl_quiet_full - $tripf)*1000
+let fullb = (rbl_wblb_full - $tripf)*1000
+let fullw = (rbl_wbl_full - $tripf)*1000
 let full = (rbl_min_full - $tripf)*1000
-let lvm = (rbl_min_lv - $tripl)*1000
-let n = length(time)
-let hf = v(vdd)[0]/2
-let hl = v(vdd_lv)[0]/2
-let stf = (v(xf.xc0.q)[n-1] gt hf) + (v(xf.xc1.q)[n-1] lt hf) + (v(xf.xc2.q)[n-1] lt hf) + (v(xf.xc3.q)[n-1] lt hf)
-let stf = stf + (v(xf.xc4.q)[n-1] lt hf) + (v(xf.xc5.q)[n-1] lt hf) + (v(xf.xc6.q)[n-1] lt hf) + (v(xf.xc7.q)[n-1] lt hf)
-let stf = stf + (v(xf.xc8.q)[n-1] lt hf) + (v(xf.xc9.q)[n-1] lt hf) + (v(xf.xc10.q)[n-1] lt hf) + (v(xf.xc11.q)[n-1] lt hf)
-let stf = stf + (v(xf.xc12.q)[n-1] lt hf) + (v(xf.xc13.q)[n-1] lt hf) + (v(xf.xc14.q)[n-1] lt hf) + (v(xf.xc15.q)[n-1] lt hf)
-let stl = (v(xl.xc0.q)[n-1] gt hl) + (v(xl.xc1.q)[n-1] lt hl) + (v(xl.xc2.q)[n-1] lt hl) + (v(xl.xc3.q)[n-1] lt hl)
-let stl = stl + (v(xl.xc4.q)[n-1] lt hl) + (v(xl.xc5.q)[n-1] lt hl) + (v(xl.xc6.q)[n-1] lt hl) + (v(xl.xc7.q)[n-1] lt hl)
-let stl = stl + (v(xl.xc8.q)[n-1] lt hl) + (v(xl.xc9.q)[n-1] lt hl) + (v(xl.xc10.q)[n-1] lt hl) + (v(xl.xc11.q)[n-1] lt hl)
-let stl = stl + (v(xl.xc12.q)[n-1] lt hl) + (v(xl.xc13.q)[n-1] lt hl) + (v(xl.xc14.q)[n-1] lt hl) + (v(xl.xc15.q)[n-1] lt hl)
-echo "rbl_min_full_v = $&rbl_min_full"
-echo "rbl_min_lv_v = $&rbl_min_lv"
+let lvq = (rbl_quiet_lv - $tripl)*1000
+let lvb = (rbl_wblb_lv - $tripl)*1000
+let lvw = (rbl_wbl_lv - $tripl)*1000
+let lv = (rbl_min_lv - $tripl)*1000
 echo "states_full = $&stf"
 echo "states_lv = $&stl"
+echo "full_quiet_mv = $&fullq"
+echo "full_wblb_falls_mv = $&fullb"
+echo "full_wbl_falls_mv = $&fullw"
 echo "full_mv = $&full"
-echo "lv_mv = $&lvm"
+echo "lv_quiet_mv = $&lvq"
+echo "lv_wblb_falls_mv = $&lvb"
+echo "lv_wbl_falls_mv = $&lvw"
+echo "lv_mv = $&lv"
 .endc
 .end
