@@ -1,79 +1,81 @@
-"""Writes bench macro (benches/macro.sp) and its expectations (benches/macro_pattern.json).
+# ----------------------------------------------------------------------------
+# macro_gen.py: writes bench macro and its expected words
+# ----------------------------------------------------------------------------
+"""Writes benches/macro.sp and benches/macro_pattern.json, both generated: rerun
+`python3 benches/macro_gen.py` (make benches) after a change here.
 
-Both files are generated: rerun `python3 benches/macro_gen.py` (make benches) after a change here.
+Each range runs the same 67 cycles; cycle numbers below are those of one range.
 
-The whole macro runs the same 56-cycle pattern twice in one transient (one netlist
-expansion a corner; design review R10): first the full range at {vdd}, LV = 0, 100 MHz,
-then, with CLK stopped low, the supply moves to {vdd_lv}, LV rises, and the pattern runs
-at 40 MHz. The pattern (design review R2, R4; second review, cases 1 and 2):
+    c0        WE = 0 and RE = 0 while WA and RA jump
+    c1-c16    write the checkerboard CB into rows 0-15; read the initial words
+    c17       WE = 0; read CB row 0
+    c18-c33   write ~CB into rows 0-15; read CB rows 1-15, each after all 16 CB writes
+    c34       WE = 0; read ~CB row 0
+    c35-c50   write W into rows 0-15; read ~CB rows 1-15
+    c51-c66   WE = 0 while WA jumps; read W rows 0-15, after all 16 W writes
 
-  c0-c15   write the checkerboard CB into rows 0-15; read rows 9-15 (initial words) and,
-           from c8, CB rows 0-7, eight writes after their own write
-  c16-c31  write the inverse checkerboard; read CB rows 8-15, then ~CB rows 0-7 (8 writes after)
-  c32-c47  write fixed-seed words W, different in every row and every bit column; read
-           ~CB rows 8-15, then W rows 0-7 (8 writes after)
-  c48-c55  WE = 0 while WA jumps, with WD the complement of the addressed row, and each
-           row so addressed read later in the pass; read W rows 8-15, after all 16 W writes
-  RE = 0 while RA jumps in c0 and c4.
-
-Reading and writing one row per cycle, with every row of all three passes read back, needs
-at least 64 cycles (48 writes come first for the last pass's writes, then its 16 reads);
-in 56 cycles W rows 0-7 are read 8 writes after their own, before rows 8-15 are written.
-Inputs change at the hold time after CLK rises, or, in the cycles listed in LATE, at the
-setup time before it. Every cell starts from a set state (.ic); the logic from reset.
+A row can only be read after the last write of its pass and before the next pass
+overwrites it, and one cycle reads one row, so every pass hand-over needs one cycle
+without a write (c17, c34): 16 + 17 + 17 + 16 reads make 66 cycles, and c0 makes 67.
+In c18-c32 the word written equals the word read in every column, and in c35 and c36
+it is the complement (W starts with two checkerboard words for that). The WD of every
+WE = 0 cycle is the complement of the row it addresses, and that row is read later,
+so a false write would show; the last cycle's row is read in the next range.
 """
 
+import argparse
 import json
 import random
 from pathlib import Path
 
 HERE = Path(__file__).parent
-ROWS, BITS, CYCLES = 16, 16, 56
+ROWS, BITS, CYCLES = 16, 16, 67
 MASK = (1 << BITS) - 1
 CB = [0xAAAA if row % 2 == 0 else 0x5555 for row in range(ROWS)]
 
-# Datasheet input timing of each range (ns): setup includes the decoders' settling before
-# WEN and REN reach the final gates (second review, case 1).
+# datasheet input timing (ns); setup includes the decoders' settling
 RANGES = {
-    "full": {"supply": "vdd", "lv": 0, "period": 10.0, "setup": 1.5, "hold": 1.0, "seed": 11},
-    "lv": {"supply": "vdd_lv", "lv": 1, "period": 25.0, "setup": 3.5, "hold": 2.5, "seed": 23},
+    "full": {"supply": "vdd",    "lv": 0, "period": 10.0, "setup": 1.5, "hold": 1.0, "seed": 11},
+    "lv":   {"supply": "vdd_lv", "lv": 1, "period": 25.0, "setup": 3.5, "hold": 2.5, "seed": 23},
 }
-LATE = {9, 20, 33, 44, 50, 52}   # cycles whose inputs arrive at the setup time
+LATE = {9, 21, 35, 45, 52, 60}   # cycles whose inputs arrive at the setup time
 EDGE = 0.1                       # ns, input and clock edges at the PWL sources
 T_START = 10.0                   # first rising edge of the full range
 T_SWITCH = 20.0                  # ns after the last full-range cycle: supply ramp, then LV
-IDD_CYCLES = range(9, 16)        # steady cycles of one read and one write on the checkerboard
+IDD_CYCLES = range(20, 30)       # steady cycles of one read and one write on the checkerboard
+TRACED_COLUMNS = (0, 15)         # columns whose write bitlines and storage nodes are saved
+
+# Largest transient step. Runs at 0.3, 0.5, 1.0 and 2.5 ns moved glitch_lv by 20-25% and
+# capture_lv by 2-10% at tt, and access by 3% at ss, against this step (README, CI budget).
+MAX_STEP_NS = 0.2
+
+# WA of the final WE = 0 cycles: always a row read later in the range
+FINAL_WA = [15, 14, 13, 15, 12, 14, 15, 13, 15, 14, 12, 15, 14, 14, 15, 3]
 
 
-def distinct_words(seed):
-    """16 words that differ in every row and whose 16 bit columns all differ too."""
+def distinct_words(seed, head=()):
+    """16 words, different in every row and in every bit column, starting with head."""
     pick = random.Random(seed)
     while True:
-        words = [pick.getrandbits(BITS) for _ in range(ROWS)]
+        words = list(head) + [pick.getrandbits(BITS) for _ in range(ROWS - len(head))]
         columns = {tuple((word >> bit) & 1 for word in words) for bit in range(BITS)}
         if len(set(words)) == ROWS and len(columns) == BITS:
             return words
 
 
 def pattern(words):
-    """The 56 cycles of one range: dicts of we, wa, wd, re, ra; wd of a WE = 0 cycle is set later."""
-    cycles = []
-    for k in range(CYCLES):
-        c = {"we": 1, "wa": k % 16, "re": 1}
-        if k < 16:
-            c["wd"] = CB[k]
-            c["ra"] = 9 + k - 1 if 1 <= k <= 7 else (k - 8 if k >= 8 else 10)
-        elif k < 32:
-            c["wd"] = ~CB[k - 16] & MASK
-            c["ra"] = k - 16 + 8 if k < 24 else k - 24
-        elif k < 48:
-            c["wd"] = words[k - 32]
-            c["ra"] = k - 32 + 8 if k < 40 else k - 40
-        else:
-            c.update(we=0, wa=[12, 15, 13, 14, 15, 14, 15, 3][k - 48], ra=8 + k - 48)
-        cycles.append(c)
-    cycles[0].update(re=0, ra=10)
-    cycles[4].update(re=0, ra=5)
+    """The cycles of one range: dicts of we, wa, wd, re, ra; wd of a WE = 0 cycle is set later."""
+    cycles = [{"we": 0, "wa": 9, "re": 0, "ra": 6}]
+    for k in range(ROWS):
+        cycles.append({"we": 1, "wa": k, "wd": CB[k], "re": 1, "ra": k + 1 if k < 15 else 7})
+    cycles[4].update(re=0, ra=12)
+    for data, previous_ra in ((lambda k: ~CB[k] & MASK, 12), (lambda k: words[k], 14)):
+        cycles.append({"we": 0, "wa": previous_ra, "re": 1, "ra": 0})
+        for k in range(ROWS):
+            cycles.append({"we": 1, "wa": k, "wd": data(k), "re": 1, "ra": k + 1 if k < 15 else 7})
+    for j in range(ROWS):
+        cycles.append({"we": 0, "wa": FINAL_WA[j], "re": 1, "ra": j})
+    assert len(cycles) == CYCLES
     return cycles
 
 
@@ -81,12 +83,22 @@ def expect(cycles, memory):
     """Run the pattern on a reference memory: each read's word, and WD of WE = 0 cycles."""
     for c in cycles:
         if c["we"] == 0:
-            c["wd"] = ~memory[c["wa"]] & MASK   # a false write into the addressed row would show
+            c["wd"] = ~memory[c["wa"]] & MASK
         assert not (c["we"] and c["re"] and c["wa"] == c["ra"]), "same-address cycle"
         c["expect"] = memory[c["ra"]] if c["re"] else None
         if c["we"]:
             memory[c["wa"]] = c["wd"]
     return memory
+
+
+def check_coverage(cycles):
+    """Every row of every pass is read after the pass's last write and before it is overwritten."""
+    for start in (1, 18, 35):
+        last_write = start + ROWS - 1
+        for row in range(ROWS):
+            overwrite = next((i for i, c in enumerate(cycles) if i > last_write and c["we"] and c["wa"] == row),
+                             len(cycles))
+            assert any(c["re"] and c["ra"] == row for c in cycles[last_write + 1:overwrite]), (start, row)
 
 
 def pwl(points):
@@ -97,20 +109,21 @@ def pwl(points):
 
 
 def schedule():
-    """Times and cycles of both ranges, and the PWL breakpoints of every bench source."""
+    """Times and cycles of both ranges."""
     init = distinct_words(5)
     memory = list(init)
     ranges, t0 = {}, T_START
     for name, r in RANGES.items():
-        cycles = pattern(distinct_words(r["seed"]))
+        cycles = pattern(distinct_words(r["seed"], head=(CB[1], CB[2])))
         expect(cycles, memory)
+        check_coverage(cycles)
         rises = [t0 + k * r["period"] for k in range(CYCLES)]
         ranges[name] = {**r, "rises": rises, "cycles": cycles}
-        t0 = rises[-1] + r["period"] + T_SWITCH + 2 * r["period"] if name == "full" else t0
+        t0 = rises[-1] + r["period"] + T_SWITCH + 2 * r["period"]
     return init, ranges
 
 
-def deck(init, ranges):
+def deck(init, ranges, max_step):
     full, lv = ranges["full"], ranges["lv"]
     t_ramp = full["rises"][-1] + full["period"] + 2.0             # CLK low, last RD sampled
     t_lv_pin = t_ramp + T_SWITCH / 2
@@ -122,7 +135,7 @@ def deck(init, ranges):
     def level(t, bit):
         return supply(t) if bit else "0"
 
-    signals = {name: [] for name in ["clk", "rst_n", "we", "re", "lv"] + [f"wa{i}" for i in range(4)]
+    signals = {name: [(0.0, "0")] for name in ["clk", "rst_n", "we", "re", "lv"] + [f"wa{i}" for i in range(4)]
                + [f"ra{i}" for i in range(4)] + [f"wd{b}" for b in range(BITS)]}
 
     def drive(name, t, bit):
@@ -135,9 +148,7 @@ def deck(init, ranges):
         bits |= {f"wa{i}": (c["wa"] >> i) & 1 for i in range(4)} | {f"ra{i}": (c["ra"] >> i) & 1 for i in range(4)}
         return bits | {f"wd{b}": (c["wd"] >> b) & 1 for b in range(BITS)}
 
-    for name in signals:
-        signals[name].append((0.0, "0"))
-    # Reset: RST_N low from the start, released with CLK low before the first edge.
+    # reset low from the start, released with CLK low before the first edge
     signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, "vdd")]
     for r in (full, lv):
         first = r["rises"][0] - r["period"] / 2
@@ -147,63 +158,98 @@ def deck(init, ranges):
                 drive(name, change, bit)
             drive("clk", rise - EDGE / 2, 1)
             drive("clk", rise + r["period"] / 2 - EDGE / 2, 0)
-        for name in inputs(r["cycles"][0]):     # park the inputs low after the pass
+        for name in inputs(r["cycles"][0]):
             drive(name, r["rises"][-1] + r["hold"], 0)
         if r is full:
-            # CLK stopped low: the supply ramps (RST_N follows it), then LV rises (LV is static).
+            # CLK stopped low: the supply ramps (RST_N follows it), then LV rises
             signals["rst_n"] += [(t_ramp, "vdd"), (t_ramp + T_SWITCH / 4, "vdd_lv")]
             signals["lv"] += [(t_lv_pin, "0"), (t_lv_pin + EDGE, "vdd_lv")]
 
+    # trip instrument: a slow RBL ramp into a spare sense inverter in each range
+    trip = [(0.0, "0.3"), (full["rises"][1], "0.3"), (full["rises"][-2], "vdd"),
+            (full["rises"][-2] + 1.0, "0.3"), (lv["rises"][1], "0.3"), (lv["rises"][-2], "vdd_lv")]
+
+    ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})"
     lines = [
         "Finro bench macro: the whole macro writes and reads its pattern in both supply ranges",
-        "* GENERATED by benches/macro_gen.py: do not edit; rerun it (make benches).",
-        "* The pattern and its timing are described there. Full range from {vdd} (LV = 0,",
-        "* 100 MHz), then the low-voltage range from {vdd_lv} (LV = 1, 40 MHz), in one transient.",
-        "* Bench drivers and loads have their own supply VB; the macro's VDD is measured alone.",
-        "* Inputs: PWL sources with 100 ps edges through kit buffers; each RD pin drives a kit",
-        "* inverter and 10 fF. finro.macro (post) reads macro.raw and prints the figures.",
+        "* ----------------------------------------------------------------------------",
+        "* macro.sp: whole-macro pattern, both ranges (generated)",
+        "* ----------------------------------------------------------------------------",
+        "* Generated by benches/macro_gen.py (make benches): edit that script, not this deck.",
+        f"* Largest step {max_step} ns: larger ones moved glitch, capture and access by more",
+        "* than 1% against it at tt and ss (README, CI budget).",
         ".include macro/finro_macro.sp",
         ".include build/finro_ctrl.sp",
-        f"VDD vdd 0 PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})",
-        f"VB vb 0 PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})",
+        "",
+        "* supplies: the macro's VDD alone, and the bench's drivers and loads",
+        f"VDD vdd 0 {ramp}",
+        f"VB  vb  0 {ramp}",
+        "",
+        "* inputs through kit buffers",
     ]
     pins = {"clk": "CLK", "rst_n": "RST_N", "we": "WE", "re": "RE", "lv": "LV"}
-    pins |= {f"wa{i}": f"WA{i}" for i in range(4)} | {f"ra{i}": f"RA{i}" for i in range(4)} | {f"wd{b}": f"WD{b}" for b in range(BITS)}
     for name, points in signals.items():
         lines.append(f"V{name} s_{name} 0 {pwl(points)}")
         lines.append(f"Xb_{name} s_{name} 0 0 vb vb p_{name} sky130_fd_sc_hd__buf_2")
     macro_pins = ["p_clk", "p_rst_n", "p_we", *[f"p_wa{i}" for i in range(4)], *[f"p_wd{b}" for b in range(BITS)], "p_re",
                   *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
-    lines.append("Xm " + " ".join(macro_pins) + " finro_macro")
+    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* RD loads: a kit inverter and 10 fF"]
     for b in range(BITS):
         lines.append(f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1")
         lines.append(f"Cld{b} rd{b} 0 10f")
-    lines.append("* Every cell starts from a set state: the initial words, fixed seed.")
+    lines += ["", "* trip instrument: a spare sense inverter on the bench supply; its input",
+              "* ramps through RBL's range in each range, slowly enough to be a DC sweep",
+              f"Vtrip trip_in 0 {pwl(trip)}", "Xtrip trip_in trip_so vb 0 finro_sense"]
+
+    lines += ["", "* set states: the initial words, fixed seed; the storage nets of the",
+              "* column have no dot, so the same names reach the extracted column"]
+    terms = []
     for row in range(ROWS):
         for b in range(BITS):
             q = (init[row] >> b) & 1
-            lines.append(f".ic v(xm.xcol{b}.xc{row}.q)={{{'vdd' if q else '0'}}} v(xm.xcol{b}.xc{row}.qb)={{{'0' if q else 'vdd'}}}")
-    saves = ["v(p_clk)", "v(vdd)", "i(VDD)", "v(xm.wen)", "v(xm.ren)", "v(xm.pre_b)", "v(xm.xctrl.rdg)"]
+            lines.append(f".ic v(xm.xcol{b}.q{row})={{{'vdd' if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else 'vdd'}}}")
+            hi, lo = (f"xm.xcol{b}.q{row}", f"xm.xcol{b}.qb{row}") if q else (f"xm.xcol{b}.qb{row}", f"xm.xcol{b}.q{row}")
+            terms.append(f"(v({hi})>v(hv)?1:0)*(v({lo})<v(hv)?1:0)")
+    lines += ["", "* state count: cells holding their set state (bench instrument, no load)",
+              "Ehalf hv 0 vdd 0 0.5"]
+    for b in range(BITS):
+        column = terms[b::BITS]
+        lines.append(f"Bset{b} set{b} 0 V=" + "+".join(column[:4]))
+        for i in range(4, ROWS, 4):
+            lines.append("+ +" + "+".join(column[i:i + 4]))
+    lines.append("Bset set 0 V=" + "+".join(f"v(set{b})" for b in range(BITS)))
+
+    saves = ["v(p_clk)", "v(vdd)", "i(VDD)", "v(set)", "v(trip_in)", "v(trip_so)",
+             "v(xm.wen)", "v(xm.ren)", "v(xm.pre_b)", "v(xm.xctrl.rdg)"]
     saves += [f"v(rd{b})" for b in range(BITS)] + [f"v(xm.so{b})" for b in range(BITS)]
+    saves += [f"v(xm.rbl{b})" for b in range(BITS)]
+    for b in TRACED_COLUMNS:
+        saves += [f"v(xm.wbl{b})", f"v(xm.wblb{b})"]
+        saves += [f"v(xm.xcol{b}.q{row})" for row in range(ROWS)] + [f"v(xm.xcol{b}.qb{row})" for row in range(ROWS)]
     saves += [f"v(xm.wwl{r})" for r in range(ROWS)] + [f"v(xm.rwl{r})" for r in range(ROWS)]
-    lines.append(".save " + " ".join(saves))
-    lines.append(f".tran 0.2n {t_end:.4f}n uic")
-    lines += [".control", "set filetype=binary", "run", "rusage all", "write macro.raw", ".endc", ".end"]
+    lines += ["", ".save " + " ".join(saves),
+              f".tran 0.2n {t_end:.4f}n 0 {max_step}n uic",
+              ".control", "set filetype=binary", "run", "rusage all", "write macro.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", t_ramp, t_end
 
 
 def main():
+    parser = argparse.ArgumentParser(description="write bench macro and its expected words")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="largest transient step, ns")
+    parser.add_argument("--out", type=Path, default=HERE, help="folder for macro.sp and macro_pattern.json")
+    args = parser.parse_args()
     init, ranges = schedule()
-    text, t_ramp, t_end = deck(init, ranges)
-    (HERE / "macro.sp").write_text(text)
+    text, t_ramp, t_end = deck(init, ranges, args.max_step)
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "macro.sp").write_text(text)
     expectations = {
         "generated_by": "benches/macro_gen.py",
         "bits": BITS, "rows": ROWS, "late_cycles": sorted(LATE), "idd_cycles": list(IDD_CYCLES),
-        "init": init, "t_switch_ns": t_ramp, "t_end_ns": t_end,
+        "traced_columns": list(TRACED_COLUMNS), "init": init, "t_switch_ns": t_ramp, "t_end_ns": t_end,
         "ranges": {name: {key: r[key] for key in ("supply", "lv", "period", "setup", "hold", "rises", "cycles")}
                    for name, r in ranges.items()},
     }
-    (HERE / "macro_pattern.json").write_text(json.dumps(expectations, indent=1) + "\n")
+    (args.out / "macro_pattern.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 
 if __name__ == "__main__":

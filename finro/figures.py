@@ -1,5 +1,6 @@
-"""Printing a bench's figures as the lines 'name = number' that signoff reads."""
-
+# ----------------------------------------------------------------------------
+# figures.py: prints figures as signoff reads them
+# ----------------------------------------------------------------------------
 
 def emit(compute, errors):
     """Print the figures that compute() returns; on one of errors print 'Error: ...' and return 1."""

@@ -1,26 +1,6 @@
-"""Figures of bench macro: the whole macro's errors, read access, current, glitches and capture.
-
-Reads macro.raw (the transient of benches/macro.sp) and benches/macro_pattern.json (the
-cycles, their times and the words each read must return, both written by
-benches/macro_gen.py). For each range, full and lv (architecture, Interface and timing):
-
-  errors_R, checked_R    RD bits that differ from the word expected (or lie between 20% and
-                         80% of the supply), of all bits read, sampled 10% of a period
-                         before the next rising edge
-  access_R_ns, access_R_checked
-                         CLK rising through VDD/2 at the pin to RD's last crossing of VDD/2
-                         toward its sampled value within the cycle, worst of every bit that
-                         crosses in a read cycle
-  glitch_R_mv, glitch_R_checked
-                         the highest unselected wordline of each cycle (write and read ports),
-                         over whole cycles
-  capture_R_ps, capture_R_checked
-                         the least time from the RD latch gate (rdg) falling through VDD/2 to
-                         an SO moving by 10% of the supply, after each read cycle's CLK fall
-                         (design review R3); negative where SO moved first
-  idd_ma, idd_cycles     (full range) average current into the macro's VDD over whole steady
-                         cycles of one read and one write on the checkerboard
-"""
+# ----------------------------------------------------------------------------
+# macro.py: figures of the whole-macro bench
+# ----------------------------------------------------------------------------
 
 import json
 import sys
@@ -29,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .figures import emit
-from .wave import WaveError, average, crossings, read_raw, value_at
+from .wave import WaveError, average, crossings, read_raw, value_at, window
 
 NS = 1e-9
 
@@ -44,15 +24,30 @@ def _need(waves, name):
     return waves[name]
 
 
+def trip_point(waves, r):
+    """RBL level at which the spare sense inverter's output falls through half the supply."""
+    t = waves["time"]
+    start, stop = r["rises"][0] * NS, r["rises"][-1] * NS
+    vdd = _supply(waves, (start + stop) / 2)
+    so = _need(waves, "v(trip_so)")
+    cross = crossings(t, so, vdd / 2, -1, start, stop)
+    if len(cross) != 1:
+        raise WaveError(f"the trip instrument's output crosses half the supply {len(cross)} times, not once")
+    return value_at(t, _need(waves, "v(trip_in)"), cross[0])
+
+
 def figures(waves, plan):
     t = _need(waves, "time")
     bits, rows = plan["bits"], plan["rows"]
+    mask = (1 << bits) - 1
     clk, rdg = _need(waves, "v(p_clk)"), _need(waves, "v(xm.xctrl.rdg)")
-    out = {}
+    out = {"cells_set": round(value_at(t, _need(waves, "v(set)"), 2 * NS)), "cells_checked": bits * rows}
     for name, r in plan["ranges"].items():
         period = r["period"] * NS
+        trip = trip_point(waves, r)
         errors = checked = 0
-        access, glitch, capture = [], [], []
+        access, glitch, capture, margin, precharge = [], [], [], [], []
+        kinds = {"equal": ([], []), "oppose": ([], [])}
         for k, (c, rise_ns) in enumerate(zip(r["cycles"], r["rises"])):
             rise, vdd = rise_ns * NS, _supply(waves, rise_ns * NS)
             half = vdd / 2
@@ -61,7 +56,7 @@ def figures(waves, plan):
             if len(pin_rise) != 1 or len(pin_fall) != 1:
                 raise WaveError(f"{name} cycle {k}: CLK at the pin does not rise and fall once")
             t_clk, t_fall, t_next = pin_rise[0], pin_fall[0], rise + period
-            # Unselected wordlines over the whole cycle.
+            # unselected wordlines over the whole cycle
             for port, on, selected in (("wwl", c["we"], c["wa"]), ("rwl", c["re"], c["ra"])):
                 for row in range(rows):
                     if on and row == selected:
@@ -69,8 +64,17 @@ def figures(waves, plan):
                     v = _need(waves, f"v(xm.{port}{row})")
                     inside = (t >= rise) & (t < t_next)
                     glitch.append(float(v[inside].max()) if inside.any() else value_at(t, v, rise))
+            # precharge reached at the rising edge, after the first cycle
+            if k:
+                precharge += [value_at(t, _need(waves, f"v(xm.rbl{bit})"), t_clk) / vdd for bit in range(bits)]
             if not c["re"]:
                 continue
+            kind = None
+            if c["we"]:
+                kind = "equal" if c["wd"] == c["expect"] else "oppose" if c["wd"] == ~c["expect"] & mask else None
+            gate = crossings(t, rdg, half, -1, t_fall - period / 4, t_next)
+            if len(gate) != 1:
+                raise WaveError(f"{name} cycle {k}: the RD latch gate does not fall once after CLK falls")
             sample = t_next - 0.1 * period
             for bit in range(bits):
                 v = _need(waves, f"v(rd{bit})")
@@ -82,22 +86,37 @@ def figures(waves, plan):
                 cross = crossings(t, v, half, +1 if want else -1, t_clk, sample)
                 if len(cross):
                     access.append(cross[-1] - t_clk)
-            # Capture: RD latch gate falling against the first SO to move after CLK fall.
-            gate = crossings(t, rdg, half, -1, t_fall - period / 4, t_next)
-            if len(gate) != 1:
-                raise WaveError(f"{name} cycle {k}: the RD latch gate does not fall once after CLK falls")
+                    if kind:
+                        kinds[kind][0].append(cross[-1] - t_clk)
+                if want:
+                    # a read one: RBL must stay above the trip point until the latch closes
+                    tt, vv = window(t, _need(waves, f"v(xm.rbl{bit})"), t_clk, gate[0])
+                    margin.append(vv.min() - trip)
+                    if kind:
+                        kinds[kind][1].append(vv.min() - trip)
+            # capture: RD latch gate falling against the first SO to move after CLK fall
             for bit in range(bits):
                 so = _need(waves, f"v(xm.so{bit})")
                 start = value_at(t, so, t_fall)
                 moved = crossings(t, so, start - 0.1 * vdd if start > half else start + 0.1 * vdd, 0, t_fall, t_next)
                 if len(moved):
                     capture.append(moved[0] - gate[0])
-        if not checked or not access or not capture:
-            raise WaveError(f"{name}: nothing was compared (reads {checked}, access {len(access)}, capture {len(capture)})")
+        if not checked or not access or not capture or not margin or not precharge:
+            raise WaveError(f"{name}: nothing was compared (reads {checked}, access {len(access)}, "
+                            f"capture {len(capture)}, read ones {len(margin)}, precharges {len(precharge)})")
         out |= {f"errors_{name}": errors, f"checked_{name}": checked,
                 f"access_{name}_ns": max(access) / NS, f"access_{name}_checked": len(access),
                 f"glitch_{name}_mv": 1000 * max(glitch), f"glitch_{name}_checked": len(glitch),
-                f"capture_{name}_ps": min(capture) / 1e-12, f"capture_{name}_checked": len(capture)}
+                f"capture_{name}_ps": min(capture) / 1e-12, f"capture_{name}_checked": len(capture),
+                f"trip_{name}_v": trip,
+                f"rbl_margin_{name}_mv": 1000 * min(margin), f"rbl_margin_{name}_checked": len(margin),
+                f"precharge_{name}_pct": 100 * min(precharge), f"precharge_{name}_checked": len(precharge)}
+        for kind, (times, margins) in kinds.items():
+            if not margins:
+                raise WaveError(f"{name}: no read one with write data {kind} to the word read")
+            out |= {f"rbl_margin_{name}_{kind}_mv": 1000 * min(margins), f"reads_{name}_{kind}": len(margins)}
+            if times:
+                out[f"access_{name}_{kind}_ns"] = max(times) / NS
     full = plan["ranges"]["full"]
     cycles = plan["idd_cycles"]
     start, stop = full["rises"][cycles[0]] * NS, full["rises"][cycles[-1] + 1] * NS

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# snm.py: hold noise margin and retention of the cell
+# ----------------------------------------------------------------------------
 """Hold static noise margin of the Finro bit cell from ngspice transfer curves.
 
 The cell's two inverters are swept one at a time with the loop broken (benches snm and

@@ -1,4 +1,6 @@
-"""Waveforms from ngspice: a binary raw file's vectors, and the crossings benches measure."""
+# ----------------------------------------------------------------------------
+# wave.py: ngspice raw files and waveform crossings
+# ----------------------------------------------------------------------------
 
 from pathlib import Path
 

@@ -1,18 +1,20 @@
-* finro_macro: the Finro macro, 16 words x 16 bits, one write and one read port.
-* Wiring only (architecture, Blocks: Top): the logic, two row decoders, 16 write drivers,
-* 16 columns, and the wire-load estimates of macro/wires.sp for what is not drawn yet.
-* Benches .include this file and the logic's netlist (build/finro_ctrl.sp, made by `make`).
-* Internal nets kept for probes: wwlR rwlR (wordlines), wblB wblbB rblB soB (column B),
-* wa_lN ra_lN we_l re_l wd_qB wen ren pre_b.
+* ----------------------------------------------------------------------------
+* finro_macro: 16 x 16 register file, wiring only
+* ----------------------------------------------------------------------------
+* The drawn column carries its own bitlines and its segments of every wordline
+* and of PRE_B, so only the pin wires keep estimated loads here.
 .include wires.sp
 .include ../cells/finro_column.sp
 .subckt finro_macro CLK RST_N WE WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 RE RA0 RA1 RA2 RA3 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 LV VDD VSS
-* Logic: latches, WD flops, RD latches, WEN, REN and PRE_B off one clock root.
+
+* logic
 Xctrl CLK RST_N WE WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 RE RA0 RA1 RA2 RA3 so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15 wa_l0 wa_l1 wa_l2 wa_l3 we_l ra_l0 ra_l1 ra_l2 ra_l3 re_l wd_q0 wd_q1 wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q10 wd_q11 wd_q12 wd_q13 wd_q14 wd_q15 wen ren pre_b RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 VDD VSS finro_ctrl
-* Row decoders: the write port on the latched write address and WEN, the read port on RA and REN.
+
+* row decoders: write port on WA_L and WEN, read port on RA_L and REN
 Xwdec wa_l0 wa_l1 wa_l2 wa_l3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 VDD VSS finro_dec
 Xrdec ra_l0 ra_l1 ra_l2 ra_l3 ren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 VDD VSS finro_dec
-* Write drivers: WBL = WD_Q, WBLB = not WD_Q, driven all the time.
+
+* write drivers
 Xwd0 wd_q0 wbl0 wblb0 VDD VSS finro_wdrv
 Xwd1 wd_q1 wbl1 wblb1 VDD VSS finro_wdrv
 Xwd2 wd_q2 wbl2 wblb2 VDD VSS finro_wdrv
@@ -29,7 +31,8 @@ Xwd12 wd_q12 wbl12 wblb12 VDD VSS finro_wdrv
 Xwd13 wd_q13 wbl13 wblb13 VDD VSS finro_wdrv
 Xwd14 wd_q14 wbl14 wblb14 VDD VSS finro_wdrv
 Xwd15 wd_q15 wbl15 wblb15 VDD VSS finro_wdrv
-* Columns: 16 cells, precharge, two-leg keeper and sense each.
+
+* columns
 Xcol0 wbl0 wblb0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl0 so0 VDD VSS finro_column
 Xcol1 wbl1 wblb1 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl1 so1 VDD VSS finro_column
 Xcol2 wbl2 wblb2 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl2 so2 VDD VSS finro_column
@@ -46,56 +49,8 @@ Xcol12 wbl12 wblb12 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl1
 Xcol13 wbl13 wblb13 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl13 so13 VDD VSS finro_column
 Xcol14 wbl14 wblb14 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl14 so14 VDD VSS finro_column
 Xcol15 wbl15 wblb15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl15 so15 VDD VSS finro_column
-* Wire-load estimates (architecture, Budgets): bitlines, wordlines, PRE_B and pin wires.
-Xwlc0 rbl0 wbl0 wblb0 VSS finro_wload_col
-Xwlc1 rbl1 wbl1 wblb1 VSS finro_wload_col
-Xwlc2 rbl2 wbl2 wblb2 VSS finro_wload_col
-Xwlc3 rbl3 wbl3 wblb3 VSS finro_wload_col
-Xwlc4 rbl4 wbl4 wblb4 VSS finro_wload_col
-Xwlc5 rbl5 wbl5 wblb5 VSS finro_wload_col
-Xwlc6 rbl6 wbl6 wblb6 VSS finro_wload_col
-Xwlc7 rbl7 wbl7 wblb7 VSS finro_wload_col
-Xwlc8 rbl8 wbl8 wblb8 VSS finro_wload_col
-Xwlc9 rbl9 wbl9 wblb9 VSS finro_wload_col
-Xwlc10 rbl10 wbl10 wblb10 VSS finro_wload_col
-Xwlc11 rbl11 wbl11 wblb11 VSS finro_wload_col
-Xwlc12 rbl12 wbl12 wblb12 VSS finro_wload_col
-Xwlc13 rbl13 wbl13 wblb13 VSS finro_wload_col
-Xwlc14 rbl14 wbl14 wblb14 VSS finro_wload_col
-Xwlc15 rbl15 wbl15 wblb15 VSS finro_wload_col
-Xwlw0 wwl0 VSS finro_wload_wl
-Xwlr0 rwl0 VSS finro_wload_wl
-Xwlw1 wwl1 VSS finro_wload_wl
-Xwlr1 rwl1 VSS finro_wload_wl
-Xwlw2 wwl2 VSS finro_wload_wl
-Xwlr2 rwl2 VSS finro_wload_wl
-Xwlw3 wwl3 VSS finro_wload_wl
-Xwlr3 rwl3 VSS finro_wload_wl
-Xwlw4 wwl4 VSS finro_wload_wl
-Xwlr4 rwl4 VSS finro_wload_wl
-Xwlw5 wwl5 VSS finro_wload_wl
-Xwlr5 rwl5 VSS finro_wload_wl
-Xwlw6 wwl6 VSS finro_wload_wl
-Xwlr6 rwl6 VSS finro_wload_wl
-Xwlw7 wwl7 VSS finro_wload_wl
-Xwlr7 rwl7 VSS finro_wload_wl
-Xwlw8 wwl8 VSS finro_wload_wl
-Xwlr8 rwl8 VSS finro_wload_wl
-Xwlw9 wwl9 VSS finro_wload_wl
-Xwlr9 rwl9 VSS finro_wload_wl
-Xwlw10 wwl10 VSS finro_wload_wl
-Xwlr10 rwl10 VSS finro_wload_wl
-Xwlw11 wwl11 VSS finro_wload_wl
-Xwlr11 rwl11 VSS finro_wload_wl
-Xwlw12 wwl12 VSS finro_wload_wl
-Xwlr12 rwl12 VSS finro_wload_wl
-Xwlw13 wwl13 VSS finro_wload_wl
-Xwlr13 rwl13 VSS finro_wload_wl
-Xwlw14 wwl14 VSS finro_wload_wl
-Xwlr14 rwl14 VSS finro_wload_wl
-Xwlw15 wwl15 VSS finro_wload_wl
-Xwlr15 rwl15 VSS finro_wload_wl
-Xwlp pre_b VSS finro_wload_preb
+
+* pin wires
 Xpin_CLK CLK VSS finro_wload_pin
 Xpin_RST_N RST_N VSS finro_wload_pin
 Xpin_WE WE VSS finro_wload_pin

@@ -1,5 +1,6 @@
-"""Tests of finro.macro and finro.wave on synthetic waveforms with known answers."""
-
+# ----------------------------------------------------------------------------
+# test_macro.py: macro figures on synthetic waveforms
+# ----------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -25,15 +26,25 @@ def write_raw(path, vectors):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
-def plan(expect_words):
-    """Two 10 ns cycles of a 2-row, 2-bit macro; both read row 1 and write row 0."""
-    cycles = [{"we": 1, "wa": 0, "wd": 0, "re": 1, "ra": 1, "expect": word} for word in expect_words]
+def plan(expect_words, written=(0b01, 0b01)):
+    """Two 10 ns cycles of a 2-row, 2-bit macro; both read row 1 and write 01 into row 0,
+    so the first cycle's write data equals the word read and the second's opposes it."""
+    cycles = [{"we": 1, "wa": 0, "wd": wd, "re": 1, "ra": 1, "expect": word} for word, wd in zip(expect_words, written)]
     return {"bits": 2, "rows": 2, "idd_cycles": [0], "ranges": {"full": {"period": 10.0, "rises": [1.0, 11.0], "cycles": cycles}}}
 
 
-def waves(glitches=(0.12, 0.05)):
+def waves(glitches=(0.12, 0.05), dips=(0.8, 0.9)):
     t = np.linspace(0, 21 * NS, 21001)
-    w = {"time": t, "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -0.2e-3)}
+    w = {"time": t, "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -0.2e-3), "v(set)": np.full_like(t, 4.0)}
+    # trip instrument: the input ramps 0 to 1 V over 1-11 ns and the output falls
+    # through 0.5 V where the input is 0.6 V
+    w["v(trip_in)"] = ramp(t, [(0, 0), (1, 0), (11, 1), (21, 1)])
+    w["v(trip_so)"] = np.clip((0.62 - w["v(trip_in)"]) / 0.04, 0, 1)
+    # RBL0 holds a read one in cycle 0 (dips to dips[0] at 3 ns) and discharges in cycle 1;
+    # RBL1 discharges in cycle 0, is 0.97 V at the next edge, and holds a one in cycle 1
+    w["v(xm.rbl0)"] = ramp(t, [(0, 1), (2.5, 1), (3, dips[0]), (3.5, 1), (11.5, 1), (12, 0), (16.5, 0), (18, 1), (21, 1)])
+    w["v(xm.rbl1)"] = ramp(t, [(0, 1), (1.5, 1), (2, 0), (6.5, 0), (7, 0.97), (11.2, 0.97), (11.5, 1), (13, dips[1]),
+                                (14, 1), (21, 1)])
     w["v(p_clk)"] = ramp(t, [(0, 0), (0.95, 0), (1.05, 1), (5.95, 1), (6.05, 0), (10.95, 0), (11.05, 1), (15.95, 1), (16.05, 0), (21, 0)])
     w["v(xm.xctrl.rdg)"] = ramp(t, [(0, 0), (1.2, 0), (1.3, 1), (6.2, 1), (6.3, 0), (11.2, 0), (11.3, 1), (16.2, 1), (16.3, 0), (21, 0)])
     # Cycle 0 reads 01 (bit 0 = 1, bit 1 = 0); cycle 1 reads 10.
@@ -61,6 +72,33 @@ def test_known_answers():
     assert got["glitch_full_mv"] == pytest.approx(120, abs=1)
     assert got["capture_full_ps"] == pytest.approx(290, abs=5)     # 6.54 ns - 6.25 ns
     assert got["idd_ma"] == pytest.approx(0.2, rel=1e-6)
+    assert got["cells_set"] == 4 and got["cells_checked"] == 4
+    assert got["trip_full_v"] == pytest.approx(0.6, abs=1e-3)
+    assert got["rbl_margin_full_mv"] == pytest.approx(200, abs=1)        # 0.8 V dip less 0.6 V trip
+    assert got["rbl_margin_full_checked"] == 2
+    assert got["precharge_full_pct"] == pytest.approx(97, abs=0.1)       # RBL1 at the second edge
+    assert got["rbl_margin_full_equal_mv"] == pytest.approx(200, abs=1)
+    assert got["rbl_margin_full_oppose_mv"] == pytest.approx(300, abs=1)
+    assert got["access_full_oppose_ns"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_lowest_read_one_in_either_order():
+    got = macro.figures(waves(dips=(0.9, 0.8)), plan([0b01, 0b10]))
+    assert got["rbl_margin_full_mv"] == pytest.approx(200, abs=1)
+    assert got["rbl_margin_full_equal_mv"] == pytest.approx(300, abs=1)
+
+
+def test_trip_instrument_that_never_trips_fails():
+    w = waves()
+    w["v(trip_so)"] = np.ones_like(w["time"])
+    with pytest.raises(wave.WaveError):
+        macro.figures(w, plan([0b01, 0b10]))
+
+
+def test_no_opposing_read_fails():
+    p = plan([0b01, 0b01])
+    with pytest.raises(wave.WaveError):
+        macro.figures(waves(), p)
 
 
 def test_worst_glitch_in_either_order():
@@ -68,7 +106,7 @@ def test_worst_glitch_in_either_order():
 
 
 def test_wrong_word_counts_errors():
-    got = macro.figures(waves(), plan([0b10, 0b10]))
+    got = macro.figures(waves(), plan([0b10, 0b10], written=(0b10, 0b01)))
     assert got["errors_full"] == 2 and got["checked_full"] == 4
 
 
