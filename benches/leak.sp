@@ -1,13 +1,9 @@
-Finro standby leakage per bit: one cell in each data state, idle levels, settled
-* Two copies of finro_cell, each with its own sources: WWL = RWL = 0; RBL held at VDD
-* (precharged); WBL = D and WBLB = not D from the write driver's idle levels. Cell A
-* stores 1 (Q = 1), cell B stores 0 (Q = 0, its read stack's lower device on, the state
-* that leaks into RBL). Each cell starts from its state (.ic) and runs 200 ns; currents
-* are averaged over the last 50 ns. A cell's current is all that the sources at VDD
-* deliver into it: the cell supply, RBL and the high write bitline.
-*   per_bit_na = the larger of the two cells' currents, in nA.
-*   states = cells still holding their data at the end (2), the check that both states
-*   were compared.
+Finro bench leak: standby leakage per bit
+* ----------------------------------------------------------------------------
+* leak.sp: standby leakage of one cell, both states
+* ----------------------------------------------------------------------------
+* A cell's current is all that the sources at VDD deliver into it: the cell supply,
+* RBL and the high write bitline, averaged over the last 50 ns of a settled run.
 
 * cell A: D = 1
 VddA vddA 0 {vdd}

@@ -1,7 +1,10 @@
-Finro bench retention: the supply at which the cell's smaller hold lobe closes
-* The sweeps of bench snm (one data state, D = 0: WBL = 0, WBLB = VDD, WWL = RWL = 0,
-* RBL at VDD) repeated from 0.80 V down to 50 mV in 25 mV steps, on the same instance.
-* finro.snm (post) interpolates the supply at which the smaller lobe reaches zero, vret_mv.
+Finro bench retention: the supply at which the smaller hold lobe closes
+* ----------------------------------------------------------------------------
+* retention.sp: supply at which the hold lobe closes
+* ----------------------------------------------------------------------------
+* The sweeps of bench snm for D = 0, from 0.80 V down to 50 mV in 25 mV steps;
+* finro.snm interpolates the supply at which the smaller lobe reaches zero.
+
 Xc wbl wblb 0 0 vdd q qb vdd 0 finro_cell
 VDD vdd 0 {vdd}
 Vwbl wbl 0 0

@@ -1,9 +1,10 @@
-Finro bench snm: hold static noise margin of one bit cell, loop broken on the same instance
-* Bias of a cell in hold (architecture, Blocks): WWL = RWL = 0, RBL precharged to VDD, the
-* write bitlines held by the write driver at D and not D. Both data states are swept.
-* Curve A: QB against Q (Q forced); curve B: Q against QB (QB forced), on the same
-* instance, so a mismatch sample is one cell. finro.snm (post) finds the largest square
-* in each lobe and prints the smaller, hold_mv, and the loop gain at the trip point.
+Finro bench snm: hold static noise margin of one bit cell
+* ----------------------------------------------------------------------------
+* snm.sp: hold noise margin, loop broken on one cell
+* ----------------------------------------------------------------------------
+* Curves A (QB against Q) and B (Q against QB) come from the same instance, so a
+* mismatch sample is one cell; finro.snm reads them.
+
 Xc wbl wblb 0 0 vdd q qb vdd 0 finro_cell
 VDD vdd 0 {vdd}
 Vwbl wbl 0 0

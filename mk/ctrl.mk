@@ -1,6 +1,6 @@
-# Finro logic: synthesis onto sky130_fd_sc_hd, its SPICE netlist, and the RTL bench.
-# Included from the top Makefile; run from the project root.
-
+# ----------------------------------------------------------------------------
+# mk/ctrl.mk: the logic's synthesis, netlist and RTL testbench
+# ----------------------------------------------------------------------------
 CTRL_KIT     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL_SPICE   := $(CTRL_KIT)/spice/sky130_fd_sc_hd.spice
 CTRL_KIT_V   := $(CTRL_KIT)/verilog

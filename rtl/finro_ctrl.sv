@@ -1,29 +1,16 @@
-// Finro control logic: address and enable latches, write-data flops, read-data latches,
-// and the three timing signals of the core (WEN, REN, PRE_B), all off one clock root.
-// Architecture, "Interface and timing" and the Logic row of "Blocks"; design review R3, R4,
-// R8, R11.
+// ----------------------------------------------------------------------------
+// finro_ctrl.sv: latches, flops and timing signals of the core
+// ----------------------------------------------------------------------------
+// The cells that set the core's timing (clock root, enable gates, latch-gate and
+// precharge interlocks, the delay cell) are kit cells named here, so that synthesis and
+// the flow keep their structure and drive. The latches are kit latches with a clear,
+// because Yosys folds the clear of an inferred latch into its gate and data.
 //
-// The cells that set the timing (clock root, enable gates, latch-gate interlock, precharge
-// interlock and its delay) are kit cells instantiated by name, so that synthesis and the
-// flow's buffer removal keep their structure and their drive, and the latches are kit
-// latches with a clear; the write-data flops and the SO inverters are inferred.
-//
-// Interlocks:
-// - Address and enable latches are transparent while lg_n = CLK | WEN | REN is low
-//   (kit latch with an active-low gate). At CLK fall they reopen only after both decoder
-//   enables have fallen, so a new address never reaches a decoder's final gate while its
-//   EN is high (R4: no unselected wordline pulse at CLK fall). The loop latch Q -> WEN ->
-//   lg_n -> latch gate is false: while CLK is high lg_n is 1 whatever WEN and REN are, and
-//   while CLK is low WEN = REN = 0. Static timing cuts it at the interlock gate's B and C
-//   pins; the transistor bench checks the ordering itself.
-// - PRE_B = CLK | delay(REN | RDG). It rises one gate after the clock root (precharge off
-//   before any read wordline rises) and falls only a delay cell after both REN and the RD
-//   latch gate have fallen, so the RD latches are closed before the sense output moves
-//   (R3: at least 150 ps from RDG falling to SO moving). The delayed term is causal: it
-//   cannot fall before its input has fallen, at any corner.
-//
-// RST_N (active low, asynchronous) clears every state: the address and enable latches
-// (so WEN = REN = RDG = 0), the write-data flops and the read-data latches (RD = 0) (R8).
+// The address latches reopen only after WEN and REN have fallen, so a new address never
+// reaches a decoder's final gate while its EN is high. The loop Q -> WEN -> lg_n -> latch
+// gate is false: with CLK high lg_n is 1 whatever WEN and REN are, with CLK low both are 0.
+// PRE_B falls only a delay cell after REN and the RD latch gate have fallen, so the RD
+// latches are closed before the sense output moves.
 
 module finro_ctrl (
     input  logic        CLK,
@@ -45,7 +32,7 @@ module finro_ctrl (
     output logic [15:0] RD
 );
 
-    logic clk_r;   // clock root: the only load on the CLK pin (R11)
+    logic clk_r;   // clock root: the only load on the CLK pin
     logic lg_n;    // address/enable latch gate, active low
     logic rdg;     // RD latch gate = CLK & RE_L
     logic rd_or;   // REN | RDG
@@ -68,7 +55,7 @@ module finro_ctrl (
 
     // Precharge interlock: REN | RDG, then one delay cell, then OR with the clock root:
     // RDG falling to PRE_B falling is 0.86 ns at tt 1.8 V (1.7 ns at 1.4 V), far above the
-    // 150 ps of R3 and inside the low phase with the 2 ns precharge. The output gate, size 4,
+    // 150 ps the RD latches need and inside the low phase with the 2 ns precharge. The output gate, size 4,
     // drives 16 precharge gates and the PRE_B wire (about 80 fF).
     sky130_fd_sc_hd__or2_1        u_pre_or  (.A(REN), .B(rdg), .X(rd_or));
     sky130_fd_sc_hd__dlygate4sd1_1 u_pre_dly (.A(rd_or), .X(rd_dly));

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Write the SPICE netlist of the mapped Finro logic.
-
-Reads the Yosys netlist (build/finro_ctrl_mapped.v, from scripts/synth_ctrl.tcl) and writes
-`.subckt finro_ctrl <pins> VDD VSS` with every kit cell instantiated in the port order of the
-kit's own .subckt lines (inputs, VGND VNB VPB VPWR, outputs), VPWR and VPB on VDD, VGND and
-VNB on VSS. Yosys' write_spice uses Liberty's pin order and no supplies, so it is not used.
-
-Usage: ctrl_spice.py MAPPED_V KIT_SPICE OUT_SP
-Fails on an unknown cell, an unknown or missing input pin, a constant or an unparsed line.
-"""
+# ----------------------------------------------------------------------------
+# ctrl_spice.py: SPICE netlist of the mapped logic, kit port order
+# ----------------------------------------------------------------------------
+# Generated output: build/finro_ctrl.sp. Yosys' write_spice uses Liberty's pin order and no
+# supplies, so every kit cell is written here in the port order of the kit's own .subckt
+# lines (inputs, VGND VNB VPB VPWR, outputs). An unknown cell or pin, a constant or an
+# unparsed line stops it.
 import re
 import sys
 

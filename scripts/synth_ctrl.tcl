@@ -1,10 +1,8 @@
-# Maps rtl/finro_ctrl.sv onto sky130_fd_sc_hd (tt 25 C 1.80 V Liberty) and writes the mapped
-# Verilog. Run from the project root: yosys -c scripts/synth_ctrl.tcl
-# (TMPDIR=/tmp, or abc can hang). Output: build/finro_ctrl_mapped.v.
-#
-# Cells excluded as the stock flow does: DONT_USE_CELLS of the sky130hd platform, and every
-# lpflow_* cell (multi-supply cells).
-
+# ----------------------------------------------------------------------------
+# synth_ctrl.tcl: maps the logic onto sky130_fd_sc_hd
+# ----------------------------------------------------------------------------
+# Run from the project root with TMPDIR=/tmp (abc can hang otherwise). Cells the stock
+# flow excludes stay out: the platform's DONT_USE_CELLS and every lpflow_* cell.
 yosys -import
 
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -1,5 +1,6 @@
-"""Tests of finro.snm on sweeps with known answers (tests/cases/snm, made by make_cases.py)."""
-
+# ----------------------------------------------------------------------------
+# test_snm.py: noise-margin code against known answers
+# ----------------------------------------------------------------------------
 from pathlib import Path
 
 import numpy as np

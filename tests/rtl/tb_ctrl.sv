@@ -1,8 +1,8 @@
-// Self-checking RTL bench of finro_ctrl (Icarus). The kit cells that the RTL instantiates come
-// from the kit's functional models. A small behavioural core around the logic (16 words,
-// write on WEN, sense output on REN after precharge) closes the loop, so that a write/read
-// sequence checks the enables, the latches and the RD path together.
-// Prints "N passed, N failed" and "unknown_outputs = N"; exits non-zero on any failure.
+// ----------------------------------------------------------------------------
+// tb_ctrl.sv: self-checking RTL testbench of finro_ctrl
+// ----------------------------------------------------------------------------
+// A small behavioural core (16 words, write on WEN, sense output on REN after precharge)
+// closes the loop around the logic, so one sequence exercises enables, latches and RD.
 `timescale 1ns / 1ps
 
 module tb_ctrl;

@@ -1,8 +1,8 @@
-"""Writes the SNM test cases in this folder (generated files; rerun after a change).
-
-Each case is a sweep pair NAME_a.txt (QB against Q) and NAME_b.txt (Q against QB), in
-the two-column form that ngspice's wrdata gives. Run: python3 tests/cases/snm/make_cases.py
-"""
+# ----------------------------------------------------------------------------
+# make_cases.py: writes the noise-margin test sweeps (generated files)
+# ----------------------------------------------------------------------------
+# Each case is a pair NAME_a.txt (QB against Q) and NAME_b.txt (Q against QB) in ngspice's
+# wrdata form; rerun after a change here.
 
 from pathlib import Path
 

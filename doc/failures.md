@@ -95,3 +95,54 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
   the pin at tt and longer at slow corners, leaving little or no hold margin.
 - Fix: datasheet input timing of 1.0 ns hold and 1.5 ns setup (full range), 2.5 ns and
   3.5 ns (low-voltage range), the setup covering decoder settling.
+
+## Bit cell: retention above 0.5 V at ss under mismatch
+- Seen: bench retention at ss, -40 C, 30 mismatch samples (schematic, `signoff sim
+  signoff/finro.toml retention --corner ss`): worst sample 520 mV against the stretch
+  limit of 500 mV, with pull-ups 0.42/0.35 um and pull-downs 0.42/0.18 um.
+- Cause: at ss and -40 C the pull-up is the weak side near retention, and the worst
+  sample's threshold mismatch closes one lobe first.
+- Attempts, same bench, corner and 30 samples (worst sample, then range):
+
+  | Attempt | Pull-up W/L (um) | Pull-down W/L (um) | Worst | Range |
+  |---|---|---|---|---|
+  | 1: longer pull-down | 0.42/0.35 | 0.42/0.25 | 518 mV | 420-518 mV |
+  | 2: wider pull-down | 0.42/0.35 | 0.64/0.18 | 494 mV | 421-494 mV |
+  | 2a: wider pull-down still | 0.42/0.35 | 0.84/0.18 | 495 mV | 422-495 mV |
+  | 2b: weaker pull-up | 0.42/0.50 | 0.64/0.18 | 525 mV | 473-525 mV |
+  | 2c: wider pull-up | 0.55/0.35 | 0.64/0.18 | 498 mV | 446-498 mV |
+  | 3: shorter pull-up | 0.42/0.25 | 0.64/0.18 | 423 mV | 348-423 mV |
+
+- Fix: attempt 3. Over all five corners and 30 samples the worst retention is 423 mV
+  (ss); the hold noise margin at 1.33 V is at least 422 mV (fnsp), the write margin at
+  snfp and 1.33 V is 430 mV at -40 C and 445 mV at 125 C, and the standby leakage at ff,
+  125 C, 1.47 V rises from 0.19 to 0.48 nA a bit (all schematic, benches retention, snm,
+  write and leak of the committed cell).
+
+## Bench hold: set states lost with the column's net names
+- Seen: `signoff sim signoff/finro.toml hold --corner ff` stopped with ".ic syntax error"
+  and measured neither row.
+- Cause: the column's storage nets became q0..q15 and qb0..qb15 (so that the flat
+  extracted column has the same names), while the bench still named xf.xc0.q.
+- Fix: the bench sets and probes xf.q0..q15 and xl.q0..q15.
+
+## Sense: comments understated its load and its delay
+- Seen: the sense's comments gave SO's load as a latch input of about 2 fF and its edge
+  as tens of ps.
+- Cause: in the logic SO drives a clkinv_1 (3.1 fF in the kit's typical Liberty), and at
+  ss the step from RBL at the trip point to SO at half the supply takes 0.12 ns (full
+  range) and 0.22 ns (low-voltage range), schematic, column characterisation decks.
+- Fix: comments corrected; the precharge times in finro_pre are the measured 0.72 ns
+  (1.62 V) and 1.33 ns (1.33 V), slow and cold, 0 V to 95%.
+
+## Macro bench: a larger transient step moved the extreme figures
+- Seen: bench macro with the largest step at 0.3, 0.5, 1.0 and 2.5 ns against 0.2 ns
+  (schematic, tt; 1.0 ns also at ss): glitch_lv -20% to -25%, capture_lv +10% to -2.4%
+  at tt, and access_full +3.3%, glitch_full +20% at ss, though the full-range access at
+  tt moved by 0.02%.
+- Cause: the glitch and capture figures are extremes of short, slow-moving events in
+  quiet stretches, where the step grows to its limit; the interpolated waveform then
+  misses or smears them.
+- Fix: none that keeps the figures within 1%; the step stays at 0.2 ns, and the pattern
+  still grew to 67 cycles, since the 0.2 ns run of 67 cycles took 1,465 s at tt against
+  1,469 s for the former 56 cycles with the wire estimates.
