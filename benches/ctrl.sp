@@ -1,46 +1,36 @@
-Finro logic: the mapped control logic at transistor level, both supply ranges
-* The Yosys netlist of finro_ctrl (build/finro_ctrl.sp, made by `make ctrl`) on kit cells.
-* One harness per range, each on its own supplies: full range at {vdd} with a 10 ns period,
-* low-voltage range at {vdd_lv} with 25 ns. Inputs from PWL sources (100 ps edges) through
-* sky130_fd_sc_hd__buf_2 drivers on their own supply; outputs loaded as in the macro.
-*
-* Cycles (k = 0..4; CLK rises at (k+0.5)*per, falls at (k+1)*per; inputs move at
-* k*per + 0.15*per, in the low phase):
-*   k   RST_N  WE WA    RE RA    WD even/odd  SO even/odd (high phase)
-*   0   0      0  0000  0  0000  0 0          0 0
-*   1   1      1  0101  0  1111  1 0          0 0
-*   2   1      0  1010  1  0011  0 1          1 0   -> RD even 0, odd 1
-*   3   1      1  1100  1  0110  1 1          0 1   -> RD even 1, odd 0
-*   4   1      0  0011  0  1001  0 0          0 0   -> RD held
-* SO moves 0.15*per after the CLK rise and returns low 0.08*per after the CLK fall (after
-* PRE_B has fallen), as a sense output would.
-*
-* Prints (full range; _lv for the low-voltage range):
-*   clk_to_wen_ns, clk_to_ren_ns, clk_to_pre_b_rise_ns, clk_to_wd_q_ns  (CLK pin 50% to output 50%)
-*   rdg_fall_to_pre_b_fall_ps, ren_fall_to_pre_b_fall_ps  (R3 interlock; least of two reads)
-*   en_fall_to_latch_open_ps  (R4 interlock: last enable falling to the latch gate opening; least of three)
-*   so_to_rd_ns  (SO rising while RDG is high to RD falling; largest of two)
-*   clk_to_rd_min_ns  (CLK rise to RD showing the precharged value: RD's hold time; least of two)
-*   ctrl_failures, ctrl_checks  (enables, latched addresses, WD_Q, RD and reset, by count)
-*   edges_measured  (delays measured positive)
-
+Finro bench ctrl: the mapped control logic on transistors, both ranges
+* ----------------------------------------------------------------------------
+* ctrl.sp: control logic timing, order and function
+* ----------------------------------------------------------------------------
 .param per_hv = 10n
 .param per_lv = 25n
 
-* Kit cells: signoff supplies them (extracted from the kit's layout where listed).
 .include build/finro_ctrl.sp
 
-* ---- one harness: DUT, drivers, loads, stimulus ----
+* ----------------------------------------------------------------------------
+* One range: logic, drivers, loads and stimulus
+* ----------------------------------------------------------------------------
 .subckt ctrl_harness vs=1.8 per=10n
 Vdut vd 0 {vs}
 Vdrv vdrv 0 {vs}
 .param t0 = {0.15*per}
 .param tr = 100p
 
-* Clock and reset
+* Cycles k = 0..4: CLK rises at (k+0.5)*per and falls at (k+1)*per, and the inputs
+* move at k*per + 0.15*per, in the low phase.
+*   k   RST_N  WE WA    RE RA    WD even/odd  SO even/odd (high phase)
+*   0   0      0  0000  0  0000  0 0          0 0
+*   1   1      1  0101  0  1111  1 0          0 0
+*   2   1      0  1010  1  0011  0 1          1 0   -> RD even 0, odd 1
+*   3   1      1  1100  1  0110  1 1          0 1   -> RD even 1, odd 0
+*   4   1      0  0011  0  1001  0 0          0 0   -> RD held
+* SO moves 0.15*per after the CLK rise and returns low 0.08*per after the CLK fall,
+* after PRE_B has fallen, as the sense output would.
+
+* clock and reset
 Vclk clk_s 0 pulse(0 {vs} {0.5*per} {tr} {tr} {0.5*per-tr} {per})
 Vrst rst_s 0 pwl(0 0 {1.2*per} 0 {1.2*per+tr} {vs})
-* Write port: WE 0 1 0 1 0; WA 0 5 10 12 3
+* write port
 Vwe we_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {2*per+t0} {vs} {2*per+t0+tr} 0
 + {3*per+t0} 0 {3*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
 Vwa0 wa0_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {2*per+t0} {vs} {2*per+t0+tr} 0
@@ -50,11 +40,11 @@ Vwa1 wa1_s 0 pwl(0 0 {2*per+t0} 0 {2*per+t0+tr} {vs} {3*per+t0} {vs} {3*per+t0+t
 Vwa2 wa2_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {2*per+t0} {vs} {2*per+t0+tr} 0
 + {3*per+t0} 0 {3*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
 Vwa3 wa3_s 0 pwl(0 0 {2*per+t0} 0 {2*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
-* WD even bits 0 1 0 1 0, odd bits 0 0 1 1 0
+* write data
 Vwda wda_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {2*per+t0} {vs} {2*per+t0+tr} 0
 + {3*per+t0} 0 {3*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
 Vwdb wdb_s 0 pwl(0 0 {2*per+t0} 0 {2*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
-* Read port: RE 0 0 1 1 0; RA 0 15 3 6 9
+* read port
 Vre re_s 0 pwl(0 0 {2*per+t0} 0 {2*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
 Vra0 ra0_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {3*per+t0} {vs} {3*per+t0+tr} 0
 + {4*per+t0} 0 {4*per+t0+tr} {vs})
@@ -63,12 +53,12 @@ Vra2 ra2_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {2*per+t0} {vs} {2*per+t0+t
 + {3*per+t0} 0 {3*per+t0+tr} {vs} {4*per+t0} {vs} {4*per+t0+tr} 0)
 Vra3 ra3_s 0 pwl(0 0 {1*per+t0} 0 {1*per+t0+tr} {vs} {2*per+t0} {vs} {2*per+t0+tr} 0
 + {4*per+t0} 0 {4*per+t0+tr} {vs})
-* Sense outputs: even bits high in k = 2, odd bits high in k = 3
+* sense outputs
 Vsoa soa_s 0 pwl(0 0 {2.65*per} 0 {2.65*per+tr} {vs} {3.08*per} {vs} {3.08*per+tr} 0)
 Vsob sob_s 0 pwl(0 0 {3.65*per} 0 {3.65*per+tr} {vs} {4.08*per} {vs} {4.08*per+tr} 0)
 
-* Drivers: one buf_2 per control and address pin; one per group of 8 bits for WD and SO
-* (8 pin loads, about 16 fF, on a size-2 buffer).
+* drivers
+* WD and SO are driven in two groups of 8 bits, one buf_2 and about 16 fF each.
 Xbclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 Xbrst rst_s 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 Xbwe we_s 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
@@ -85,7 +75,7 @@ Xbwda wda_s 0 0 vdrv vdrv wda sky130_fd_sc_hd__buf_2
 Xbwdb wdb_s 0 0 vdrv vdrv wdb sky130_fd_sc_hd__buf_2
 Xbsoa soa_s 0 0 vdrv vdrv soa sky130_fd_sc_hd__buf_2
 Xbsob sob_s 0 0 vdrv vdrv sob sky130_fd_sc_hd__buf_2
-* Pin wires, 5 fF each (architecture, wire-load estimates)
+* pin wires
 Cclk clk 0 5f
 Crst rst_n 0 5f
 
@@ -99,7 +89,7 @@ Xdut clk rst_n we wa0 wa1 wa2 wa3
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vd 0 finro_ctrl
 
-* Loads. Decoder predecode inputs: about 5 fF each.
+* loads: decoder address inputs
 Cwal0 wa_l0 0 5f
 Cwal1 wa_l1 0 5f
 Cwal2 wa_l2 0 5f
@@ -110,12 +100,12 @@ Cral1 ra_l1 0 5f
 Cral2 ra_l2 0 5f
 Cral3 ra_l3 0 5f
 Crel re_l 0 5f
-* Decoder EN inputs: EN gate plus a few gates and wire, 10 fF
+* decoder EN inputs
 Cwen wen 0 10f
 Cren ren 0 10f
-* PRE_B: 16 precharge PMOS gates plus 50 fF of wire, 80 fF
+* PRE_B: 16 precharge gates and 50 fF of wire
 Cpre pre_b 0 80f
-* Write-driver inputs, 5 fF each
+* write-driver inputs
 Cwq0 wd_q0 0 5f
 Cwq1 wd_q1 0 5f
 Cwq2 wd_q2 0 5f
@@ -132,7 +122,7 @@ Cwq12 wd_q12 0 5f
 Cwq13 wd_q13 0 5f
 Cwq14 wd_q14 0 5f
 Cwq15 wd_q15 0 5f
-* RD pins: a kit inverter (the pin's receiver) plus 10 fF of wire
+* RD pins: a kit inverter and 10 fF of wire each
 Xl0 rd0 0 0 vdrv vdrv rdl0 sky130_fd_sc_hd__inv_1
 Xl1 rd1 0 0 vdrv vdrv rdl1 sky130_fd_sc_hd__inv_1
 Xl2 rd2 0 0 vdrv vdrv rdl2 sky130_fd_sc_hd__inv_1
@@ -166,7 +156,7 @@ Crd13 rd13 0 10f
 Crd14 rd14 0 10f
 Crd15 rd15 0 10f
 
-* Observers (no load): bits high among RD even/odd, WD_Q even/odd; WA_L and RA_L as numbers.
+* observers: bits high among RD and WD_Q, and WA_L and RA_L as numbers
 Brde rde 0 v = (v(rd0)>{vs/2}) + (v(rd2)>{vs/2}) + (v(rd4)>{vs/2}) + (v(rd6)>{vs/2})
 + + (v(rd8)>{vs/2}) + (v(rd10)>{vs/2}) + (v(rd12)>{vs/2}) + (v(rd14)>{vs/2})
 Brdo rdo 0 v = (v(rd1)>{vs/2}) + (v(rd3)>{vs/2}) + (v(rd5)>{vs/2}) + (v(rd7)>{vs/2})
@@ -192,9 +182,12 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 + v(xlv.wd_q0) v(xlv.rd0) v(xlv.rd1) v(xlv.soa) v(xlv.sob) v(xlv.rst_n)
 + v(xlv.rde) v(xlv.rdo) v(xlv.wqe) v(xlv.wqo) v(xlv.wal) v(xlv.ral)
 
-* ==== full range: {vdd}, 10 ns ====
+* ----------------------------------------------------------------------------
+* Full range: {vdd}, 10 ns
+* ----------------------------------------------------------------------------
 .meas tran t_wen trig v(xhv.clk) val={vdd/2} rise=2 targ v(xhv.wen) val={vdd/2} rise=1
 .meas tran t_ren trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.ren) val={vdd/2} rise=1
+.meas tran t_ren3 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.ren) val={vdd/2} rise=2
 .meas tran t_preb trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.pre_b) val={vdd/2} rise=3
 .meas tran t_wdq trig v(xhv.clk) val={vdd/2} rise=2 targ v(xhv.wd_q0) val={vdd/2} rise=1
 .meas tran t_rp2 trig v(xhv.xdut.rdg) val={vdd/2} fall=1 targ v(xhv.pre_b) val={vdd/2} fall=3
@@ -208,7 +201,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran t_sr1 trig v(xhv.sob) val={vdd/2} rise=1 targ v(xhv.rd1) val={vdd/2} fall=1
 .meas tran t_cr2 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd0) val={vdd/2} rise=1
 .meas tran t_cr3 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd0) val={vdd/2} rise=2
-* Function: reset (k = 0, CLK high, reset low), each high phase, each end of cycle.
+* function: reset (k = 0), each high phase, each cycle end
 .meas tran c_r0w find v(xhv.wenl) at={0.9*per_hv}
 .meas tran c_r0r find v(xhv.renl) at={0.9*per_hv}
 .meas tran c_r0a find v(xhv.rde) at={0.9*per_hv}
@@ -251,6 +244,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran c_d4o find v(xhv.rdo) at={5.15*per_hv}
 .meas tran clk_to_wen_ns param='t_wen*1e9'
 .meas tran clk_to_ren_ns param='t_ren*1e9'
+.meas tran clk_rise_to_ren_rise_ps param='min(t_ren, t_ren3)*1e12'
 .meas tran clk_to_pre_b_rise_ns param='t_preb*1e9'
 .meas tran clk_to_wd_q_ns param='t_wdq*1e9'
 .meas tran rdg_fall_to_pre_b_fall_ps param='min(t_rp2,t_rp3)*1e12'
@@ -265,11 +259,14 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran c_f4 param='(abs(c_d1e-0)>0.5)+(abs(c_d1o-0)>0.5)+(abs(c_d2e-0)>0.5)+(abs(c_d2o-8)>0.5)+(abs(c_d3e-8)>0.5)+(abs(c_d3o-0)>0.5)+(abs(c_d4e-8)>0.5)+(abs(c_d4o-0)>0.5)'
 .meas tran ctrl_failures param='c_f0+c_f1+c_f2+c_f3+c_f4'
 .meas tran ctrl_checks param='40'
-.meas tran edges_measured param='(t_wen>0)+(t_ren>0)+(t_preb>0)+(t_wdq>0)+(t_rp2>0)+(t_rp3>0)+(t_np2>0)+(t_np3>0)+(t_lo1>0)+(t_lo2>0)+(t_lo3>0)+(t_sr0>0)+(t_sr1>0)+(t_cr2>0)+(t_cr3>0)'
+.meas tran edges_measured param='(t_wen>0)+(t_ren>0)+(t_ren3>0)+(t_preb>0)+(t_wdq>0)+(t_rp2>0)+(t_rp3>0)+(t_np2>0)+(t_np3>0)+(t_lo1>0)+(t_lo2>0)+(t_lo3>0)+(t_sr0>0)+(t_sr1>0)+(t_cr2>0)+(t_cr3>0)'
 
-* ==== low-voltage range: {vdd_lv}, 25 ns ====
+* ----------------------------------------------------------------------------
+* Low-voltage range: {vdd_lv}, 25 ns
+* ----------------------------------------------------------------------------
 .meas tran tl_wen trig v(xlv.clk) val={vdd_lv/2} rise=2 targ v(xlv.wen) val={vdd_lv/2} rise=1
 .meas tran tl_ren trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.ren) val={vdd_lv/2} rise=1
+.meas tran tl_ren3 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.ren) val={vdd_lv/2} rise=2
 .meas tran tl_preb trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.pre_b) val={vdd_lv/2} rise=3
 .meas tran tl_wdq trig v(xlv.clk) val={vdd_lv/2} rise=2 targ v(xlv.wd_q0) val={vdd_lv/2} rise=1
 .meas tran tl_rp2 trig v(xlv.xdut.rdg) val={vdd_lv/2} fall=1 targ v(xlv.pre_b) val={vdd_lv/2} fall=3
@@ -283,7 +280,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran tl_sr1 trig v(xlv.sob) val={vdd_lv/2} rise=1 targ v(xlv.rd1) val={vdd_lv/2} fall=1
 .meas tran tl_cr2 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd0) val={vdd_lv/2} rise=1
 .meas tran tl_cr3 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd0) val={vdd_lv/2} rise=2
-* Function: reset (k = 0, CLK high, reset low), each high phase, each end of cycle.
+* function: reset (k = 0), each high phase, each cycle end
 .meas tran cl_r0w find v(xlv.wenl) at={0.9*per_lv}
 .meas tran cl_r0r find v(xlv.renl) at={0.9*per_lv}
 .meas tran cl_r0a find v(xlv.rde) at={0.9*per_lv}
@@ -326,6 +323,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran cl_d4o find v(xlv.rdo) at={5.15*per_lv}
 .meas tran clk_to_wen_ns_lv param='tl_wen*1e9'
 .meas tran clk_to_ren_ns_lv param='tl_ren*1e9'
+.meas tran clk_rise_to_ren_rise_ps_lv param='min(tl_ren, tl_ren3)*1e12'
 .meas tran clk_to_pre_b_rise_ns_lv param='tl_preb*1e9'
 .meas tran clk_to_wd_q_ns_lv param='tl_wdq*1e9'
 .meas tran rdg_fall_to_pre_b_fall_ps_lv param='min(tl_rp2,tl_rp3)*1e12'
@@ -340,6 +338,6 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran cl_f4 param='(abs(cl_d1e-0)>0.5)+(abs(cl_d1o-0)>0.5)+(abs(cl_d2e-0)>0.5)+(abs(cl_d2o-8)>0.5)+(abs(cl_d3e-8)>0.5)+(abs(cl_d3o-0)>0.5)+(abs(cl_d4e-8)>0.5)+(abs(cl_d4o-0)>0.5)'
 .meas tran ctrl_failures_lv param='cl_f0+cl_f1+cl_f2+cl_f3+cl_f4'
 .meas tran ctrl_checks_lv param='40'
-.meas tran edges_measured_lv param='(tl_wen>0)+(tl_ren>0)+(tl_preb>0)+(tl_wdq>0)+(tl_rp2>0)+(tl_rp3>0)+(tl_np2>0)+(tl_np3>0)+(tl_lo1>0)+(tl_lo2>0)+(tl_lo3>0)+(tl_sr0>0)+(tl_sr1>0)+(tl_cr2>0)+(tl_cr3>0)'
+.meas tran edges_measured_lv param='(tl_wen>0)+(tl_ren>0)+(tl_ren3>0)+(tl_preb>0)+(tl_wdq>0)+(tl_rp2>0)+(tl_rp3>0)+(tl_np2>0)+(tl_np3>0)+(tl_lo1>0)+(tl_lo2>0)+(tl_lo3>0)+(tl_sr0>0)+(tl_sr1>0)+(tl_cr2>0)+(tl_cr3>0)'
 
 .end

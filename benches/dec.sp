@@ -1,299 +1,220 @@
-* finro_dec bench: EN-to-wordline and address-to-wordline delays and unselected-wordline
-* glitches of the row decoder, write-port load, both supply ranges in one deck.
-* Two decoder instances: XDF on {vdd} (full range), XDL on {vdd_lv} (low-voltage range).
-* Each is driven from unit PWL sources (100 ps edges) scaled to its range and buffered by
-* kit buf_2 cells on their own supply. WL0 and WL15, the only rows ever selected, carry
-* their write-port load: 16 cells on WWL plus the wordline wire. Every other wordline carries
-* its wire plus a gate of equal area (32 access gates of 0.64 um) as a stand-in.
-* Pattern (ns): EN pulses 2-5 (A=0), 21-32 (A=0, then 15 at 24, 0 at 28) and 37-40 (A=15);
-* with EN low, A jumps 15, 5, 10, 6, 9, 0 (8-18 ns) and 0 -> 15 at 35 ns.
+Finro bench dec: write-port row decoder over every one-bit address step, both ranges
+* ----------------------------------------------------------------------------
+* dec.sp: row decoder selection, glitches and delays
+* ----------------------------------------------------------------------------
 .include macro/wires.sp
 
-* Stand-in gate load of one unmeasured write wordline: 32 x 0.64 um access gates.
-.subckt dec_bench_wlgate WL VSS
-XG VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=20.48 l=0.15 ad=5.94 as=5.94 pd=41.54 ps=41.54
-.ends dec_bench_wlgate
+.param cyc = 8n
+.param tr  = 100p
 
-VSUPF vddf 0 {vdd}
-VSUPL vddl 0 {vdd_lv}
-VDRVF vdrvf 0 {vdd}
-VDRVL vdrvl 0 {vdd_lv}
-VARRF varrf 0 {vdd}
-VARRL varrl 0 {vdd_lv}
+* ----------------------------------------------------------------------------
+* Write-wordline loads
+* ----------------------------------------------------------------------------
+* One row of 16 cells holding 1, with the wordline wire. The bitlines write 1, so a
+* selected row loads its wordline without flipping.
+.subckt dec_bench_cells WL VARR VSS vs=1.8
+XW WL VSS finro_wload_wl
+Xc0  VARR VSS WL VSS VARR q0 qb0 VARR VSS finro_cell
+Xc1  VARR VSS WL VSS VARR q1 qb1 VARR VSS finro_cell
+Xc2  VARR VSS WL VSS VARR q2 qb2 VARR VSS finro_cell
+Xc3  VARR VSS WL VSS VARR q3 qb3 VARR VSS finro_cell
+Xc4  VARR VSS WL VSS VARR q4 qb4 VARR VSS finro_cell
+Xc5  VARR VSS WL VSS VARR q5 qb5 VARR VSS finro_cell
+Xc6  VARR VSS WL VSS VARR q6 qb6 VARR VSS finro_cell
+Xc7  VARR VSS WL VSS VARR q7 qb7 VARR VSS finro_cell
+Xc8  VARR VSS WL VSS VARR q8 qb8 VARR VSS finro_cell
+Xc9  VARR VSS WL VSS VARR q9 qb9 VARR VSS finro_cell
+Xc10 VARR VSS WL VSS VARR q10 qb10 VARR VSS finro_cell
+Xc11 VARR VSS WL VSS VARR q11 qb11 VARR VSS finro_cell
+Xc12 VARR VSS WL VSS VARR q12 qb12 VARR VSS finro_cell
+Xc13 VARR VSS WL VSS VARR q13 qb13 VARR VSS finro_cell
+Xc14 VARR VSS WL VSS VARR q14 qb14 VARR VSS finro_cell
+Xc15 VARR VSS WL VSS VARR q15 qb15 VARR VSS finro_cell
+.ic v(q0)={vs}  v(q1)={vs}  v(q2)={vs}  v(q3)={vs}  v(q4)={vs}  v(q5)={vs}  v(q6)={vs}  v(q7)={vs}
+.ic v(q8)={vs}  v(q9)={vs}  v(q10)={vs} v(q11)={vs} v(q12)={vs} v(q13)={vs} v(q14)={vs} v(q15)={vs}
+.ic v(qb0)=0  v(qb1)=0  v(qb2)=0  v(qb3)=0  v(qb4)=0  v(qb5)=0  v(qb6)=0  v(qb7)=0
+.ic v(qb8)=0  v(qb9)=0  v(qb10)=0 v(qb11)=0 v(qb12)=0 v(qb13)=0 v(qb14)=0 v(qb15)=0
+.ends dec_bench_cells
 
-VUa0 ua0 0 PWL(0n 0 8n 0 8.1n 1 12n 1 12.1n 0 16n 0 16.1n 1 18n 1 18.1n 0 24n 0 24.1n 1 28n 1 28.1n 0 35n 0 35.1n 1)
-VUa1 ua1 0 PWL(0n 0 8n 0 8.1n 1 10n 1 10.1n 0 12n 0 12.1n 1 16n 1 16.1n 0 24n 0 24.1n 1 28n 1 28.1n 0 35n 0 35.1n 1)
-VUa2 ua2 0 PWL(0n 0 8n 0 8.1n 1 12n 1 12.1n 0 14n 0 14.1n 1 16n 1 16.1n 0 24n 0 24.1n 1 28n 1 28.1n 0 35n 0 35.1n 1)
-VUa3 ua3 0 PWL(0n 0 8n 0 8.1n 1 10n 1 10.1n 0 12n 0 12.1n 1 14n 1 14.1n 0 16n 0 16.1n 1 18n 1 18.1n 0 24n 0 24.1n 1 28n 1 28.1n 0 35n 0 35.1n 1)
-VUen uen 0 PWL(0n 0 2n 0 2.1n 1 5n 1 5.1n 0 21n 0 21.1n 1 32n 1 32.1n 0 37n 0 37.1n 1 40n 1 40.1n 0)
+* The same row seen from its wordline: the cells' 32 write access devices, each with
+* its bitline and storage node at the same level, and the wire. Rows 1 to 14 use it,
+* because full cells on all 16 rows make the bench five times slower. Its EN-to-wordline
+* delay is within 1 ps of a full row at 1.8 V typical and 10 ps (1.6%) faster at 1.33 V
+* slow -40 C, so the delay figures include rows 0 and 15.
+.subckt dec_bench_gates WL VARR VSS
+XW WL VSS finro_wload_wl
+XA VARR WL VARR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
+XB VSS  WL VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
+.ends dec_bench_gates
 
-Ea0f sa0f 0 ua0 0 {vdd}
-XBa0f sa0f 0 0 vdrvf vdrvf a0f sky130_fd_sc_hd__buf_2
-Ea1f sa1f 0 ua1 0 {vdd}
-XBa1f sa1f 0 0 vdrvf vdrvf a1f sky130_fd_sc_hd__buf_2
-Ea2f sa2f 0 ua2 0 {vdd}
-XBa2f sa2f 0 0 vdrvf vdrvf a2f sky130_fd_sc_hd__buf_2
-Ea3f sa3f 0 ua3 0 {vdd}
-XBa3f sa3f 0 0 vdrvf vdrvf a3f sky130_fd_sc_hd__buf_2
-Eenf senf 0 uen 0 {vdd}
-XBenf senf 0 0 vdrvf vdrvf enf sky130_fd_sc_hd__buf_2
+* ----------------------------------------------------------------------------
+* Row checks
+* ----------------------------------------------------------------------------
+* Chained along the 16 rows: the highest unselected wordline (G), rows wrong while
+* the strobe is high (W) and rows compared (N).
+.subckt dec_bench_check WL ADDR STB GIN GOUT WIN WOUT NIN NOUT VSS row=0 vs=1.8
+Bg GOUT VSS v = max(v(GIN), v(WL)*(abs(v(ADDR)-{row}) > 0.5))
+Bw WOUT VSS v = v(WIN) + v(STB)*abs((v(WL) > {vs/2}) - (abs(v(ADDR)-{row}) < 0.5))
+Bn NOUT VSS v = v(NIN) + v(STB)
+.ends dec_bench_check
 
-Ea0l sa0l 0 ua0 0 {vdd_lv}
-XBa0l sa0l 0 0 vdrvl vdrvl a0l sky130_fd_sc_hd__buf_2
-Ea1l sa1l 0 ua1 0 {vdd_lv}
-XBa1l sa1l 0 0 vdrvl vdrvl a1l sky130_fd_sc_hd__buf_2
-Ea2l sa2l 0 ua2 0 {vdd_lv}
-XBa2l sa2l 0 0 vdrvl vdrvl a2l sky130_fd_sc_hd__buf_2
-Ea3l sa3l 0 ua3 0 {vdd_lv}
-XBa3l sa3l 0 0 vdrvl vdrvl a3l sky130_fd_sc_hd__buf_2
-Eenl senl 0 uen 0 {vdd_lv}
-XBenl senl 0 0 vdrvl vdrvl enl sky130_fd_sc_hd__buf_2
+* ----------------------------------------------------------------------------
+* One range: drivers, decoder, rows
+* ----------------------------------------------------------------------------
+.subckt dec_bench_range UA0 UA1 UA2 UA3 UEN USTB vs=1.8
+Vdut vdut 0 {vs}
+Vdrv vdrv 0 {vs}
+Varr varr 0 {vs}
 
-XDF a0f a1f a2f a3f enf wf0 wf1 wf2 wf3 wf4 wf5 wf6 wf7 wf8 wf9 wf10 wf11 wf12 wf13 wf14 wf15 vddf 0 finro_dec
-XWWf0 wf0 0 finro_wload_wl
-XCf0_0 varrf 0 wf0 0 varrf qf0_0 qbf0_0 varrf 0 finro_cell
-XCf0_1 varrf 0 wf0 0 varrf qf0_1 qbf0_1 varrf 0 finro_cell
-XCf0_2 varrf 0 wf0 0 varrf qf0_2 qbf0_2 varrf 0 finro_cell
-XCf0_3 varrf 0 wf0 0 varrf qf0_3 qbf0_3 varrf 0 finro_cell
-XCf0_4 varrf 0 wf0 0 varrf qf0_4 qbf0_4 varrf 0 finro_cell
-XCf0_5 varrf 0 wf0 0 varrf qf0_5 qbf0_5 varrf 0 finro_cell
-XCf0_6 varrf 0 wf0 0 varrf qf0_6 qbf0_6 varrf 0 finro_cell
-XCf0_7 varrf 0 wf0 0 varrf qf0_7 qbf0_7 varrf 0 finro_cell
-XCf0_8 varrf 0 wf0 0 varrf qf0_8 qbf0_8 varrf 0 finro_cell
-XCf0_9 varrf 0 wf0 0 varrf qf0_9 qbf0_9 varrf 0 finro_cell
-XCf0_10 varrf 0 wf0 0 varrf qf0_10 qbf0_10 varrf 0 finro_cell
-XCf0_11 varrf 0 wf0 0 varrf qf0_11 qbf0_11 varrf 0 finro_cell
-XCf0_12 varrf 0 wf0 0 varrf qf0_12 qbf0_12 varrf 0 finro_cell
-XCf0_13 varrf 0 wf0 0 varrf qf0_13 qbf0_13 varrf 0 finro_cell
-XCf0_14 varrf 0 wf0 0 varrf qf0_14 qbf0_14 varrf 0 finro_cell
-XCf0_15 varrf 0 wf0 0 varrf qf0_15 qbf0_15 varrf 0 finro_cell
-XWWf1 wf1 0 finro_wload_wl
-XGf1 wf1 0 dec_bench_wlgate
-XWWf2 wf2 0 finro_wload_wl
-XGf2 wf2 0 dec_bench_wlgate
-XWWf3 wf3 0 finro_wload_wl
-XGf3 wf3 0 dec_bench_wlgate
-XWWf4 wf4 0 finro_wload_wl
-XGf4 wf4 0 dec_bench_wlgate
-XWWf5 wf5 0 finro_wload_wl
-XGf5 wf5 0 dec_bench_wlgate
-XWWf6 wf6 0 finro_wload_wl
-XGf6 wf6 0 dec_bench_wlgate
-XWWf7 wf7 0 finro_wload_wl
-XGf7 wf7 0 dec_bench_wlgate
-XWWf8 wf8 0 finro_wload_wl
-XGf8 wf8 0 dec_bench_wlgate
-XWWf9 wf9 0 finro_wload_wl
-XGf9 wf9 0 dec_bench_wlgate
-XWWf10 wf10 0 finro_wload_wl
-XGf10 wf10 0 dec_bench_wlgate
-XWWf11 wf11 0 finro_wload_wl
-XGf11 wf11 0 dec_bench_wlgate
-XWWf12 wf12 0 finro_wload_wl
-XGf12 wf12 0 dec_bench_wlgate
-XWWf13 wf13 0 finro_wload_wl
-XGf13 wf13 0 dec_bench_wlgate
-XWWf14 wf14 0 finro_wload_wl
-XGf14 wf14 0 dec_bench_wlgate
-XWWf15 wf15 0 finro_wload_wl
-XCf15_0 varrf 0 wf15 0 varrf qf15_0 qbf15_0 varrf 0 finro_cell
-XCf15_1 varrf 0 wf15 0 varrf qf15_1 qbf15_1 varrf 0 finro_cell
-XCf15_2 varrf 0 wf15 0 varrf qf15_2 qbf15_2 varrf 0 finro_cell
-XCf15_3 varrf 0 wf15 0 varrf qf15_3 qbf15_3 varrf 0 finro_cell
-XCf15_4 varrf 0 wf15 0 varrf qf15_4 qbf15_4 varrf 0 finro_cell
-XCf15_5 varrf 0 wf15 0 varrf qf15_5 qbf15_5 varrf 0 finro_cell
-XCf15_6 varrf 0 wf15 0 varrf qf15_6 qbf15_6 varrf 0 finro_cell
-XCf15_7 varrf 0 wf15 0 varrf qf15_7 qbf15_7 varrf 0 finro_cell
-XCf15_8 varrf 0 wf15 0 varrf qf15_8 qbf15_8 varrf 0 finro_cell
-XCf15_9 varrf 0 wf15 0 varrf qf15_9 qbf15_9 varrf 0 finro_cell
-XCf15_10 varrf 0 wf15 0 varrf qf15_10 qbf15_10 varrf 0 finro_cell
-XCf15_11 varrf 0 wf15 0 varrf qf15_11 qbf15_11 varrf 0 finro_cell
-XCf15_12 varrf 0 wf15 0 varrf qf15_12 qbf15_12 varrf 0 finro_cell
-XCf15_13 varrf 0 wf15 0 varrf qf15_13 qbf15_13 varrf 0 finro_cell
-XCf15_14 varrf 0 wf15 0 varrf qf15_14 qbf15_14 varrf 0 finro_cell
-XCf15_15 varrf 0 wf15 0 varrf qf15_15 qbf15_15 varrf 0 finro_cell
+* drivers
+Ea0  sa0 0 UA0 0 {vs}
+Ea1  sa1 0 UA1 0 {vs}
+Ea2  sa2 0 UA2 0 {vs}
+Ea3  sa3 0 UA3 0 {vs}
+Een  sen 0 UEN 0 {vs}
+XBa0 sa0 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
+XBa1 sa1 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+XBa2 sa2 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
+XBa3 sa3 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
+XBen sen 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 
-XDL a0l a1l a2l a3l enl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddl 0 finro_dec
-XWWl0 wl0 0 finro_wload_wl
-XCl0_0 varrl 0 wl0 0 varrl ql0_0 qbl0_0 varrl 0 finro_cell
-XCl0_1 varrl 0 wl0 0 varrl ql0_1 qbl0_1 varrl 0 finro_cell
-XCl0_2 varrl 0 wl0 0 varrl ql0_2 qbl0_2 varrl 0 finro_cell
-XCl0_3 varrl 0 wl0 0 varrl ql0_3 qbl0_3 varrl 0 finro_cell
-XCl0_4 varrl 0 wl0 0 varrl ql0_4 qbl0_4 varrl 0 finro_cell
-XCl0_5 varrl 0 wl0 0 varrl ql0_5 qbl0_5 varrl 0 finro_cell
-XCl0_6 varrl 0 wl0 0 varrl ql0_6 qbl0_6 varrl 0 finro_cell
-XCl0_7 varrl 0 wl0 0 varrl ql0_7 qbl0_7 varrl 0 finro_cell
-XCl0_8 varrl 0 wl0 0 varrl ql0_8 qbl0_8 varrl 0 finro_cell
-XCl0_9 varrl 0 wl0 0 varrl ql0_9 qbl0_9 varrl 0 finro_cell
-XCl0_10 varrl 0 wl0 0 varrl ql0_10 qbl0_10 varrl 0 finro_cell
-XCl0_11 varrl 0 wl0 0 varrl ql0_11 qbl0_11 varrl 0 finro_cell
-XCl0_12 varrl 0 wl0 0 varrl ql0_12 qbl0_12 varrl 0 finro_cell
-XCl0_13 varrl 0 wl0 0 varrl ql0_13 qbl0_13 varrl 0 finro_cell
-XCl0_14 varrl 0 wl0 0 varrl ql0_14 qbl0_14 varrl 0 finro_cell
-XCl0_15 varrl 0 wl0 0 varrl ql0_15 qbl0_15 varrl 0 finro_cell
-XWWl1 wl1 0 finro_wload_wl
-XGl1 wl1 0 dec_bench_wlgate
-XWWl2 wl2 0 finro_wload_wl
-XGl2 wl2 0 dec_bench_wlgate
-XWWl3 wl3 0 finro_wload_wl
-XGl3 wl3 0 dec_bench_wlgate
-XWWl4 wl4 0 finro_wload_wl
-XGl4 wl4 0 dec_bench_wlgate
-XWWl5 wl5 0 finro_wload_wl
-XGl5 wl5 0 dec_bench_wlgate
-XWWl6 wl6 0 finro_wload_wl
-XGl6 wl6 0 dec_bench_wlgate
-XWWl7 wl7 0 finro_wload_wl
-XGl7 wl7 0 dec_bench_wlgate
-XWWl8 wl8 0 finro_wload_wl
-XGl8 wl8 0 dec_bench_wlgate
-XWWl9 wl9 0 finro_wload_wl
-XGl9 wl9 0 dec_bench_wlgate
-XWWl10 wl10 0 finro_wload_wl
-XGl10 wl10 0 dec_bench_wlgate
-XWWl11 wl11 0 finro_wload_wl
-XGl11 wl11 0 dec_bench_wlgate
-XWWl12 wl12 0 finro_wload_wl
-XGl12 wl12 0 dec_bench_wlgate
-XWWl13 wl13 0 finro_wload_wl
-XGl13 wl13 0 dec_bench_wlgate
-XWWl14 wl14 0 finro_wload_wl
-XGl14 wl14 0 dec_bench_wlgate
-XWWl15 wl15 0 finro_wload_wl
-XCl15_0 varrl 0 wl15 0 varrl ql15_0 qbl15_0 varrl 0 finro_cell
-XCl15_1 varrl 0 wl15 0 varrl ql15_1 qbl15_1 varrl 0 finro_cell
-XCl15_2 varrl 0 wl15 0 varrl ql15_2 qbl15_2 varrl 0 finro_cell
-XCl15_3 varrl 0 wl15 0 varrl ql15_3 qbl15_3 varrl 0 finro_cell
-XCl15_4 varrl 0 wl15 0 varrl ql15_4 qbl15_4 varrl 0 finro_cell
-XCl15_5 varrl 0 wl15 0 varrl ql15_5 qbl15_5 varrl 0 finro_cell
-XCl15_6 varrl 0 wl15 0 varrl ql15_6 qbl15_6 varrl 0 finro_cell
-XCl15_7 varrl 0 wl15 0 varrl ql15_7 qbl15_7 varrl 0 finro_cell
-XCl15_8 varrl 0 wl15 0 varrl ql15_8 qbl15_8 varrl 0 finro_cell
-XCl15_9 varrl 0 wl15 0 varrl ql15_9 qbl15_9 varrl 0 finro_cell
-XCl15_10 varrl 0 wl15 0 varrl ql15_10 qbl15_10 varrl 0 finro_cell
-XCl15_11 varrl 0 wl15 0 varrl ql15_11 qbl15_11 varrl 0 finro_cell
-XCl15_12 varrl 0 wl15 0 varrl ql15_12 qbl15_12 varrl 0 finro_cell
-XCl15_13 varrl 0 wl15 0 varrl ql15_13 qbl15_13 varrl 0 finro_cell
-XCl15_14 varrl 0 wl15 0 varrl ql15_14 qbl15_14 varrl 0 finro_cell
-XCl15_15 varrl 0 wl15 0 varrl ql15_15 qbl15_15 varrl 0 finro_cell
+XD a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdut 0 finro_dec
 
-* Cells start holding 1 (the bitlines write 1), so the first wordline edge writes nothing.
-.ic v(qf0_0)={vdd} v(qf0_1)={vdd} v(qf0_2)={vdd} v(qf0_3)={vdd} v(qf0_4)={vdd} v(qf0_5)={vdd} v(qf0_6)={vdd} v(qf0_7)={vdd} v(qf0_8)={vdd} v(qf0_9)={vdd} v(qf0_10)={vdd} v(qf0_11)={vdd} v(qf0_12)={vdd} v(qf0_13)={vdd} v(qf0_14)={vdd} v(qf0_15)={vdd}
-.ic v(qf15_0)={vdd} v(qf15_1)={vdd} v(qf15_2)={vdd} v(qf15_3)={vdd} v(qf15_4)={vdd} v(qf15_5)={vdd} v(qf15_6)={vdd} v(qf15_7)={vdd} v(qf15_8)={vdd} v(qf15_9)={vdd} v(qf15_10)={vdd} v(qf15_11)={vdd} v(qf15_12)={vdd} v(qf15_13)={vdd} v(qf15_14)={vdd} v(qf15_15)={vdd}
-.ic v(ql0_0)={vdd_lv} v(ql0_1)={vdd_lv} v(ql0_2)={vdd_lv} v(ql0_3)={vdd_lv} v(ql0_4)={vdd_lv} v(ql0_5)={vdd_lv} v(ql0_6)={vdd_lv} v(ql0_7)={vdd_lv} v(ql0_8)={vdd_lv} v(ql0_9)={vdd_lv} v(ql0_10)={vdd_lv} v(ql0_11)={vdd_lv} v(ql0_12)={vdd_lv} v(ql0_13)={vdd_lv} v(ql0_14)={vdd_lv} v(ql0_15)={vdd_lv}
-.ic v(ql15_0)={vdd_lv} v(ql15_1)={vdd_lv} v(ql15_2)={vdd_lv} v(ql15_3)={vdd_lv} v(ql15_4)={vdd_lv} v(ql15_5)={vdd_lv} v(ql15_6)={vdd_lv} v(ql15_7)={vdd_lv} v(ql15_8)={vdd_lv} v(ql15_9)={vdd_lv} v(ql15_10)={vdd_lv} v(ql15_11)={vdd_lv} v(ql15_12)={vdd_lv} v(ql15_13)={vdd_lv} v(ql15_14)={vdd_lv} v(ql15_15)={vdd_lv}
+* expected row, from the unit address
+Baddr addr 0 v = (v(UA0) > 0.5) + 2*(v(UA1) > 0.5) + 4*(v(UA2) > 0.5) + 8*(v(UA3) > 0.5)
+Bstb stb 0 v = v(USTB)
 
-.save v(a0f) v(enf) v(a0l) v(enl) v(wf0) v(wf1) v(wf2) v(wf3) v(wf4) v(wf5) v(wf6) v(wf7) v(wf8) v(wf9) v(wf10) v(wf11) v(wf12) v(wf13) v(wf14) v(wf15) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-.tran 10p 43n
+* rows: checks, then loads
+Xk0  wl0  addr stb   0 g0    0 w0    0 n0  0 dec_bench_check row=0 vs={vs}
+Xk1  wl1  addr stb  g0 g1   w0 w1   n0 n1  0 dec_bench_check row=1 vs={vs}
+Xk2  wl2  addr stb  g1 g2   w1 w2   n1 n2  0 dec_bench_check row=2 vs={vs}
+Xk3  wl3  addr stb  g2 g3   w2 w3   n2 n3  0 dec_bench_check row=3 vs={vs}
+Xk4  wl4  addr stb  g3 g4   w3 w4   n3 n4  0 dec_bench_check row=4 vs={vs}
+Xk5  wl5  addr stb  g4 g5   w4 w5   n4 n5  0 dec_bench_check row=5 vs={vs}
+Xk6  wl6  addr stb  g5 g6   w5 w6   n5 n6  0 dec_bench_check row=6 vs={vs}
+Xk7  wl7  addr stb  g6 g7   w6 w7   n6 n7  0 dec_bench_check row=7 vs={vs}
+Xk8  wl8  addr stb  g7 g8   w7 w8   n7 n8  0 dec_bench_check row=8 vs={vs}
+Xk9  wl9  addr stb  g8 g9   w8 w9   n8 n9  0 dec_bench_check row=9 vs={vs}
+Xk10 wl10 addr stb  g9 g10  w9 w10  n9 n10 0 dec_bench_check row=10 vs={vs}
+Xk11 wl11 addr stb g10 g11 w10 w11 n10 n11 0 dec_bench_check row=11 vs={vs}
+Xk12 wl12 addr stb g11 g12 w11 w12 n11 n12 0 dec_bench_check row=12 vs={vs}
+Xk13 wl13 addr stb g12 g13 w12 w13 n12 n13 0 dec_bench_check row=13 vs={vs}
+Xk14 wl14 addr stb g13 g14 w13 w14 n13 n14 0 dec_bench_check row=14 vs={vs}
+Xk15 wl15 addr stb g14 g15 w14 w15 n14 n15 0 dec_bench_check row=15 vs={vs}
 
-* ---- full range ----
-* EN rising to the selected wordline: WL0 at 2 and 21 ns, WL15 at 37 ns.
-.meas tran er1_full trig v(enf) val='vdd/2' rise=1 td=1n targ v(wf0) val='vdd/2' rise=1 td=1n
-.meas tran er2_full trig v(enf) val='vdd/2' rise=1 td=20n targ v(wf0) val='vdd/2' rise=1 td=20n
-.meas tran er3_full trig v(enf) val='vdd/2' rise=1 td=36n targ v(wf15) val='vdd/2' rise=1 td=36n
-.meas tran en_to_wl_ns_full param='1e9*max(max(er1_full,er2_full),er3_full)'
-* EN falling to the wordline falling: WL0 at 5 and 32 ns, WL15 at 40 ns.
-.meas tran ef1_full trig v(enf) val='vdd/2' fall=1 td=4n targ v(wf0) val='vdd/2' fall=1 td=4n
-.meas tran ef2_full trig v(enf) val='vdd/2' fall=1 td=31n targ v(wf0) val='vdd/2' fall=1 td=31n
-.meas tran ef3_full trig v(enf) val='vdd/2' fall=1 td=39n targ v(wf15) val='vdd/2' fall=1 td=39n
-.meas tran wl_fall_ns_full param='1e9*max(max(ef1_full,ef2_full),ef3_full)'
-* EN high, all four address bits change: 0 -> 15 at 24 ns (WL15 rises), 15 -> 0 at 28 ns.
-.meas tran ar1_full trig v(a0f) val='vdd/2' rise=1 td=23n targ v(wf15) val='vdd/2' rise=1 td=23n
-.meas tran ar2_full trig v(a0f) val='vdd/2' fall=1 td=27n targ v(wf0) val='vdd/2' rise=1 td=27n
-.meas tran addr_to_wl_ns_full param='1e9*max(ar1_full,ar2_full)'
-.meas tran delay_count_full param='(er1_full>0)+(er2_full>0)+(er3_full>0)+(ef1_full>0)+(ef2_full>0)+(ef3_full>0)+(ar1_full>0)+(ar2_full>0)'
-* Glitches: each wordline's highest value wherever it must stay low (EN low while the
-* addresses jump, and the EN edges of other rows). Left out: the EN-high address changes
-* (24-31 ns), and a selected row's own fall after EN falls (WL0 until 7.9 and 34 ns), which
-* takes over 0.5 ns in the low-voltage range.
-.meas tran g0a_full max v(wf0) from=7.9n to=20.9n
-.meas tran g0b_full max v(wf0) from=34n to=43n
-.meas tran g1a_full max v(wf1) from=0n to=23.9n
-.meas tran g1b_full max v(wf1) from=31n to=43n
-.meas tran g2a_full max v(wf2) from=0n to=23.9n
-.meas tran g2b_full max v(wf2) from=31n to=43n
-.meas tran g3a_full max v(wf3) from=0n to=23.9n
-.meas tran g3b_full max v(wf3) from=31n to=43n
-.meas tran g4a_full max v(wf4) from=0n to=23.9n
-.meas tran g4b_full max v(wf4) from=31n to=43n
-.meas tran g5a_full max v(wf5) from=0n to=23.9n
-.meas tran g5b_full max v(wf5) from=31n to=43n
-.meas tran g6a_full max v(wf6) from=0n to=23.9n
-.meas tran g6b_full max v(wf6) from=31n to=43n
-.meas tran g7a_full max v(wf7) from=0n to=23.9n
-.meas tran g7b_full max v(wf7) from=31n to=43n
-.meas tran g8a_full max v(wf8) from=0n to=23.9n
-.meas tran g8b_full max v(wf8) from=31n to=43n
-.meas tran g9a_full max v(wf9) from=0n to=23.9n
-.meas tran g9b_full max v(wf9) from=31n to=43n
-.meas tran g10a_full max v(wf10) from=0n to=23.9n
-.meas tran g10b_full max v(wf10) from=31n to=43n
-.meas tran g11a_full max v(wf11) from=0n to=23.9n
-.meas tran g11b_full max v(wf11) from=31n to=43n
-.meas tran g12a_full max v(wf12) from=0n to=23.9n
-.meas tran g12b_full max v(wf12) from=31n to=43n
-.meas tran g13a_full max v(wf13) from=0n to=23.9n
-.meas tran g13b_full max v(wf13) from=31n to=43n
-.meas tran g14a_full max v(wf14) from=0n to=23.9n
-.meas tran g14b_full max v(wf14) from=31n to=43n
-.meas tran g15a_full max v(wf15) from=0n to=23.9n
-.meas tran g15b_full max v(wf15) from=31n to=36.9n
-.meas tran glitch_mv_full param='1000*max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(g0a_full,g0b_full),g1a_full),g1b_full),g2a_full),g2b_full),g3a_full),g3b_full),g4a_full),g4b_full),g5a_full),g5b_full),g6a_full),g6b_full),g7a_full),g7b_full),g8a_full),g8b_full),g9a_full),g9b_full),g10a_full),g10b_full),g11a_full),g11b_full),g12a_full),g12b_full),g13a_full),g13b_full),g14a_full),g14b_full),g15a_full),g15b_full)'
-.meas tran glitch_count_full param='(g0a_full>-1)+(g0b_full>-1)+(g1a_full>-1)+(g1b_full>-1)+(g2a_full>-1)+(g2b_full>-1)+(g3a_full>-1)+(g3b_full>-1)+(g4a_full>-1)+(g4b_full>-1)+(g5a_full>-1)+(g5b_full>-1)+(g6a_full>-1)+(g6b_full>-1)+(g7a_full>-1)+(g7b_full>-1)+(g8a_full>-1)+(g8b_full>-1)+(g9a_full>-1)+(g9b_full>-1)+(g10a_full>-1)+(g10b_full>-1)+(g11a_full>-1)+(g11b_full>-1)+(g12a_full>-1)+(g12b_full>-1)+(g13a_full>-1)+(g13b_full>-1)+(g14a_full>-1)+(g14b_full>-1)+(g15a_full>-1)+(g15b_full>-1)'
+Xl0  wl0  varr 0 dec_bench_cells vs={vs}
+Xl1  wl1  varr 0 dec_bench_gates
+Xl2  wl2  varr 0 dec_bench_gates
+Xl3  wl3  varr 0 dec_bench_gates
+Xl4  wl4  varr 0 dec_bench_gates
+Xl5  wl5  varr 0 dec_bench_gates
+Xl6  wl6  varr 0 dec_bench_gates
+Xl7  wl7  varr 0 dec_bench_gates
+Xl8  wl8  varr 0 dec_bench_gates
+Xl9  wl9  varr 0 dec_bench_gates
+Xl10 wl10 varr 0 dec_bench_gates
+Xl11 wl11 varr 0 dec_bench_gates
+Xl12 wl12 varr 0 dec_bench_gates
+Xl13 wl13 varr 0 dec_bench_gates
+Xl14 wl14 varr 0 dec_bench_gates
+Xl15 wl15 varr 0 dec_bench_cells vs={vs}
+.ends dec_bench_range
 
-* ---- lv range ----
-* EN rising to the selected wordline: WL0 at 2 and 21 ns, WL15 at 37 ns.
-.meas tran er1_lv trig v(enl) val='vdd_lv/2' rise=1 td=1n targ v(wl0) val='vdd_lv/2' rise=1 td=1n
-.meas tran er2_lv trig v(enl) val='vdd_lv/2' rise=1 td=20n targ v(wl0) val='vdd_lv/2' rise=1 td=20n
-.meas tran er3_lv trig v(enl) val='vdd_lv/2' rise=1 td=36n targ v(wl15) val='vdd_lv/2' rise=1 td=36n
-.meas tran en_to_wl_ns_lv param='1e9*max(max(er1_lv,er2_lv),er3_lv)'
-* EN falling to the wordline falling: WL0 at 5 and 32 ns, WL15 at 40 ns.
-.meas tran ef1_lv trig v(enl) val='vdd_lv/2' fall=1 td=4n targ v(wl0) val='vdd_lv/2' fall=1 td=4n
-.meas tran ef2_lv trig v(enl) val='vdd_lv/2' fall=1 td=31n targ v(wl0) val='vdd_lv/2' fall=1 td=31n
-.meas tran ef3_lv trig v(enl) val='vdd_lv/2' fall=1 td=39n targ v(wl15) val='vdd_lv/2' fall=1 td=39n
-.meas tran wl_fall_ns_lv param='1e9*max(max(ef1_lv,ef2_lv),ef3_lv)'
-* EN high, all four address bits change: 0 -> 15 at 24 ns (WL15 rises), 15 -> 0 at 28 ns.
-.meas tran ar1_lv trig v(a0l) val='vdd_lv/2' rise=1 td=23n targ v(wl15) val='vdd_lv/2' rise=1 td=23n
-.meas tran ar2_lv trig v(a0l) val='vdd_lv/2' fall=1 td=27n targ v(wl0) val='vdd_lv/2' rise=1 td=27n
-.meas tran addr_to_wl_ns_lv param='1e9*max(ar1_lv,ar2_lv)'
-.meas tran delay_count_lv param='(er1_lv>0)+(er2_lv>0)+(er3_lv>0)+(ef1_lv>0)+(ef2_lv>0)+(ef3_lv>0)+(ar1_lv>0)+(ar2_lv>0)'
-* Glitches: each wordline's highest value wherever it must stay low (EN low while the
-* addresses jump, and the EN edges of other rows). Left out: the EN-high address changes
-* (24-31 ns), and a selected row's own fall after EN falls (WL0 until 7.9 and 34 ns), which
-* takes over 0.5 ns in the low-voltage range.
-.meas tran g0a_lv max v(wl0) from=7.9n to=20.9n
-.meas tran g0b_lv max v(wl0) from=34n to=43n
-.meas tran g1a_lv max v(wl1) from=0n to=23.9n
-.meas tran g1b_lv max v(wl1) from=31n to=43n
-.meas tran g2a_lv max v(wl2) from=0n to=23.9n
-.meas tran g2b_lv max v(wl2) from=31n to=43n
-.meas tran g3a_lv max v(wl3) from=0n to=23.9n
-.meas tran g3b_lv max v(wl3) from=31n to=43n
-.meas tran g4a_lv max v(wl4) from=0n to=23.9n
-.meas tran g4b_lv max v(wl4) from=31n to=43n
-.meas tran g5a_lv max v(wl5) from=0n to=23.9n
-.meas tran g5b_lv max v(wl5) from=31n to=43n
-.meas tran g6a_lv max v(wl6) from=0n to=23.9n
-.meas tran g6b_lv max v(wl6) from=31n to=43n
-.meas tran g7a_lv max v(wl7) from=0n to=23.9n
-.meas tran g7b_lv max v(wl7) from=31n to=43n
-.meas tran g8a_lv max v(wl8) from=0n to=23.9n
-.meas tran g8b_lv max v(wl8) from=31n to=43n
-.meas tran g9a_lv max v(wl9) from=0n to=23.9n
-.meas tran g9b_lv max v(wl9) from=31n to=43n
-.meas tran g10a_lv max v(wl10) from=0n to=23.9n
-.meas tran g10b_lv max v(wl10) from=31n to=43n
-.meas tran g11a_lv max v(wl11) from=0n to=23.9n
-.meas tran g11b_lv max v(wl11) from=31n to=43n
-.meas tran g12a_lv max v(wl12) from=0n to=23.9n
-.meas tran g12b_lv max v(wl12) from=31n to=43n
-.meas tran g13a_lv max v(wl13) from=0n to=23.9n
-.meas tran g13b_lv max v(wl13) from=31n to=43n
-.meas tran g14a_lv max v(wl14) from=0n to=23.9n
-.meas tran g14b_lv max v(wl14) from=31n to=43n
-.meas tran g15a_lv max v(wl15) from=0n to=23.9n
-.meas tran g15b_lv max v(wl15) from=31n to=36.9n
-.meas tran glitch_mv_lv param='1000*max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(g0a_lv,g0b_lv),g1a_lv),g1b_lv),g2a_lv),g2b_lv),g3a_lv),g3b_lv),g4a_lv),g4b_lv),g5a_lv),g5b_lv),g6a_lv),g6b_lv),g7a_lv),g7b_lv),g8a_lv),g8b_lv),g9a_lv),g9b_lv),g10a_lv),g10b_lv),g11a_lv),g11b_lv),g12a_lv),g12b_lv),g13a_lv),g13b_lv),g14a_lv),g14b_lv),g15a_lv),g15b_lv)'
-.meas tran glitch_count_lv param='(g0a_lv>-1)+(g0b_lv>-1)+(g1a_lv>-1)+(g1b_lv>-1)+(g2a_lv>-1)+(g2b_lv>-1)+(g3a_lv>-1)+(g3b_lv>-1)+(g4a_lv>-1)+(g4b_lv>-1)+(g5a_lv>-1)+(g5b_lv>-1)+(g6a_lv>-1)+(g6b_lv>-1)+(g7a_lv>-1)+(g7b_lv>-1)+(g8a_lv>-1)+(g8b_lv>-1)+(g9a_lv>-1)+(g9b_lv>-1)+(g10a_lv>-1)+(g10b_lv>-1)+(g11a_lv>-1)+(g11b_lv>-1)+(g12a_lv>-1)+(g12b_lv>-1)+(g13a_lv>-1)+(g13b_lv>-1)+(g14a_lv>-1)+(g14b_lv>-1)+(g15a_lv>-1)+(g15b_lv>-1)'
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* Address walk: 65 addresses that take every one-bit step between rows in both
+* directions (an Euler circuit of the 4-cube), one a cycle, moving at the cycle start
+* while EN is low:
+*   0 1 0 2 3 2 0 4 5 4 6 7 6 4 0 8 9 8 10 11 10 8 12 13 12 14 15 13 15 11 9 11 15 7 5
+*   7 3 1 5 1 9 13 5 13 9 1 3 11 3 7 15 14 10 14 6 2 10 2 6 14 12 4 12 8 0
+* EN is high from 2 to 5 ns of each cycle, and the strobe samples the wordlines from
+* 4.4 to 5 ns. At 1.33 V slow -40 C the selected wordline is at half swing 1.56 ns
+* after the unit EN edge, and the buffers take 0.9 ns of that.
+VUa0 ua0 0 PWL(0 0 {1*cyc} 0 {1*cyc+tr} 1 {2*cyc} 1 {2*cyc+tr} 0 {4*cyc} 0 {4*cyc+tr} 1
++ {5*cyc} 1 {5*cyc+tr} 0 {8*cyc} 0 {8*cyc+tr} 1 {9*cyc} 1 {9*cyc+tr} 0
++ {11*cyc} 0 {11*cyc+tr} 1 {12*cyc} 1 {12*cyc+tr} 0 {16*cyc} 0 {16*cyc+tr} 1
++ {17*cyc} 1 {17*cyc+tr} 0 {19*cyc} 0 {19*cyc+tr} 1 {20*cyc} 1 {20*cyc+tr} 0
++ {23*cyc} 0 {23*cyc+tr} 1 {24*cyc} 1 {24*cyc+tr} 0 {26*cyc} 0 {26*cyc+tr} 1
++ {51*cyc} 1 {51*cyc+tr} 0)
+VUa1 ua1 0 PWL(0 0 {3*cyc} 0 {3*cyc+tr} 1 {6*cyc} 1 {6*cyc+tr} 0
++ {10*cyc} 0 {10*cyc+tr} 1 {13*cyc} 1 {13*cyc+tr} 0 {18*cyc} 0 {18*cyc+tr} 1
++ {21*cyc} 1 {21*cyc+tr} 0 {25*cyc} 0 {25*cyc+tr} 1 {27*cyc} 1 {27*cyc+tr} 0
++ {28*cyc} 0 {28*cyc+tr} 1 {30*cyc} 1 {30*cyc+tr} 0 {31*cyc} 0 {31*cyc+tr} 1
++ {34*cyc} 1 {34*cyc+tr} 0 {35*cyc} 0 {35*cyc+tr} 1 {37*cyc} 1 {37*cyc+tr} 0
++ {46*cyc} 0 {46*cyc+tr} 1 {60*cyc} 1 {60*cyc+tr} 0)
+VUa2 ua2 0 PWL(0 0 {7*cyc} 0 {7*cyc+tr} 1 {14*cyc} 1 {14*cyc+tr} 0
++ {22*cyc} 0 {22*cyc+tr} 1 {29*cyc} 1 {29*cyc+tr} 0 {32*cyc} 0 {32*cyc+tr} 1
++ {36*cyc} 1 {36*cyc+tr} 0 {38*cyc} 0 {38*cyc+tr} 1 {39*cyc} 1 {39*cyc+tr} 0
++ {41*cyc} 0 {41*cyc+tr} 1 {44*cyc} 1 {44*cyc+tr} 0 {49*cyc} 0 {49*cyc+tr} 1
++ {52*cyc} 1 {52*cyc+tr} 0 {53*cyc} 0 {53*cyc+tr} 1 {55*cyc} 1 {55*cyc+tr} 0
++ {58*cyc} 0 {58*cyc+tr} 1 {63*cyc} 1 {63*cyc+tr} 0)
+VUa3 ua3 0 PWL(0 0 {15*cyc} 0 {15*cyc+tr} 1 {33*cyc} 1 {33*cyc+tr} 0
++ {40*cyc} 0 {40*cyc+tr} 1 {42*cyc} 1 {42*cyc+tr} 0 {43*cyc} 0 {43*cyc+tr} 1
++ {45*cyc} 1 {45*cyc+tr} 0 {47*cyc} 0 {47*cyc+tr} 1 {48*cyc} 1 {48*cyc+tr} 0
++ {50*cyc} 0 {50*cyc+tr} 1 {54*cyc} 1 {54*cyc+tr} 0 {56*cyc} 0 {56*cyc+tr} 1
++ {57*cyc} 1 {57*cyc+tr} 0 {59*cyc} 0 {59*cyc+tr} 1 {61*cyc} 1 {61*cyc+tr} 0
++ {62*cyc} 0 {62*cyc+tr} 1 {64*cyc} 1 {64*cyc+tr} 0)
+VUen uen 0 PULSE(0 1 2n {tr} {tr} {3n-tr} {cyc})
+* Each strobe has exactly 0.5 ns of unit area, so its integral counts cycles.
+VUstb ustb 0 PULSE(0 1 4.4n {tr} {tr} 0.4n {cyc})
+
+Xfull ua0 ua1 ua2 ua3 uen ustb dec_bench_range vs={vdd}
+Xlv   ua0 ua1 ua2 ua3 uen ustb dec_bench_range vs={vdd_lv}
+
+.save v(uen) v(xfull.en) v(xfull.wl0) v(xfull.wl1) v(xfull.wl15) v(xfull.g15) v(xfull.w15) v(xfull.n15)
++ v(xlv.en) v(xlv.wl0) v(xlv.wl1) v(xlv.wl15) v(xlv.g15) v(xlv.w15) v(xlv.n15)
+.tran 20p {65*cyc} 0 0.5n
+
+* ----------------------------------------------------------------------------
+* Full range
+* ----------------------------------------------------------------------------
+* selection
+.meas tran wsum_full integ v(xfull.w15) from=0 to={65*cyc}
+.meas tran nsum_full integ v(xfull.n15) from=0 to={65*cyc}
+.meas tran wrong_rows_full param='abs(ceil(wsum_full/0.5n - 0.01))'
+.meas tran wrong_rows_checked_full param='floor(nsum_full/0.5n + 0.5)'
+
+* glitch
+.meas tran gmax_full max v(xfull.g15) from=0 to={65*cyc}
+.meas tran glitch_mv_full param='1000*gmax_full'
+.meas tran addresses_full param='floor(nsum_full/8n + 0.5)'
+
+* delays: rows 0 and 15 (cells) in cycles 0 and 26, row 1 (access devices) in cycle 1
+.meas tran er0_full trig v(xfull.en) val={vdd/2} rise=1 targ v(xfull.wl0) val={vdd/2} rise=1
+.meas tran ef0_full trig v(xfull.en) val={vdd/2} fall=1 targ v(xfull.wl0) val={vdd/2} fall=1
+.meas tran er1_full trig v(xfull.en) val={vdd/2} rise=2 targ v(xfull.wl1) val={vdd/2} rise=1
+.meas tran ef1_full trig v(xfull.en) val={vdd/2} fall=2 targ v(xfull.wl1) val={vdd/2} fall=1
+.meas tran er15_full trig v(xfull.en) val={vdd/2} rise=27 targ v(xfull.wl15) val={vdd/2} rise=1
+.meas tran ef15_full trig v(xfull.en) val={vdd/2} fall=27 targ v(xfull.wl15) val={vdd/2} fall=1
+.meas tran en_to_wl_ns_full param='1e9*max(max(er0_full, er1_full), er15_full)'
+.meas tran wl_fall_ns_full param='1e9*max(max(ef0_full, ef1_full), ef15_full)'
+.meas tran delay_count_full param='(er0_full > 0) + (ef0_full > 0) + (er1_full > 0) + (ef1_full > 0) + (er15_full > 0) + (ef15_full > 0)'
+
+* ----------------------------------------------------------------------------
+* Low-voltage range
+* ----------------------------------------------------------------------------
+* selection
+.meas tran wsum_lv integ v(xlv.w15) from=0 to={65*cyc}
+.meas tran nsum_lv integ v(xlv.n15) from=0 to={65*cyc}
+.meas tran wrong_rows_lv param='abs(ceil(wsum_lv/0.5n - 0.01))'
+.meas tran wrong_rows_checked_lv param='floor(nsum_lv/0.5n + 0.5)'
+
+* glitch
+.meas tran gmax_lv max v(xlv.g15) from=0 to={65*cyc}
+.meas tran glitch_mv_lv param='1000*gmax_lv'
+.meas tran addresses_lv param='floor(nsum_lv/8n + 0.5)'
+
+* delays: rows 0 and 15 (cells) in cycles 0 and 26, row 1 (access devices) in cycle 1
+.meas tran er0_lv trig v(xlv.en) val={vdd_lv/2} rise=1 targ v(xlv.wl0) val={vdd_lv/2} rise=1
+.meas tran ef0_lv trig v(xlv.en) val={vdd_lv/2} fall=1 targ v(xlv.wl0) val={vdd_lv/2} fall=1
+.meas tran er1_lv trig v(xlv.en) val={vdd_lv/2} rise=2 targ v(xlv.wl1) val={vdd_lv/2} rise=1
+.meas tran ef1_lv trig v(xlv.en) val={vdd_lv/2} fall=2 targ v(xlv.wl1) val={vdd_lv/2} fall=1
+.meas tran er15_lv trig v(xlv.en) val={vdd_lv/2} rise=27 targ v(xlv.wl15) val={vdd_lv/2} rise=1
+.meas tran ef15_lv trig v(xlv.en) val={vdd_lv/2} fall=27 targ v(xlv.wl15) val={vdd_lv/2} fall=1
+.meas tran en_to_wl_ns_lv param='1e9*max(max(er0_lv, er1_lv), er15_lv)'
+.meas tran wl_fall_ns_lv param='1e9*max(max(ef0_lv, ef1_lv), ef15_lv)'
+.meas tran delay_count_lv param='(er0_lv > 0) + (ef0_lv > 0) + (er1_lv > 0) + (ef1_lv > 0) + (er15_lv > 0) + (ef15_lv > 0)'
 
 .end
