@@ -1,27 +1,27 @@
-* finro_dec: static 4:16 row decoder with enable (architecture, Blocks).
-* A1A0 and A3A2 are each predecoded 2:4 by NOR2 gates on true and complement address
-* lines (one-hot, active high). Each row ANDs one low and one high predecoded line with EN
-* in a NAND3, and an inverter drives the wordline. One design serves both ports: EN is
-* WEN on the write port (32 access gates + 10 fF a row) and REN on the read port (16 read
-* gates + 10 fF); it is sized for the write port.
-* With EN low every NAND3 output is held high by its EN PMOS whatever the addresses do,
-* so no wordline can glitch while addresses move (design review R4). EN is the NAND3 input
-* nearest the output: with the row selected the stack below it is already discharged, so
-* EN rising only has to discharge the NAND3 output (the fastest EN-to-WL path).
-* Junctions: single-finger figures on every device, ad=as=0.29*w um2, pd=ps=2*(w+0.29) um;
-* on the inner nodes of series stacks they overstate the shared diffusion slightly.
-* Pin loads (about 1.5 fF per um of gate): A0..A3 about 10 fF each, EN about 55 fF.
+* ----------------------------------------------------------------------------
+* finro_dec: static 4:16 row decoder with enable
+* ----------------------------------------------------------------------------
+* One design serves both ports, sized for the write port: EN is WEN there, with 32
+* access gates and 10 fF of wire on each row (about 37 fF), and REN on the read port,
+* with 16 read gates and 10 fF. With EN low every NAND3 output is held high by its EN
+* PMOS, so no wordline can rise while the addresses move. EN is the NAND3 input nearest
+* the output: with the row selected the stack below it is already discharged, so EN
+* rising only has to pull down the NAND3 output.
+* Junctions: single-finger figures on every device, ad=as=0.29*w um2, pd=ps=2*(w+0.29) um.
+* On the inner nodes of series stacks they overstate the shared diffusion slightly.
+* Pin loads at 1.8 V typical: A0..A3 about 7 fF each, EN about 31 fF.
 
-* Address inverter: drives two NOR2 inputs (about 6 fF); PMOS twice the NMOS for a
-* balanced edge.
+* address inverter
+* Drives two NOR2 inputs, about 5 fF. PMOS twice the NMOS for a balanced edge.
 .subckt finro_dec_ainv A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends finro_dec_ainv
 
-* Predecode NOR2: Y = not (A or B). Drives four NAND3 inputs plus about 4 rows of wire
-* (about 17 fF). Series PMOS at 1.5 um each make its rise (the row-selecting edge)
-* about as fast as a 0.75 um PMOS; the parallel NMOS 0.65 um match that fall.
+* predecode NOR2
+* Drives four NAND3 inputs, about 10 fF, and its line along the 16 rows. Series PMOS
+* at 1.5 um each make its rise, the row-selecting edge, about as fast as a 0.75 um
+* PMOS, and the parallel NMOS at 0.65 um match that fall.
 .subckt finro_dec_nor2 A B Y VDD VSS
 XPA M A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPB Y B M VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -29,10 +29,10 @@ XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.8
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends finro_dec_nor2
 
-* Row gate NAND3: Y = not (EN and PL and PH). Drives the wordline driver (about 9 fF).
-* Three series NMOS at 1.5 um each pull the output down (the WL-rising edge) about as
-* fast as a 0.5 um NMOS; parallel PMOS 0.84 um each hold the output high when EN is low
-* and restore it quickly when EN falls (the WL-falling edge). EN sits at the top.
+* row NAND3
+* Drives the wordline driver, about 12 fF. Three series NMOS at 1.5 um each pull the
+* output down, the wordline-rising edge, about as fast as a 0.5 um NMOS. The parallel
+* PMOS at 0.84 um restore it when EN falls, the wordline-falling edge.
 .subckt finro_dec_nand3 EN PL PH Y VDD VSS
 XPE Y EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPL Y PL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -42,16 +42,17 @@ XNL M1 PL M2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 
 XNH M2 PH VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends finro_dec_nand3
 
-* Wordline driver: the write port's row is 32 access gates of 0.64 um (about 30 fF) plus
-* 10 fF of wire. PMOS 4 um raises it in well under 0.1 ns at 1.8 V; NMOS 2 um (half the
-* PMOS, as NMOS is about twice as strong) lowers it at about the same speed, and holds an
-* unselected wordline at VSS against coupling from the bitlines.
+* wordline driver
+* Write row: 32 access gates of 0.84 um (27 fF) and 10 fF of wire. PMOS 4 um raises it
+* in 0.13 ns (10-90%) at 1.8 V typical and 0.36 ns at 1.33 V slow -40 C. NMOS 4 um holds
+* an unselected wordline at VSS against its row's other wordline, which couples 11 fF
+* into it across the 16 drawn columns (94 mV at tt with a 2 um NMOS).
 .subckt finro_dec_wldrv A WL VDD VSS
 XP WL A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN WL A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN WL A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends finro_dec_wldrv
 
-* One row: NAND3 and its driver.
+* one row
 .subckt finro_dec_row EN PL PH WL VDD VSS
 XG EN PL PH WLB VDD VSS finro_dec_nand3
 XD WLB WL VDD VSS finro_dec_wldrv
@@ -59,22 +60,22 @@ XD WLB WL VDD VSS finro_dec_wldrv
 
 .subckt finro_dec A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS
-* Complement address lines.
+* complement address lines
 XI0 A0 A0B VDD VSS finro_dec_ainv
 XI1 A1 A1B VDD VSS finro_dec_ainv
 XI2 A2 A2B VDD VSS finro_dec_ainv
 XI3 A3 A3B VDD VSS finro_dec_ainv
-* Low predecode: PLk high when A1A0 = k (NOR of the lines that are 1 when the bit is wrong).
+* low predecode: PLk high when A1A0 = k
 XPL0 A1  A0  PL0 VDD VSS finro_dec_nor2
 XPL1 A1  A0B PL1 VDD VSS finro_dec_nor2
 XPL2 A1B A0  PL2 VDD VSS finro_dec_nor2
 XPL3 A1B A0B PL3 VDD VSS finro_dec_nor2
-* High predecode: PHk high when A3A2 = k.
+* high predecode: PHk high when A3A2 = k
 XPH0 A3  A2  PH0 VDD VSS finro_dec_nor2
 XPH1 A3  A2B PH1 VDD VSS finro_dec_nor2
 XPH2 A3B A2  PH2 VDD VSS finro_dec_nor2
 XPH3 A3B A2B PH3 VDD VSS finro_dec_nor2
-* Rows: WL(4*h + l) = EN and PLl and PHh.
+* rows: WL(4*h + l) = EN and PLl and PHh
 XR0  EN PL0 PH0 WL0  VDD VSS finro_dec_row
 XR1  EN PL1 PH0 WL1  VDD VSS finro_dec_row
 XR2  EN PL2 PH0 WL2  VDD VSS finro_dec_row
