@@ -6,12 +6,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches sim check pytest signoff clean
+.PHONY: all benches sim check pytest signoff area clean
 
 all: build/finro_ctrl.sp benches layout
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # Generated benches (committed with their generator; the rule rewrites them).
 benches: benches/macro.sp benches/macro_pattern.json
@@ -42,3 +43,7 @@ check: all pytest ctrl-icarus signoff
 
 clean:
 	rm -rf build
+
+# Area of the column, the bit cell and the macro; reads the column's last sign-off run.
+area: build/gds/finro_column.gds build/finro_ctrl.sp
+	$(PYTHON) scripts/area.py build/signoff/finro_column/report.json build/finro_ctrl_stat.txt $<

@@ -19,7 +19,7 @@ square lies along v, and
     lower-right lobe (x > y):  SNM_R = max_u [v_B(u) - v_A(u)] / sqrt(2)
 
 Each lobe is signed: where the curves do not open a lobe, the largest value left is
-negative, so a closed lobe reads below zero (design review R9). The cell's margin is the
+negative, so a closed lobe reads below zero. The cell's margin is the
 smaller lobe. Retention voltage is the supply at which that smaller lobe reaches zero,
 found by linear interpolation between the supplies swept. The loop gain at the trip
 point (product of the two inverters' slopes where each output equals its input) is a

@@ -10,7 +10,7 @@ import re
 import sys
 
 TOP = "finro_ctrl"
-# Pin order of the subcircuit (architecture, Logic row of Blocks), buses LSB first.
+# pin order of the subcircuit, buses LSB first
 PINS = ([("CLK", 0), ("RST_N", 0), ("WE", 0), ("WA", 4), ("WD", 16), ("RE", 0), ("RA", 4),
          ("SO", 16), ("WA_L", 4), ("WE_L", 0), ("RA_L", 4), ("RE_L", 0), ("WD_Q", 16),
          ("WEN", 0), ("REN", 0), ("PRE_B", 0), ("RD", 16)])

@@ -38,12 +38,12 @@ module tb_ctrl;
     end
 
     // ---- ordering monitors ----
-    // PRE_B falls only with CLK, REN and the RD latch gate low (design review R3).
+    // PRE_B falls only with CLK, REN and the RD latch gate low.
     always @(negedge PRE_B)
         if (RST_N === 1'b1)
             check(CLK === 1'b0 && REN === 1'b0 && dut.rdg === 1'b0,
                   "PRE_B fell before REN and RDG");
-    // The address/enable latches are transparent only with both decoder enables low (R4).
+    // The address/enable latches are transparent only with both decoder enables low.
     always @(negedge dut.lg_n)
         check(WEN === 1'b0 && REN === 1'b0 && CLK === 1'b0,
               "address latches opened with an enable high");
