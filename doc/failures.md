@@ -146,3 +146,48 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: none that keeps the figures within 1%; the step stays at 0.2 ns, and the pattern
   still grew to 67 cycles, since the 0.2 ns run of 67 cycles took 1,465 s at tt against
   1,469 s for the former 56 cycles with the wire estimates.
+
+## Drawn column: DRC and LVS faults of the first drafts
+Each was found by `signoff run signoff/finro_column.toml --only drc,lvs,pex` on the
+script's output and mended in layout/finro_column.py.
+- Mirrored cells: the WWL contact pad stood 0.06 um above its gate, 0.17 um from the
+  mirrored cell's pad (poly.2, li.3, met1.2). The pad now sits flush with the gate's edge.
+- Tap rows: the swapped implants met the cells' implants only at corners (nsdm and psdm
+  width and spacing). The n implant now overhangs the well by 0.38 um and the p taps are
+  shorter.
+- LV shorted to SO: the LV switch's gate endcap overlapped the keeper gate's endcap; a
+  same-layer overlap merges, so DRC can't see it. The switch moved right.
+- KM shorted to VDD: an mcon at the VDD track's end landed on KM's li. Removed.
+- Poly contacts open in LVS for want of npc: npc is now drawn over every poly contact,
+  as boxes that merge with the mirrored cell's.
+- RBL coupled 0.51 fF to WBL and none to WBLB in the first floorplan, because WBL's li
+  ran under the RBL track. The strips were reordered so every bitline contact lies under
+  its own track: 0.009 fF and 0 (extracted column).
+
+## Macro: unselected write wordline lifted by its own row's read wordline
+- Seen: bench macro on the extracted column (the first run of the drawn column in all 16
+  positions): the highest unselected wordline rose from 7 mV (schematic) to 94 mV at tt
+  and 104 mV at ff in the full range, against the project row's 100 mV. Every peak was
+  write wordline r while read wordline r rose.
+- Cause: WWL and RWL of one row run side by side on met2, 0.70 fF a column (11 fF across
+  16 columns, from the extracted netlist), and the lightly loaded RWL rises fast; the
+  write decoder's 2 um pull-down could not hold its line against that current.
+- Fix: the wordline driver's pull-down is 4 um: 45 mV at tt (same bench, extracted
+  column). Shield tracks between the two lines would need a taller cell, since they are
+  0.19 um apart.
+
+## Bench dec: wrong rows at ss, low-voltage range
+- Seen: the first all-corner run printed wrong_rows_lv = 9 at ss (schematic).
+- Cause: the strobe opened 1.4 ns after the EN source edge, but at 1.33 V and -40 C the
+  selected wordline reaches half swing 1.56 ns after it, 0.9 ns of which is the bench's
+  buffers: a bench timing fault, not the decoder.
+- Fix: 8 ns cycles, EN high from 2 to 5 ns and the strobe at 4.4-5 ns; ss then gave 0
+  of 1040.
+
+## Bench write: the WBLB buffer sagged
+- Seen: with a buf_2 holding WBLB high, WBLB sagged to 0.97 V (snfp, -40 C, 1.33 V)
+  while it sank the selected cell's current.
+- Cause: the buf_2's output stage is weaker than the write driver's 3 um PMOS, which
+  holds 1.19 V there.
+- Fix: a buf_4 (1.20 V); at ss and -40 C it holds 0.75 V against the driver's 1.10 V,
+  which lowers the margin by 2 mV, as the deck says.
