@@ -2,7 +2,7 @@
 
 Each failure met while designing Finro, with its cause and fix. Figures name their run.
 
-## Decoder bench: glitch window opened on the selected line's own fall
+## 1. Decoder bench: glitch window opened on the selected line's own fall
 - Seen: bench dec at ss (schematic, `signoff sim ... dec --corner ss`) printed glitch_mv_lv = 1277 mV.
 - Cause: the window for wordline 0 opened 1 ns after EN fell, but at ss 1.33 V that line's own
   fall ends 0.54 ns past EN's 50% point, which itself comes about 0.5 ns after its source edge:
@@ -10,26 +10,26 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: each glitch window opens only after the selected line's own fall and after the
   address changes made with EN high have settled; the same run then gave 0.36 mV.
 
-## Write driver: bitline skew at slow corner, low supply
+## 2. Write driver: bitline skew at slow corner, low supply
 - Seen: bench wdrv at ss, 1.33 V (schematic): 56 ps between WBL and WBLB edges.
 - Cause: at slow and cold the output inverter trips above VDD/2, so the rising edge through
   the always-on transmission gate (the WBLB path's delay match) lagged the inverter path.
 - Fix: transmission-gate PMOS widened from 1.3 um to 2 um: 39 ps in the same run.
 
-## Bench snm: supply vector lost between sweeps
+## 3. Bench snm: supply vector lost between sweeps
 - Seen: the first snm run failed in every sample with "Bad syntax ... .dc vqb 0".
 - Cause: an ngspice vector belongs to the plot that made it; after the first `dc` the supply
   vector taken from the operating point was no longer in the current plot, so `$&vs`
   expanded to nothing.
 - Fix: the supply and step are kept as control-language strings (`set vs = "$&vs"`).
 
-## Bench macro: PWL sources ramped over whole cycles
+## 4. Bench macro: PWL sources ramped over whole cycles
 - Seen: the first generated macro deck drove CLK from 0 at t = 0 straight to VDD at 10 ns.
 - Cause: the generator folded repeated levels out of each PWL, dropping the point that holds
   a level until the next edge.
 - Fix: every edge writes both its points; the generator asserts that times are in order.
 
-## Bit cell: write margin too thin at slow-NMOS fast-PMOS
+## 5. Bit cell: write margin too thin at slow-NMOS fast-PMOS
 - Seen: bench write at snfp, 1.33 V, -40 C (schematic): 409 mV with pull-ups 0.42/0.25 um
   and access devices 0.64 um wide: just over the 400 mV budget, within three sigma of
   mismatch of the 250 mV limit.
@@ -38,57 +38,59 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: pull-up length 0.35 um (431 mV), then access width 0.84 um (471 mV at -40 C, 488 mV
   at 125 C, same bench).
 
-## Sense: a longer NMOS lowered the trip point at low supply
+## 6. Sense: a longer NMOS lowered the trip point at low supply
 - Seen: sense NMOS lengths of 0.5 and 1.0 um put the trip point at 0.63 and 0.62 V at ss,
   -40 C, 1.33 V, against 0.66 V at 0.15 um (column DC sweeps, schematic).
 - Cause: in this kit's nfet_01v8 the minimum-length device has the highest threshold.
 - Fix: NMOS 0.42/0.15 um and the PMOS widened to 3.0 um: 0.67 V at ss -40 C 1.33 V and
   0.95 V at tt 1.8 V.
 
-## Bench hold: trip value lost between analyses
+## 7. Bench hold: trip value lost between analyses
 - Seen: runs voided with "&trip_full_v: no such variable".
 - Cause: each analysis opens a new plot, and a measure from the earlier DC plot is no
   longer visible.
 - Fix: each trip point is kept as a control-language string right after its measure.
 
-## Bench hold: DC sweeps 40 times slower under signoff
+## 8. Bench hold: DC sweeps 40 times slower under signoff
 - Seen: 76 s for a 1000-point DC sweep under signoff, 2 s in plain ngspice.
 - Cause: signoff runs ngspice with ngbehavior=hsa, in which these DC sweeps run far slower.
 - Fix: the trip sweep covers 0.3-1.6 V in 4 mV steps; the bench takes about 20 s.
 
-## Bench write: start state read at the first time step
+## 9. Bench write: start state read at the first time step
 - Seen: q_start_v = 1.366 V, above the 1.33 V supply (bench write at snfp, schematic).
 - Cause: the first step after .ic releases the node.
 - Fix: the start state is sampled at 5 ns, settled and before WBL moves.
 
-## Column: cell nodes not reachable by their instance path
+## 10. Column: cell nodes not reachable by their instance path
 - Seen: benches could not set or probe xcol.xc3.q.
 - Cause: ngspice names a subcircuit's port node after the parent's net it connects to
   (xcol.q3), not by the instance path.
-- Fix: each cell's Q and QB go to column nets named xcI.q and xcI.qb.
+- Fix: each cell's Q and QB went to column nets named xcI.q and xcI.qb; once the column
+  was drawn they became q0..q15 and qb0..qb15, which the flat extracted column also has
+  (entry 17).
 
-## Logic: asynchronous reset lost in synthesis
+## 11. Logic: asynchronous reset lost in synthesis
 - Seen: Yosys mapped the latches with asynchronous clear onto plain dlxtp latches, folding
   the clear into gate and data through and2_0 and nand2 cells: no asynchronous reset (R8).
 - Fix: the RTL names the kit's dlrtn_1 and dlrtp_1 latches.
 
-## Logic bench: blind to the interlocks
+## 12. Logic bench: blind to the interlocks
 - Seen: the RTL bench's ordering monitors passed with either interlock removed.
 - Cause: the kit's functional models have zero-delay gates, so ordering never showed.
 - Fix: the bench holds WEN, REN or RDG high in the low phase and checks that the latches
   stay closed and PRE_B stays high; with either interlock removed it now fails.
 
-## Logic bench: unit delay of 1 ns
+## 13. Logic bench: unit delay of 1 ns
 - Seen: the reset check failed.
 - Cause: -DUNIT_DELAY=#1 means 1 ns under the kit models' 1 ns time unit.
 - Fix: #0.1.
 
-## Kit cells of the logic inherited the library's schematic path
+## 14. Kit cells of the logic inherited the library's schematic path
 - Seen: "schematic of sky130_fd_sc_hd__buf_2: there is no file cells/sky130_fd_sc_hd__buf_2.sp".
 - Cause: [[cell]] entries take [library]'s schematic = "cells/{cell}.sp".
 - Fix: schematic = "" on each kit cell entry; signoff then extracts them from the kit's layout.
 
-## Macro bench: hold and setup times too short for the logic's latch path
+## 15. Macro bench: hold and setup times too short for the logic's latch path
 - Seen (by analysis, before any failing run): the first pattern changed inputs 0.5 ns
   after CLK rose (full range).
 - Cause: the address latches close on the clock root through an OR3, about 0.3 ns after
@@ -96,7 +98,7 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: datasheet input timing of 1.0 ns hold and 1.5 ns setup (full range), 2.5 ns and
   3.5 ns (low-voltage range), the setup covering decoder settling.
 
-## Bit cell: retention above 0.5 V at ss under mismatch
+## 16. Bit cell: retention above 0.5 V at ss under mismatch
 - Seen: bench retention at ss, -40 C, 30 mismatch samples (schematic, `signoff sim
   signoff/finro.toml retention --corner ss`): worst sample 520 mV against the stretch
   limit of 500 mV, with pull-ups 0.42/0.35 um and pull-downs 0.42/0.18 um.
@@ -119,14 +121,14 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
   125 C, 1.47 V rises from 0.19 to 0.48 nA a bit (all schematic, benches retention, snm,
   write and leak of the committed cell).
 
-## Bench hold: set states lost with the column's net names
+## 17. Bench hold: set states lost with the column's net names
 - Seen: `signoff sim signoff/finro.toml hold --corner ff` stopped with ".ic syntax error"
   and measured neither row.
 - Cause: the column's storage nets became q0..q15 and qb0..qb15 (so that the flat
   extracted column has the same names), while the bench still named xf.xc0.q.
 - Fix: the bench sets and probes xf.q0..q15 and xl.q0..q15.
 
-## Sense: comments understated its load and its delay
+## 18. Sense: comments understated its load and its delay
 - Seen: the sense's comments gave SO's load as a latch input of about 2 fF and its edge
   as tens of ps.
 - Cause: in the logic SO drives a clkinv_1 (3.1 fF in the kit's typical Liberty), and at
@@ -135,7 +137,7 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 - Fix: comments corrected; the precharge times in finro_pre are the measured 0.72 ns
   (1.62 V) and 1.33 ns (1.33 V), slow and cold, 0 V to 95%.
 
-## Macro bench: a larger transient step moved the extreme figures
+## 19. Macro bench: a larger transient step moved the extreme figures
 - Seen: bench macro with the largest step at 0.3, 0.5, 1.0 and 2.5 ns against 0.2 ns
   (schematic, tt; 1.0 ns also at ss): glitch_lv -20% to -25%, capture_lv +10% to -2.4%
   at tt, and access_full +3.3%, glitch_full +20% at ss, though the full-range access at
@@ -147,7 +149,7 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
   still grew to 67 cycles, since the 0.2 ns run of 67 cycles took 1,465 s at tt against
   1,469 s for the former 56 cycles with the wire estimates.
 
-## Drawn column: DRC and LVS faults of the first drafts
+## 20. Drawn column: DRC and LVS faults of the first drafts
 Each was found by `signoff run signoff/finro_column.toml --only drc,lvs,pex` on the
 script's output and mended in layout/finro_column.py.
 - Mirrored cells: the WWL contact pad stood 0.06 um above its gate, 0.17 um from the
@@ -164,7 +166,7 @@ script's output and mended in layout/finro_column.py.
   ran under the RBL track. The strips were reordered so every bitline contact lies under
   its own track: 0.009 fF and 0 (extracted column).
 
-## Macro: unselected write wordline lifted by its own row's read wordline
+## 21. Macro: unselected write wordline lifted by its own row's read wordline
 - Seen: bench macro on the extracted column (the first run of the drawn column in all 16
   positions): the highest unselected wordline rose from 7 mV (schematic) to 94 mV at tt
   and 104 mV at ff in the full range, against the project row's 100 mV. Every peak was
@@ -176,7 +178,7 @@ script's output and mended in layout/finro_column.py.
   column). Shield tracks between the two lines would need a taller cell, since they are
   0.19 um apart.
 
-## Bench dec: wrong rows at ss, low-voltage range
+## 22. Bench dec: wrong rows at ss, low-voltage range
 - Seen: the first all-corner run printed wrong_rows_lv = 9 at ss (schematic).
 - Cause: the strobe opened 1.4 ns after the EN source edge, but at 1.33 V and -40 C the
   selected wordline reaches half swing 1.56 ns after it, 0.9 ns of which is the bench's
@@ -184,7 +186,7 @@ script's output and mended in layout/finro_column.py.
 - Fix: 8 ns cycles, EN high from 2 to 5 ns and the strobe at 4.4-5 ns; ss then gave 0
   of 1040.
 
-## Bench write: the WBLB buffer sagged
+## 23. Bench write: the WBLB buffer sagged
 - Seen: with a buf_2 holding WBLB high, WBLB sagged to 0.97 V (snfp, -40 C, 1.33 V)
   while it sank the selected cell's current.
 - Cause: the buf_2's output stage is weaker than the write driver's 3 um PMOS, which
