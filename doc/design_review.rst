@@ -68,7 +68,7 @@ extracted column.
      - RBL runs between VSS and VDD tracks in the drawn column, away from WBL and WBLB.
      - Bench hold swings WBL and WBLB through a full write edge inside its hold window;
        bench macro reads with the write data equal to and opposing the word read.
-       Figures in section 2.
+       Figures in section 2: at most 1.0 mV of coupling (extracted column).
    * - R6
      - The logic simulated (Yosys netlist, kit cells without junctions) was not the
        logic routed and timed.
@@ -102,7 +102,8 @@ extracted column.
      - Low
      - Both ranges in one macro deck; the transient's largest step chosen by
        measurement; core-minutes kept per bench.
-     - README, section 6 (CI budget), measured from a clean-clone run.
+     - README, section 6: 45.7 minutes for the whole of CI in a clean clone, set by the
+       macro at ff (2,725 s), over the 30-minute aim.
    * - R11
      - The access budget left out the CLK pin's edge into about 140 fF and undercounted
        the kit latch.
@@ -163,3 +164,85 @@ extracted column.
      - The estimates stay for undrawn blocks; the instances on nets the drawn column
        carries left the macro, hold and colread.
      - Benches macro, hold and colread on the extracted column.
+
+2. Write-bitline coupling into the read bitline
+===============================================
+
+The figures below show finding R5 closed on the extracted column. They come from the
+clean-clone run of `signoff run signoff/finro.toml` named in the README's results (commit
+addd9c1). In bench hold, WBL and WBLB are driven by write drivers and swing through a full
+write edge in each direction inside the hold window; the table gives the lowest read-one
+RBL less the trip point at ff, 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Quiet
+     - WBL falling
+     - WBLB falling
+   * - Full (1.98 V, both keeper legs, 10 ns)
+     - 794.3 mV
+     - 794.0 mV
+     - 794.6 mV
+   * - Low-voltage (1.47 V, one keeper leg, 25 ns)
+     - 590.8 mV
+     - 589.8 mV
+     - 590.3 mV
+
+WBL falling is the direction that couples most, by 0.3 mV and 1.0 mV, because the drawn
+column puts a supply track between RBL and each write bitline (0.009 fF from RBL to WBL and
+none to WBLB in the extraction). The rows rbl_hold_full and rbl_hold_lv take that worst
+edge.
+
+In bench macro every column's write bitlines swing at the CLK rise of each write cycle. In
+cycles 18 to 32 of each range the word written equals the word read, and in cycles 35 and
+36 it is its complement. The table gives the worst of those reads at each corner (read
+access, and the lowest read-one RBL less the trip point), full range then low-voltage
+range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access, equal
+     - Access, opposing
+     - RBL margin, equal
+     - RBL margin, opposing
+   * - tt
+     - 1.29 / 2.28 ns
+     - 1.23 / 2.24 ns
+     - 842 / 664 mV
+     - 841 / 665 mV
+   * - ss
+     - 2.05 / 4.45 ns
+     - 1.96 / 4.46 ns
+     - 817 / 637 mV
+     - 816 / 637 mV
+   * - ff
+     - 0.90 / 1.73 ns
+     - 0.91 / 1.73 ns
+     - 970 / 751 mV
+     - 970 / 751 mV
+   * - snfp
+     - 1.67 / 2.60 ns
+     - 1.62 / 2.55 ns
+     - 574 / 446 mV
+     - 576 / 446 mV
+   * - fnsp
+     - 1.11 / 1.87 ns
+     - 1.07 / 1.87 ns
+     - 906 / 708 mV
+     - 906 / 708 mV
+
+The two classes differ by at most 0.1 ns in access and 2.3 mV in margin at any corner,
+and every read returned its word.
+
+3. Wordline coupling found after extraction
+===========================================
+
+The first macro run on the extracted column showed a fault that no review had named: a
+read wordline rising lifted its own row's write wordline to 94 mV at tt and 104 mV at ff,
+through 0.70 fF a column of side-by-side met2. The wordline driver's pull-down was widened
+from 2 um to 4 um, and the highest unselected wordline is now 57 mV at worst (fnsp, full
+range). The project rows glitch_full and glitch_lv cover it at every corner.
