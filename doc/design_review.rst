@@ -143,8 +143,8 @@ extracted column.
      - The model-moving fault can't cross the 4 ns and 10 ns access rows, and a slip
        strong enough to do so stops the read.
      - Medium
-     - The fault will aim at a project row at the architecture's budget for a figure the
-       model reports.
+     - The fault will aim at a project row on a figure the model reports, set at that
+       figure's budget in the Finro architecture (section Budgets).
      - Project rows column_full and column_lv (bench colread); the fault itself comes
        with the model and is open in signoff/pending.
    * - C3
