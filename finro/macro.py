@@ -6,8 +6,6 @@ import json
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from .figures import emit
 from .wave import WaveError, average, crossings, read_raw, value_at, window
 
@@ -90,10 +88,10 @@ def figures(waves, plan):
                         kinds[kind][0].append(cross[-1] - t_clk)
                 if want:
                     # a read one: RBL must stay above the trip point until the latch closes
-                    tt, vv = window(t, _need(waves, f"v(xm.rbl{bit})"), t_clk, gate[0])
-                    margin.append(vv.min() - trip)
+                    lowest = window(t, _need(waves, f"v(xm.rbl{bit})"), t_clk, gate[0])[1].min()
+                    margin.append(lowest - trip)
                     if kind:
-                        kinds[kind][1].append(vv.min() - trip)
+                        kinds[kind][1].append(lowest - trip)
             # capture: RD latch gate falling against the first SO to move after CLK fall
             for bit in range(bits):
                 so = _need(waves, f"v(xm.so{bit})")
