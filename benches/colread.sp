@@ -109,7 +109,7 @@ XSll    sonl vdrvl vdrvl 0 0 vdrvl vdrvl rdl sky130_fd_sc_hd__dlrtp_1
 .ic v(xl.q13)=0 v(xl.qb13)={vdd_lv} v(xl.q14)=0 v(xl.qb14)={vdd_lv} v(xl.q15)=0 v(xl.qb15)={vdd_lv}
 .ic v(rbll)={vdd_lv} v(sol)=0
 
-.save v(rwlf0) v(sof) v(vcolf) v(rwll0) v(sol) v(vcoll)
+.save v(enf) v(rwlf0) v(sof) v(vcolf) v(enl) v(rwll0) v(sol) v(vcoll)
 .save v(xf.q0) v(xf.q1) v(xf.q2) v(xf.q3) v(xf.q4) v(xf.q5) v(xf.q6) v(xf.q7)
 .save v(xf.q8) v(xf.q9) v(xf.q10) v(xf.q11) v(xf.q12) v(xf.q13) v(xf.q14) v(xf.q15)
 .save v(xl.q0) v(xl.q1) v(xl.q2) v(xl.q3) v(xl.q4) v(xl.q5) v(xl.q6) v(xl.q7)
@@ -118,10 +118,12 @@ XSll    sonl vdrvl vdrvl 0 0 vdrvl vdrvl rdl sky130_fd_sc_hd__dlrtp_1
 .control
 tran 5p 8n
 
-* read delay
+* decoder EN to read wordline, and read delay
 let half = v(vcolf)[0]/2
+meas tran dec_full_s trig v(enf) val=$&half rise=1 targ v(rwlf0) val=$&half rise=1
 meas tran column_full_s trig v(rwlf0) val=$&half rise=1 targ v(sof) val=$&half rise=1
 let half = v(vcoll)[0]/2
+meas tran dec_lv_s trig v(enl) val=$&half rise=1 targ v(rwll0) val=$&half rise=1
 meas tran column_lv_s trig v(rwll0) val=$&half rise=1 targ v(sol) val=$&half rise=1
 
 * reads: SO ends above 90% of its supply
@@ -148,11 +150,15 @@ let stl = stl + (v(xl.q13)[last] lt half) + (v(xl.q14)[last] lt half) + (v(xl.q1
 * figures
 let full = column_full_s*1e9
 let lv = column_lv_s*1e9
+let decf = dec_full_s*1e9
+let decl = dec_lv_s*1e9
 echo "reads_full = $&readf"
 echo "reads_lv = $&readl"
 echo "states_full = $&stf"
 echo "states_lv = $&stl"
 echo "column_full_ns = $&full"
 echo "column_lv_ns = $&lv"
+echo "dec_full_ns = $&decf"
+echo "dec_lv_ns = $&decl"
 .endc
 .end

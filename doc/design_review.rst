@@ -74,9 +74,11 @@ extracted column.
        logic routed and timed.
      - Medium
      - Kit cells listed with parasitics = "c", simulated from the kit's layout. The
-       flow's final netlist replaces the Yosys one once the flow exists.
-     - signoff/finro.toml cell entries; the flow's netlist stays open in
-       signoff/pending (flow_netlist).
+       flow's final netlist (6_final.v) is written as SPICE by scripts/ctrl_spice.py and
+       is the logic in every transistor bench; the flow runs in ``make`` before them.
+     - mk/flow.mk; every bench of ``signoff run signoff/finro.toml`` on that netlist;
+       the flow bench checks that the 34 kit cells named in the RTL come through it
+       unchanged.
    * - R7
      - A skewed inverter can't trip far above VDD/2 at 1.33 V, and one trip value served
        two supplies, misstating the hold figure by about 0.5 V.
@@ -89,7 +91,9 @@ extracted column.
        operating point, so a metastable cell drew crowbar current.
      - Medium
      - RST_N clears every latch and flop; every cell starts from a set state.
-     - The logic's Icarus bench (make ctrl-icarus); bench macro's cells_set count.
+     - Row logic_reset: the Icarus reset test (tests/rtl/tb_reset.sv) on the RTL and
+       on the flow's final netlist, 1,260 output bits, none unknown (bench logic); the
+       logic's Icarus bench (make ctrl-icarus); bench macro's cells_set count.
    * - R9
      - A measurement could pass from a degenerate state: a closed lobe read positive,
        or a write bench starting at Q = 0 printed a margin near VDD.
@@ -102,8 +106,9 @@ extracted column.
      - Low
      - Both ranges in one macro deck; the transient's largest step chosen by
        measurement; core-minutes kept per bench.
-     - README, section 6: 45.7 minutes for the whole of CI in a clean clone, set by the
-       macro at ff (2,725 s), over the 30-minute aim.
+     - README, section 6: the whole of CI in a clean clone, set by the macro at ff,
+       over the 30-minute aim; the model's transistor reference is one two-cycle read a
+       range (bench model, 1 to 2 minutes of ngspice a corner).
    * - R11
      - The access budget left out the CLK pin's edge into about 140 fF and undercounted
        the kit latch.
@@ -116,8 +121,10 @@ extracted column.
      - Medium
      - The flow times both slow 1.6 V corners and ss_n40C_1v28; same-address read and
        write is undefined in the datasheet.
-     - Flow rows, open in signoff/pending; the pattern generator refuses a same-address
-       cycle.
+     - Rows flow_setup_slack and flow_hold_slack (bench flow, OpenSTA at
+       ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28 and ff_n40C_1v95, one corner a session);
+       the model returns unknown on a same-address cycle, which the logic bench's
+       directed case checks; the pattern generator refuses one.
    * - S1
      - A late address passes the latch and predecoder after WEN rises and writes the
        wrong row.
@@ -143,10 +150,13 @@ extracted column.
      - The model-moving fault can't cross the 4 ns and 10 ns access rows, and a slip
        strong enough to do so stops the read.
      - Medium
-     - The fault will aim at a project row on a figure the model reports, set at that
-       figure's budget in the Finro architecture (section Budgets).
-     - Project rows column_full and column_lv (bench colread); the fault itself comes
-       with the model and is open in signoff/pending.
+     - The fault aims at a project row on a figure the model reports, set at that
+       figure's budget in the Finro architecture (section Budgets): the wordline
+       driver's pull-up at minimum width moves the model's full-range access at ss
+       from 1.95 to 2.98 ns, past its 2.9 ns row, while every read completes.
+     - Fault dec_weak_pullup against row model_access_full (the faults check of
+       ``signoff run signoff/finro.toml``); its faulted copy was first run at all five
+       corners (doc/failures.md, 27).
    * - C3
      - Splitting the two ranges into two benches would not shorten CI on eight cores.
      - Low

@@ -8,16 +8,12 @@ CTRL_IVFLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -I$(CTRL_KIT_V)
 
 .PHONY: ctrl ctrl-icarus
 
-ctrl: build/finro_ctrl.sp
+ctrl: build/finro_ctrl_mapped.v
 
 # Mapped Verilog (generated: not committed).
 build/finro_ctrl_mapped.v: rtl/finro_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/finro_ctrl_synth.log -c scripts/synth_ctrl.tcl
-
-# SPICE netlist of the mapped logic, kit port order (generated: not committed).
-build/finro_ctrl.sp: build/finro_ctrl_mapped.v scripts/ctrl_spice.py
-	python3 scripts/ctrl_spice.py $< $(CTRL_SPICE) $@
 
 # RTL bench: the kit cells instantiated in the RTL come from the kit's functional models,
 # sequential ones with a 100 ps unit delay (the kit models' UNIT_DELAY).

@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# model_bench.py: model stage delays, model run, transistor reference
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .figures import emit
+from .snm import SweepError, report_retention
+from .wave import WaveError, crossings, read_raw, value_at
+
+ROOT = Path(__file__).resolve().parent.parent
+NS = 1e-9
+LISTED = ROOT / "cells"          # listed cells come from signoff's netlist, never from the deck
+RANGES = ("full", "lv")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILED = re.compile(r"^\s*(Error|Fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit",
+                    re.M | re.I)
+
+
+class BenchError(RuntimeError):
+    """A block run or the model run that failed or printed no figure."""
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def inline(path, seen):
+    """The deck's lines with its .include files written in, listed cells left out."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = (Path(path).parent / words[1].strip("'\"")).resolve()
+            if not target.is_file():
+                target = (ROOT / words[1].strip("'\"")).resolve()
+            if not target.is_file():
+                raise BenchError(f"{path}: included file {words[1]} not found")
+            if target.is_relative_to(LISTED) or target in seen:
+                continue
+            seen.add(target)
+            lines += inline(target, seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def compose(deck, header, netlist):
+    """A bench deck under signoff's models, options and cells: its title, then header and netlist."""
+    title, *body = inline(ROOT / deck, set())
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def simulate(deck, folder, header, netlist, need):
+    """Runs one deck in its own folder with one thread; returns the figures named in need."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(compose(deck, header, netlist))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or FAILED.search(text):
+        raise BenchError(f"{deck}: ngspice failed (exit {done.returncode}); see {folder / 'run.log'}")
+    values = figures(text)
+    missing = [name for name in need if name not in values]
+    if missing:
+        raise BenchError(f"{deck}: no figure {', '.join(missing)} in {folder / 'run.log'}")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Transistor reference: the slowest read in each range
+# ----------------------------------------------------------------------------
+
+def reference_access(waves, plan):
+    """CLK at the pin through half the supply to RD's last crossing toward its word, worst bit, c2."""
+    t, clk = waves["time"], waves["v(p_clk)"]
+    out = {}
+    for name in RANGES:
+        r = plan["ranges"][name]
+        period, rise = r["period"] * NS, r["rises"][-1] * NS
+        half = value_at(t, waves["v(vdd)"], rise) / 2
+        pin = crossings(t, clk, half, +1, rise - period / 4, rise + period / 4)
+        if len(pin) != 1:
+            raise WaveError(f"{name}: CLK at the pin does not rise once in the reference read")
+        word, sample = plan["words"][plan["reads"][-1]], rise + 0.4 * period
+        times = []
+        for bit in range(plan["bits"]):
+            want = (word >> bit) & 1
+            v = waves[f"v(rd{bit})"]
+            level = value_at(t, v, sample)
+            if not (level > 1.6 * half if want else level < 0.4 * half):
+                raise WaveError(f"{name}: RD{bit} reads {level:.3f} V, not {want}")
+            cross = crossings(t, v, half, +1 if want else -1, pin[0], sample)
+            if not len(cross):
+                raise WaveError(f"{name}: RD{bit} never crosses half the supply toward {want}")
+            times.append(cross[-1] - pin[0])
+        out[f"access_{name}_ns"] = max(times) / NS
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Model run
+# ----------------------------------------------------------------------------
+
+def run_model(stages, folder):
+    """The model's read access in both ranges, from its own run under Verilator and cocotb."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "stages.json"
+    path.write_text(json.dumps(stages, indent=1) + "\n")
+    with open(folder / "model.log", "w") as log:
+        done = subprocess.run([sys.executable, "-m", "finro.model_access", str(path), str(folder)],
+                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    values = figures((folder / "model.log").read_text(errors="replace"))
+    if done.returncode != 0 or any(f"access_{name}_ns" not in values for name in RANGES):
+        raise BenchError(f"the model run failed (exit {done.returncode}); see {folder / 'model.log'}")
+    return values
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
+
+
+def measure(root, header, netlist):
+    stages = {}
+
+    found = report_retention_run(root / "retention", header, netlist)
+    stages["retention_v"] = found["vret_mv"] / 1000
+
+    column = simulate("benches/colread.sp", root / "colread", header, netlist,
+                      [f"{kind}_{name}_ns" for kind in ("dec", "column") for name in RANGES]
+                      + ["reads_full", "reads_lv"])
+    if column["reads_full"] != 1 or column["reads_lv"] != 1:
+        raise BenchError("colread: the column did not read its zero")
+    logic = simulate("benches/model_logic.sp", root / "logic", header, netlist,
+                     [f"{kind}_{name}_ns" for kind in ("clk_ren", "so_rd") for name in RANGES])
+    for name in RANGES:
+        stages[f"clk_ren_{name}_ns"] = logic[f"clk_ren_{name}_ns"]
+        stages[f"ren_wl_{name}_ns"] = column[f"dec_{name}_ns"]
+        stages[f"wl_so_{name}_ns"] = column[f"column_{name}_ns"]
+        stages[f"so_rd_{name}_ns"] = logic[f"so_rd_{name}_ns"]
+    stages["vdd_full_v"] = float(os.environ["SIGNOFF_VDD"])
+    stages["vdd_lv_v"] = float(os.environ["SIGNOFF_VDD_LV"])
+
+    simulate("benches/model_read.sp", root / "read", header, netlist, [])
+    plan = json.loads((ROOT / "benches/model_read.json").read_text())
+    reference = reference_access(read_raw(root / "read" / "model_read.raw"), plan)
+
+    model = run_model(stages, root / "model")
+    out = {}
+    for name in RANGES:
+        out[f"{name}_error_pct"] = error_pct(model[f"access_{name}_ns"], reference[f"access_{name}_ns"])
+        out[f"access_{name}_ns"] = model[f"access_{name}_ns"]
+        out[f"transistor_access_{name}_ns"] = reference[f"access_{name}_ns"]
+        out[f"clk_ren_{name}_ns"] = stages[f"clk_ren_{name}_ns"]
+        out[f"ren_wl_{name}_ns"] = stages[f"ren_wl_{name}_ns"]
+        out[f"column_{name}_ns"] = stages[f"wl_so_{name}_ns"]
+        out[f"so_rd_{name}_ns"] = stages[f"so_rd_{name}_ns"]
+    out["retention_mv"] = 1000 * stages["retention_v"]
+    return out
+
+
+def report_retention_run(folder, header, netlist):
+    simulate("benches/retention.sp", folder, header, netlist, [])
+    return report_retention(folder)
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m finro.model_bench  (under signoff: SIGNOFF_DIR, _HEADER, _NETLIST set)",
+              file=sys.stderr)
+        return 2
+    try:
+        root = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        os.environ["SPICE_USERINIT_DIR"]    # signoff's start-up file: threads, kit compatibility mode
+    except KeyError as missing:
+        print(f"Error: {missing} is not set")
+        return 1
+    return emit(lambda: measure(root, header, netlist), (BenchError, WaveError, SweepError, OSError, KeyError))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py: decks, figures and reference read of the model bench
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from finro import model_bench
+from finro.wave import WaveError
+
+NS = 1e-9
+PLAN = {"bits": 2, "words": [0b00, 0b11], "reads": [1, 0],
+        "ranges": {"full": {"period": 10.0, "rises": [10.0, 20.0]},
+                   "lv": {"period": 25.0, "rises": [60.0, 85.0]}}}
+
+
+# Decks
+def test_compose_leaves_listed_cells_out(tmp_path, monkeypatch):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "blk.sp").write_text(".subckt blk a\n.ends blk\n")
+    (tmp_path / "wires.sp").write_text("* wires\n.subckt w a\n.ends w\n")
+    (tmp_path / "top.sp").write_text(".include wires.sp\n.include cells/blk.sp\nX1 a blk\n")
+    (tmp_path / "deck.sp").write_text("Title line\n.include top.sp\n.include wires.sp\n.end\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    monkeypatch.setattr(model_bench, "LISTED", cells)
+    text = model_bench.compose("deck.sp", "/h.spice", "/n.spice")
+    lines = text.splitlines()
+    assert lines[:3] == ["Title line", ".include /h.spice", ".include /n.spice"]
+    assert "blk a\n.ends blk" not in text and "X1 a blk" in text
+    assert text.count(".subckt w a") == 1
+
+
+def test_compose_missing_include_fails(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text("Title\n.include nowhere.sp\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compose("deck.sp", "h", "n")
+
+
+def test_figures_reads_numbers_only():
+    found = model_bench.figures("a_ns = 0.25\nb = 1.5e-9\nc = nan-ish\nnoise\n  d_v = 3\n")
+    assert found == {"a_ns": 0.25, "b": 1.5e-9, "d_v": 3.0}
+
+
+def test_error_pct_known_answer():
+    assert model_bench.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model_bench.error_pct(0.9, 1.0) == pytest.approx(10.0)
+
+
+# Reference read
+def waves(delays_full, delays_lv, wrong_bit=None):
+    """CLK rises at the plan's edges; RD bit b falls delay[b] ns after the last rise."""
+    t = np.linspace(0, 120 * NS, 120001)
+    vdd = np.where(t < 40 * NS, 1.8, 1.4)
+    clk = np.zeros_like(t)
+    for rise, period in ((10, 10), (20, 10), (60, 25), (85, 25)):
+        clk[(t >= rise * NS) & (t < (rise + period / 2) * NS)] = 1
+    clk *= vdd
+    out = {"time": t, "v(p_clk)": clk, "v(vdd)": vdd}
+    for bit in range(2):
+        rd = vdd.copy()
+        rd[(t >= (20 + delays_full[bit]) * NS) & (t < 40 * NS)] = 0
+        rd[t >= (85 + delays_lv[bit]) * NS] = 0
+        if bit == wrong_bit:
+            rd[t >= 85 * NS] = 1.4
+        out[f"v(rd{bit})"] = rd
+    return out
+
+
+def test_reference_access_takes_the_slowest_bit_in_both_orders():
+    a = model_bench.reference_access(waves([1.2, 1.5], [3.0, 2.5]), PLAN)
+    b = model_bench.reference_access(waves([1.5, 1.2], [2.5, 3.0]), PLAN)
+    for got in (a, b):
+        assert got["access_full_ns"] == pytest.approx(1.5, abs=0.01)
+        assert got["access_lv_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_reference_access_wrong_word_fails():
+    with pytest.raises(WaveError):
+        model_bench.reference_access(waves([1.2, 1.5], [3.0, 2.5], wrong_bit=1), PLAN)

@@ -103,12 +103,15 @@ doc/design_review.rst.
 - `make check`: the tests, which `.ci/run` calls: pytest, the logic's Icarus testbench,
   and `signoff run` on each configuration in signoff/.
 
-`make` alone builds everything from source: the logic's mapped netlist (Yosys) and its SPICE
-netlist (scripts/ctrl_spice.py), the drawn column's GDS (layout/finro_column.py), and the
-generated macro bench (benches/macro_gen.py). Outside CI, `make crossings` runs each block's
-shortest bench at the crossings of the ranges and writes doc/crossings.md, `make area`
-prints the area table of section 5 from the column's last sign-off run, and `make column-png`
-redraws doc/column_layout.png.
+`make` alone builds everything from source: the logic through the kit's stock OpenROAD
+flow (`make flow`, about a minute on two cores) and its final netlist as SPICE
+(scripts/ctrl_spice.py), the drawn column's GDS (layout/finro_column.py), and the
+generated benches (benches/macro_gen.py, benches/model_read_gen.py). Outside CI, `make
+snm-sweep` records the hold noise margin against supply (doc/snm_sweep.csv and its
+plots, about 8 minutes), `make crossings` runs each block's shortest bench at the
+crossings of the ranges and writes doc/crossings.md, `make area` prints the area table of
+the datasheet, `make logic` runs the logic bench alone, and `make plots` redraws the
+datasheet's waveform and layout pictures from the last sign-off run.
 
 ## 4. Interface and timing
 
@@ -226,9 +229,12 @@ The folders hold the following.
 | cells/ | the blocks, one hand-written SPICE subcircuit a file |
 | layout/ | the column's layout script and its picture script |
 | macro/ | the top (wiring only) and the wire-load estimates of undrawn blocks |
-| rtl/, scripts/, mk/ | the logic, its synthesis script, its SPICE netlist writer, the area and crossings scripts |
-| benches/ | plain ngspice decks, one a bench, and the macro bench's generator |
-| finro/ | product code: the noise-margin and macro measurements |
-| tests/ | pytest and the logic's Icarus testbench; tests/cases/ holds inputs the project writes |
+| rtl/ | the logic, finro_ctrl.sv |
+| flow/ | the OpenROAD configuration, SDC and hooks of the logic's flow |
+| model/ | the real-number SystemVerilog model, finro_model.sv |
+| benches/ | plain ngspice decks, one a bench, and the generators of the macro and model-read decks |
+| finro/ | product code: noise-margin, macro and model-bench measurements, the logic bench's runner |
+| scripts/, mk/ | synthesis, the SPICE netlist writer, the flow's figures, plots, sweep, area and crossings |
+| tests/ | pytest, the cocotb benches (tests/logic/), the Icarus benches (tests/rtl/), planted faults (tests/faults/); tests/cases/ holds inputs the project writes |
 | signoff/ | sign-off configurations, locked limits and the open items |
-| doc/ | the design review table, design failures, crossings and the column's picture |
+| doc/ | the datasheet, the design review table, design failures, crossings, sweep and plots |

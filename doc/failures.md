@@ -193,3 +193,43 @@ script's output and mended in layout/finro_column.py.
   holds 1.19 V there.
 - Fix: a buf_4 (1.20 V); at ss and -40 C it holds 0.75 V against the driver's 1.10 V,
   which lowers the margin by 2 mV, as the deck says.
+
+## 24. Flow: port buffers on the read path
+- Seen: the first run of the kit's stock flow (flow/config.mk, `make flow`) put a buf_2 on
+  every port, 85 in all; bench ctrl on its netlist gave SO to RD 0.516 / 0.943 ns at tt
+  against 0.353 / 0.651 ns on the Yosys netlist.
+- Cause: the flow buffers every port of a block that it takes to be a chip's edge, but
+  every port of finro_ctrl except the macro's pins faces the array a few um away.
+- Fix: DONT_BUFFER_PORTS = 1. The netlist has 67 cells, the one buffer left is the
+  flow's repair of RST_N's fanout, and the worst setup slack rose from 0.67 to 0.87 ns.
+
+## 25. Flow: the clock-tree builder and the named timing cells
+- Seen: with dont_touch on the clock root and its nets, the tree builder stopped
+  (ODB-0370 and ODB-0372); with dont_touch on the 26 latches as well, repair_design
+  stopped on RST_N's 42 loads (RSZ-3006).
+- Cause: the builder must rewire the clock net it buffers, and the repairer must resize or
+  buffer around the loads of a net it fixes.
+- Fix: no tree is built (the RTL's clkbuf_8 is the whole tree, flow/cts.tcl), dont_touch
+  stays on the eight timing cells and their nets (flow/keep.tcl), and the latches' larger
+  sizes are kept out through DONT_USE_CELLS. The flow bench checks that the 34 named cells
+  and 9 nets come through unchanged.
+
+## 26. Model bench: block runs five times slower than the same decks under signoff
+- Seen: the first model bench at tt took 17 minutes; its whole-macro read ran 0.5 s a
+  time point against 0.09 s in bench macro.
+- Cause: the bench wrote its own ngspice start-up file in each run folder, which replaced
+  signoff's (SPICE_USERINIT_DIR) and with it the kit's compatibility mode (hsa).
+- Fix: the bench writes no start-up file and fails when signoff's is not set; the same
+  decks then took 3.3 minutes in all at tt.
+
+## 27. Model-moving fault: slips in the column's layout script broke extraction
+- Seen: keeper legs drawn 0.15 or 0.40 um long, or the sense inverter's widths swapped, in
+  layout/finro_column.py: extraction stopped on shorted ports (PRE_B to LV, SO and VDD),
+  or the mismatched column lost its storage-net names and bench colread's set states
+  failed, at every corner.
+- Cause: the periphery is placed around the keeper's 1 um length and the sense's finger
+  widths, and signoff names the extracted nets through LVS.
+- Fix: the fault that moves the model's figure is a slip in an undrawn block on the read
+  path: the wordline driver's pull-up at minimum width (tests/faults/dec_weak_pullup.patch).
+  Its faulted copy completed every run at all five corners and crossed the model's
+  full-range access row at ss (2.98 ns against 2.9 ns).
