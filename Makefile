@@ -8,7 +8,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all benches sim check pytest signoff area plots clean
 
-all: build/finro_ctrl.sp benches layout
+all: build/finro_ctrl.sp build/finro_ctrl_mapped.v benches layout
 
 include mk/ctrl.mk
 include mk/model.mk
