@@ -106,9 +106,9 @@ extracted column.
      - Low
      - Both ranges in one macro deck; the transient's largest step chosen by
        measurement; core-minutes kept per bench.
-     - README, section 6: the whole of CI in a clean clone, set by the macro at ff,
-       over the 30-minute aim; the model's transistor reference is one two-cycle read a
-       range (bench model, 1 to 2 minutes of ngspice a corner).
+     - README, section 5: 62 minutes for the whole of CI in a clean clone, over the
+       30-minute aim, of which the macro at ff takes 44; the model's transistor reference
+       is one two-cycle read a range (bench model, at most 3.9 minutes a corner in all).
    * - R11
      - The access budget left out the CLK pin's edge into about 140 fF and undercounted
        the kit latch.
@@ -161,7 +161,7 @@ extracted column.
      - Splitting the two ranges into two benches would not shorten CI on eight cores.
      - Low
      - One macro bench stays; its largest step is chosen by measurement.
-     - README, section 6.
+     - README, section 5.
    * - C4
      - The column's own configuration could not build its LVS and extraction schematic.
      - High
@@ -179,8 +179,7 @@ extracted column.
 ===============================================
 
 The figures below show finding R5 closed on the extracted column. They come from the
-clean-clone run of `signoff run signoff/finro.toml` named in the README's results (commit
-addd9c1). In bench hold, WBL and WBLB are driven by write drivers and swing through a full
+clean-clone CI run of commit 7400b49 (`signoff run signoff/finro.toml`). In bench hold, WBL and WBLB are driven by write drivers and swing through a full
 write edge in each direction inside the hold window; the table gives the lowest read-one
 RBL less the trip point at ff, 125 C.
 
@@ -209,7 +208,8 @@ In bench macro every column's write bitlines swing at the CLK rise of each write
 cycles 18 to 32 of each range the word written equals the word read, and in cycles 35 and
 36 it is its complement. The table gives the worst of those reads at each corner (read
 access, and the lowest read-one RBL less the trip point), full range then low-voltage
-range.
+range, from the clean-clone CI run of commit 7400b49, on the extracted column with the
+flow's netlist of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -220,32 +220,32 @@ range.
      - RBL margin, equal
      - RBL margin, opposing
    * - tt
-     - 1.29 / 2.28 ns
-     - 1.23 / 2.24 ns
+     - 1.28 / 2.26 ns
+     - 1.21 / 2.19 ns
      - 842 / 664 mV
      - 841 / 665 mV
    * - ss
-     - 2.05 / 4.45 ns
-     - 1.96 / 4.46 ns
+     - 1.98 / 4.44 ns
+     - 1.92 / 4.38 ns
      - 817 / 637 mV
      - 816 / 637 mV
    * - ff
-     - 0.90 / 1.73 ns
-     - 0.91 / 1.73 ns
+     - 0.89 / 1.69 ns
+     - 0.90 / 1.68 ns
      - 970 / 751 mV
-     - 970 / 751 mV
+     - 969 / 751 mV
    * - snfp
-     - 1.67 / 2.60 ns
-     - 1.62 / 2.55 ns
+     - 1.66 / 2.47 ns
+     - 1.58 / 2.42 ns
      - 574 / 446 mV
      - 576 / 446 mV
    * - fnsp
-     - 1.11 / 1.87 ns
-     - 1.07 / 1.87 ns
+     - 1.10 / 1.81 ns
+     - 1.06 / 1.83 ns
      - 906 / 708 mV
      - 906 / 708 mV
 
-The two classes differ by at most 0.1 ns in access and 2.3 mV in margin at any corner,
+The two classes differ by at most 0.08 ns in access and 2.3 mV in margin at any corner,
 and every read returned its word.
 
 3. Wordline coupling found after extraction
@@ -254,5 +254,5 @@ and every read returned its word.
 The first macro run on the extracted column showed a fault that no review had named: a
 read wordline rising lifted its own row's write wordline to 94 mV at tt and 104 mV at ff,
 through 0.70 fF a column of side-by-side met2. The wordline driver's pull-down was widened
-from 2 um to 4 um, and the highest unselected wordline is now 57 mV at worst (fnsp, full
-range). The project rows glitch_full and glitch_lv cover it at every corner.
+from 2 um to 4 um, and the highest unselected wordline is now 56.5 mV at worst (snfp, full
+range, clean-clone CI run of commit 7400b49). The project rows glitch_full and glitch_lv cover it at every corner.

@@ -45,27 +45,30 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 ## 2. Results
 
 Every figure below comes from `signoff run signoff/finro.toml` and `signoff run
-signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit addd9c1 on
-2026-12-25 (SIGNOFF OPEN and SIGNOFF PASS). "Extracted column" means the drawn column's
-Magic extraction (capacitance only) in all 16 column positions, with the decoders, write
-drivers and logic on their schematics (the logic's kit cells extracted from the kit's
-layout); "schematic" means the hand-written blocks alone. "Worst" is the worst corner or
-mismatch sample of the run, and each row holds at every corner that the specification
-names for it.
+signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit 7400b49 on
+2026-12-25 with an empty HOME (section 6 gives the verdicts). "Extracted column" means the
+drawn column's Magic extraction (capacitance only) in all 16 column positions, with the
+decoders and write drivers on their schematics and the logic as the OpenROAD flow's final
+netlist (its kit cells extracted from the kit's layout); "schematic" means the
+hand-written blocks alone. "Worst" is the worst corner or mismatch sample of the run, and
+each row holds at every corner that the specification names for it.
 
 | Row | Limit | Worst | Where | Netlist | Budget |
 |---|---|---|---|---|---|
 | Function, full range, 100 MHz | 0 bits wrong | 0 of 1,040 bits read | every corner | extracted column | |
 | Function, low-voltage range, 40 MHz | 0 bits wrong | 0 of 1,040 bits read | every corner | extracted column | |
-| Read access, full range | at most 4 ns | 2.10 ns (tt 1.31 ns) | ss | extracted column | 2.9 ns |
-| Read access, low-voltage range | at most 10 ns | 4.48 ns (tt 2.29 ns) | ss | extracted column | 7.1 ns |
+| Read access, full range | at most 4 ns | 2.07 ns (tt 1.30 ns) | ss | extracted column | 2.9 ns |
+| Read access, low-voltage range | at most 10 ns | 4.47 ns (tt 2.28 ns) | ss | extracted column | 7.1 ns |
 | Hold noise margin at 1.33 V, 30 mismatch samples | at least 150 mV | 422 mV | fnsp, sample 18 | schematic cell | 300 mV |
 | Write margin at 1.33 V, -40 and 125 C | at least 250 mV | 428 mV | snfp, -40 C | schematic cell in its column | 400 mV |
 | Read-bitline hold, 1.98 V, both keeper legs, 10 ns | at least 200 mV | 794 mV (trip 1.19 V) | ff, 125 C | extracted column | 400 mV |
 | Read-bitline hold, 1.47 V, one keeper leg, 25 ns | at least 200 mV | 590 mV (trip 0.88 V) | ff, 125 C | extracted column (both configurations) | 300 mV |
-| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.447 mA | tt, 27 C | extracted column | 0.41 mA |
-| Model against read access | within 15% | not built yet | | | |
-| Logic bench, reset test, flow slack and violations | 0 / 0 / >= 0 ns / 0 | not built yet | | | |
+| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.446 mA | tt, 27 C | extracted column | 0.41 mA |
+| Model against extracted read access, full / low-voltage range | within 15% | 2.3 / 4.8% | snfp / tt | model and extracted column | |
+| Logic bench around the model | 0 failed checks | 0 of 101,588 | 101,546 cycles | model (Verilator, cocotb) | |
+| Reset test, RTL and the flow's netlist | 0 unknown bits | 0 of 1,260 | Icarus | RTL, flow netlist | |
+| Flow: worst setup / hold slack, 5% derate | at least 0 ns | 0.875 / 0.368 ns | ss_n40C_1v60 | routed layout (OpenSTA) | |
+| Flow: routing DRC and antenna violations | 0 | 0 / 0 | | routed layout | |
 | Stretch: retention voltage, 30 mismatch samples | at most 0.5 V | 423 mV | ss, sample 1 | schematic cell | 0.3 V |
 | Stretch: per-bit standby leakage at 1.47 V | at most 2 nA | 0.48 nA | ff, 125 C | schematic cell | 1 nA |
 
@@ -74,27 +77,29 @@ in the same run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Highest unselected wordline, full / low-voltage range | at most 100 mV | 57.2 / 46.7 mV | fnsp / snfp | extracted column |
-| RD latch gate falling to SO moving, full / low-voltage | at least 150 ps | 714 / 1,589 ps | ff | extracted column |
+| Highest unselected wordline, full / low-voltage range | at most 100 mV | 56.5 / 46.7 mV | snfp | extracted column |
+| RD latch gate falling to SO moving, full / low-voltage | at least 150 ps | 713 / 1,587 ps | ff | extracted column |
 | Read-one RBL above the trip point in the macro, full / low-voltage | at least 200 mV | 567 / 443 mV | snfp | extracted column |
 | RBL precharged at the CLK rise, full / low-voltage | at least 95% | 99.998% | snfp / fnsp | extracted column |
 | Cells holding their set state after the start | 256 of 256 | 256 | every corner | extracted column |
 | Column read, RWL to SO, full / low-voltage | at most 0.8 / 2.0 ns | 0.340 / 0.638 ns | ss | extracted column |
 | The same, 30 mismatch samples at ss and snfp | at most 0.8 / 2.0 ns | 0.365 / 0.695 ns | ss | extracted column |
+| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.95 / 4.45 ns | ss | model from block runs |
+| Model's column stage, full / low-voltage | at most 0.8 / 2.0 ns | 0.340 / 0.638 ns | ss | extracted column |
 | Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 726 / 530 mV | samples 30 / 25 | extracted column |
 | Write margin, 30 mismatch samples, snfp, -40 and 125 C | at least 250 mV | 381 mV | -40 C, sample 13 | schematic cell in its column |
 | Decoder rows selected wrongly, every one-bit address step, full / low-voltage | 0 | 0 of 1,040 | every corner | schematic |
 | Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 0.86 / 0.46 mV | snfp | schematic |
 | Write bitline low level while sinking the cell's current, full / low-voltage | at most 250 mV | 154 / 104 mV | fnsp | schematic |
-| Logic on transistors: failed checks, full / low-voltage | 0 | 0 of 40 | every corner | kit cells extracted |
-| Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 241 / 434 ps | ff | kit cells extracted |
-| Logic: RD latch gate falling before PRE_B, full / low-voltage | at least 0 ps | 583 / 1,179 ps | ff | kit cells extracted |
+| Logic on transistors: failed checks, full / low-voltage | 0 | 0 of 40 | every corner | flow netlist, kit cells extracted |
+| Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 241 / 434 ps | ff | flow netlist, kit cells extracted |
+| Logic: RD latch gate falling before PRE_B, full / low-voltage | at least 0 ps | 583 / 1,179 ps | ff | flow netlist, kit cells extracted |
 
-Other figures of the same run: sense trip points in the macro from 0.79 V (ss) to 1.07 V
-(fnsp) in the full range and from 0.69 V to 0.88 V in the low-voltage range; the drawn
-column's DRC is clean and its LVS matches. Figures on blocks at the crossings of the ranges
-are in doc/crossings.md, and each finding of the design reviews, with its cover, is in
-doc/design_review.rst.
+The four planted faults are caught: the wordline driver's pull-up at minimum width by the
+model's full-range access row, decoder aliasing by bench dec's wrong-row row, a missing
+contact on RBL in the column's layout script by the column's LVS, and RD latches gated by
+the clock alone by the logic bench. Figures at the crossings of the ranges are in
+doc/crossings.md, and every figure per corner is in the datasheet.
 
 ## 3. Commands
 
@@ -113,114 +118,61 @@ crossings of the ranges and writes doc/crossings.md, `make area` prints the area
 the datasheet, `make logic` runs the logic bench alone, and `make plots` redraws the
 datasheet's waveform and layout pictures from the last sign-off run.
 
-## 4. Interface and timing
+## 4. Datasheet
 
-The pins are listed in the following table.
+The datasheet, doc/datasheet.md, gives the pins, the operation and timing in both ranges
+with access at every corner, the electrical characteristics per corner, the noise margin
+against supply, the drawn column and its area, the model and how it was compared, the
+logic's flow, and the restrictions. The design review table is doc/design_review.rst, and
+each design failure met on the way, with its cause and fix, is in doc/failures.md.
 
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | in | clock; one clock buffer at the logic's root |
-| RST_N | in | asynchronous reset, active low: clears every latch and flop, RD = 0 |
-| WE, WA[3:0], WD[15:0] | in | write enable, address and data, captured at CLK rise |
-| RE, RA[3:0] | in | read enable and address, captured at CLK rise |
-| RD[15:0] | out | read data, valid from the access time until the next read's access |
-| LV | in | 1 selects the low-voltage range; static, changed only with CLK stopped low |
-| VDD, VSS | supply | one supply in either range |
+## 5. CI budget
 
-The input timing below is the one bench macro applies at every corner.
-
-| Parameter | Full range | Low-voltage range |
-|---|---|---|
-| Clock period | 10 ns | 25 ns |
-| Input setup to CLK rise (includes the decoders' settling) | 1.5 ns | 3.5 ns |
-| Input hold after CLK rise | 1.0 ns | 2.5 ns |
-
-Read access is the time from CLK rising through VDD/2 at the pin to RD's last crossing of
-VDD/2 toward its final value, with RD loaded by a kit inverter and 10 fF. RD shows the
-precharged value briefly after each rising edge when RE is high, so its hold time is the
-least CLK-to-RD delay. Reading and writing the same row in one cycle is undefined: each bit
-may return the old word, the new word or an unknown value.
-
-The whole-macro figures are defined as follows.
-
-| Figure | Definition |
-|---|---|
-| errors, checked | RD bits read wrong (or between 20% and 80% of the supply) 10% of a period before the next CLK rise, of all bits read |
-| access | worst read access over every bit that crosses in a read cycle |
-| glitch | highest unselected write or read wordline over whole cycles |
-| capture | least time from the RD latch gate falling to any SO moving by 10% of the supply after CLK falls |
-| rbl_margin | lowest RBL of a read one before the RD latch closes, less the sense trip point; the trip point is the input at which a spare sense inverter's output falls through VDD/2 on a slow ramp in the same run |
-| precharge | lowest RBL at a CLK rise, as a share of the supply |
-| idd | average current into the macro's VDD over ten steady cycles of one read and one write on the checkerboard (full range, 100 MHz) |
-| cells_set | cells holding their set state 2 ns after the start, of 256 |
-
-## 5. Layout and area
-
-The read column is drawn by layout/finro_column.py under the kit's ordinary logic rules: 16
-mirrored 8T cells sharing VSS and bitline contacts and one N-well, tap rows at both ends and
-between cells 7 and 8, and the precharge, keeper and sense at the RBL's end. Its met1 tracks
-run WBL, VSS, RBL, VDD, WBLB across the cell, so a supply line shields RBL from both write
-bitlines (0.009 fF from RBL to WBL and none to WBLB in the extracted column). The wordlines,
-PRE_B and LV run on met2 across the full width, so 16 columns abut side by side.
-
-![Drawn read column](doc/column_layout.png)
-
-The areas below come from `make area` after the sign-off run of section 2.
-
-| Part | Area (um2) | From |
-|---|---|---|
-| bit cell | 9.9 | drawn pitch, 6.40 x 1.550 um |
-| read column | 197.6 | drawn, signoff's finro_column.area_um2 |
-| 16 columns | 3,161.1 | drawn columns side by side |
-| two row decoders | 412.5 | transistor area, lower bound |
-| 16 write drivers | 158.8 | transistor area, lower bound |
-| logic | 964.7 | synthesised cell area (Yosys, sky130_fd_sc_hd) |
-| macro estimate | 4,697.1 | sum of the rows above |
-
-The estimate gives 54,500 bits per mm2 for the macro, and the 16 drawn columns alone
-81,000. Transistor area is gate plus source and drain diffusion (w l + ad + as), with no
-spacing or wiring, so the decoders' and drivers' share is a lower bound.
-
-## 6. CI budget
-
-The whole of `.ci/run` (install, build, pytest, the Icarus testbench and both sign-off
-runs) took 45.7 minutes of wall time in the clean clone of section 2, with an empty HOME,
-on this machine's 8 cores. That is over the 30 minutes CI aims at and well inside its
-120-minute limit. The wall time is set by one run, bench macro at ff: 2,725 s of ngspice
-for the two ranges' 134 cycles on the extracted column, against 1,755 to 1,916 s at the
-other corners. The core-minutes of each bench in the same run are given below, from each
-run folder's times.
+The whole of `.ci/run` (install, the flow, build, pytest, the Icarus testbench and both
+sign-off runs) took 62 minutes of wall time in the clean clone of section 2, with an empty
+HOME, on this machine's 8 cores. That is over the 30 minutes CI aims at and inside its
+120-minute limit. The sign-off runs seven simulations at a time, not eight, because a
+whole-macro run holds 2.9 GB and eight at once overran the machine's 24 GB (doc/failures.md,
+28). The macro at ff ends 46 minutes into the run: 2,646 s of ngspice for the two ranges' 134
+cycles on the extracted column, against 1,653 to 1,798 s at the other corners. The other
+benches share the two remaining slots meanwhile, and bench ctrl's five runs come last,
+after the macros. The four planted faults then run, each on a copy of the project, at
+every corner that its row names: 532 s for the three in signoff/finro.toml (the model
+bench at five corners sets it) and 2 s for the column's. The core-minutes of each bench in
+the same run are given below, from each run folder's times.
 
 | Bench | Runs | Core-minutes | Notes |
 |---|---|---|---|
-| macro | 5 corners | 169 | 29 to 45 min a corner; 17,400 to 20,200 time points |
-| hold | 31 (ff, 125 C, nominal and 30 samples) | 90 | two DC trip sweeps and a 28 ns transient a run |
-| ctrl | 5 corners | 42 | |
-| retention | 5 corners x 30 samples | 16 | 31 supplies, two sweeps each |
+| macro | 5 corners | 162 | 28 to 44 min a corner |
+| hold | 31 (ff, 125 C, nominal and 30 samples) | 85 | two DC trip sweeps and a 28 ns transient a run |
+| ctrl | 5 corners | 39 | the flow's netlist on transistors, both ranges |
+| model | 5 corners | 17 | retention, colread, logic stages, a two-cycle whole-macro read and the model under Verilator; at most 3.9 min a corner |
 | colread | 5 corners, and 30 samples at ss and snfp | 15 | |
+| retention | 5 corners x 30 samples | 15 | 31 supplies, two sweeps each |
 | dec | 5 corners | 9 | |
-| write | 2 nominal and 60 samples | 3 | |
-| snm | 5 corners x 30 samples | 3 | |
+| write | 2 nominal and 60 samples | 4 | |
+| snm | 5 corners x 30 samples | 2 | |
+| logic | 1 | 0.2 | 101,546 cycles of the model, and the reset test on the RTL and the flow's netlist |
+| flow | 1 | under 0.1 | OpenSTA at four Liberty corners on the routed layout |
 | wdrv, leak, column's hold | | under 1 each | |
 
-The benches other than the macro take 178 core-minutes and share the cores with the five
-macro runs, so they do not lengthen the wall time. The transient's largest step was chosen
-by measurement: runs with 0.3, 0.5, 1.0 and 2.5 ns against the 0.2 ns run moved glitch_lv
-by 20 to 25% and capture_lv by 2 to 10% at tt, and access by 3% at ss (schematic, 67
-cycles), so the step stays at 0.2 ns. The pattern grew from 56 to 67 cycles a range, which
-reads every row of all three passes after the last write of its pass; on the schematic the
-67-cycle run at tt took 1,465 s, as the 56-cycle one had.
+The flow itself runs in the build, before any bench, in about a minute on two cores. The
+transient's largest step was chosen by measurement: runs with 0.3, 0.5, 1.0 and 2.5 ns
+against the 0.2 ns run moved glitch_lv by 20 to 25% and capture_lv by 2 to 10% at tt, and
+access by 3% at ss (schematic, 67 cycles), so the step stays at 0.2 ns.
 
-## 7. Sign-off
+## 6. Sign-off
 
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`). It judges the rows of the specification, locked in
 signoff/finro.limits.toml and signoff/finro_column.limits.toml (copies of the lock, never
-edited), plus the project's own rows in signoff/finro.toml. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list of open items, signoff/pending, which CI prints.
+edited), plus the project's own rows in signoff/finro.toml, and plants the project's faults
+in copies of it. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the
+run of section 2 both configurations end SIGNOFF PASS: every row is met at every corner
+that it names, and each of the four planted faults fails the check it is aimed at.
+signoff/pending, which CI prints, lists what is still open; it is empty.
 
-## 8. Repository
+## 7. Repository
 
 The folders hold the following.
 

@@ -233,3 +233,14 @@ script's output and mended in layout/finro_column.py.
   path: the wordline driver's pull-up at minimum width (tests/faults/dec_weak_pullup.patch).
   Its faulted copy completed every run at all five corners and crossed the model's
   full-range access row at ss (2.98 ns against 2.9 ns).
+
+## 28. Sign-off run: whole-macro runs killed for memory
+- Seen: in the first `make check` with bench model, the macro runs at ff and fnsp ended
+  with exit code -9 about 8 minutes in; the kernel's log shows the out-of-memory killer
+  taking two ngspice processes of 2.9 GB each.
+- Cause: a whole-macro run holds about 2.9 GB (2.77 GB for the model bench's two-cycle read,
+  ngspice's own count), so five macro runs and three model benches' reads at once need
+  23 GB of the machine's 24 GB; two more model runs started by hand outside the sign-off
+  pushed it over.
+- Fix: the sign-off runs seven simulations at a time (SIGNOFF_JOBS in the Makefile), which
+  bounds the whole-macro runs to 20 GB together.
