@@ -179,9 +179,10 @@ extracted column.
 ===============================================
 
 The figures below show finding R5 closed on the extracted column. They come from the
-clean-clone CI run of commit 7400b49 (`signoff run signoff/finro.toml`). In bench hold, WBL and WBLB are driven by write drivers and swing through a full
-write edge in each direction inside the hold window; the table gives the lowest read-one
-RBL less the trip point at ff, 125 C.
+clean-clone CI run of commit 7400b49 (`signoff run signoff/finro.toml`). In bench hold,
+WBL and WBLB are driven by write drivers and swing through a full write edge in each
+direction inside the hold window; the table gives the lowest read-one RBL less the trip
+point at ff, 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -255,4 +256,5 @@ The first macro run on the extracted column showed a fault that no review had na
 read wordline rising lifted its own row's write wordline to 94 mV at tt and 104 mV at ff,
 through 0.70 fF a column of side-by-side met2. The wordline driver's pull-down was widened
 from 2 um to 4 um, and the highest unselected wordline is now 56.5 mV at worst (snfp, full
-range, clean-clone CI run of commit 7400b49). The project rows glitch_full and glitch_lv cover it at every corner.
+range, clean-clone CI run of commit 7400b49). The project rows glitch_full and glitch_lv
+cover it at every corner.

@@ -9,8 +9,9 @@ supply ranges selected by the static pin LV: the full range, 1.62 to 1.98 V at 1
 decoupled read stack, static row decoders, inverter write drivers, and a read column whose
 precharge has a two-leg keeper that LV halves, sensed by a skewed inverter. The read column
 is drawn, and its extracted netlist stands in all 16 column positions of every macro run.
-The logic around the core is synthesisable SystemVerilog mapped onto the kit's standard
-cells.
+The logic around the core is synthesisable SystemVerilog, taken through the kit's stock
+OpenROAD flow, and a real-number SystemVerilog model of the whole macro runs under
+Verilator for long traffic.
 
 ## 1. Block diagram
 
@@ -132,14 +133,14 @@ The whole of `.ci/run` (install, the flow, build, pytest, the Icarus testbench a
 sign-off runs) took 62 minutes of wall time in the clean clone of section 2, with an empty
 HOME, on this machine's 8 cores. That is over the 30 minutes CI aims at and inside its
 120-minute limit. The sign-off runs seven simulations at a time, not eight, because a
-whole-macro run holds 2.9 GB and eight at once overran the machine's 24 GB (doc/failures.md,
-28). The macro at ff ends 46 minutes into the run: 2,646 s of ngspice for the two ranges' 134
-cycles on the extracted column, against 1,653 to 1,798 s at the other corners. The other
-benches share the two remaining slots meanwhile, and bench ctrl's five runs come last,
-after the macros. The four planted faults then run, each on a copy of the project, at
-every corner that its row names: 532 s for the three in signoff/finro.toml (the model
-bench at five corners sets it) and 2 s for the column's. The core-minutes of each bench in
-the same run are given below, from each run folder's times.
+whole-macro run holds 2.9 GB and eight at once overran the machine's 24 GB
+(doc/failures.md, 28). The macro at ff ends 46 minutes into the run: 2,646 s of ngspice
+for the two ranges' 134 cycles on the extracted column, against 1,653 to 1,798 s at the
+other corners. The other benches share the two remaining slots meanwhile, and bench ctrl's
+five runs come last, after the macros. The four planted faults then run, each on a copy of
+the project, at every corner that its row names: 532 s for the three in signoff/finro.toml
+(the model bench at five corners sets it) and 2 s for the column's. The core-minutes of
+each bench in the same run are given below, from each run folder's times.
 
 | Bench | Runs | Core-minutes | Notes |
 |---|---|---|---|

@@ -80,12 +80,12 @@ the decoders' settling before their enables rise.
 | Input hold after CLK rise | 1.0 ns | 2.5 ns |
 
 Read access is the time from CLK rising through VDD/2 at the pin to RD's last crossing of
-VDD/2 toward its final value, with each RD pin loaded by a kit inverter and 10 fF. RD shows
-the precharged value (one) briefly after each rising edge when RE is high, so the output
-hold time is the least CLK-to-RD delay: 0.56 ns at ff in the full range (bench ctrl, the
-flow's netlist on transistors). The access figures below are the worst of up to 890 RD transitions in
-each range of bench macro, on the extracted column with the flow's netlist of the logic, from
-the clean-clone CI run of commit 7400b49 (section 11).
+VDD/2 toward its final value, with each RD pin loaded by a kit inverter and 10 fF. RD
+shows the precharged value (one) briefly after each rising edge when RE is high, so the
+output hold time is the least CLK-to-RD delay: 0.56 ns at ff in the full range (bench
+ctrl, the flow's netlist on transistors). The access figures below are the worst of up to
+890 RD transitions in each range of bench macro, on the extracted column with the flow's
+netlist of the logic, from the clean-clone CI run of commit 7400b49 (section 11).
 
 | Corner | Full range | Low-voltage range |
 |---|---|---|
@@ -105,8 +105,9 @@ range, from bench macro's waveforms in the same run.
 
 ## 4. Electrical characteristics
 
-The figures below are from the clean-clone CI run of commit 7400b49 (section 11). Each says which netlist made it: the schematic cell, or the whole macro with the
-extracted column.
+The figures below are from the clean-clone CI run of commit 7400b49 (section 11). Each
+says which netlist made it: the schematic cell, or the whole macro with the extracted
+column.
 
 Supply current is the average into the macro's VDD over ten steady cycles of one read and
 one write a cycle on a checkerboard, at 100 MHz in the full range (bench macro, extracted
@@ -227,14 +228,15 @@ flagged unknown until it is written again, a read of an unknown word returns unk
 beside RD, since Verilator is two-state), and a read and a write of one row in one cycle
 return unknown.
 
-Bench model takes the stage delays from block runs at each corner, through signoff's models
-and netlists: CLK to REN and SO to RD from the logic's netlist with its decoder and RD
-loads (benches/model_logic.sp), REN to RWL and RWL to SO from bench colread on the extracted
-column, and the retention voltage from bench retention on the nominal cell. The model then
-runs under Verilator and cocotb, and its access is compared with a two-cycle whole-macro
-read on transistors at the same corner (benches/model_read.sp, extracted column): a read of
-ones, then a read of zeros in a cycle with WE = 0, so that all 16 RD pins fall, the slowest
-kind of read in bench macro. The table gives the clean-clone CI run of commit 7400b49 (section 11).
+Bench model takes the stage delays from block runs at each corner, through signoff's
+models and netlists: CLK to REN and SO to RD from the logic's netlist with its decoder and
+RD loads (benches/model_logic.sp), REN to RWL and RWL to SO from bench colread on the
+extracted column, and the retention voltage from bench retention on the nominal cell. The
+model then runs under Verilator and cocotb, and its access is compared with a two-cycle
+whole-macro read on transistors at the same corner (benches/model_read.sp, extracted
+column): a read of ones, then a read of zeros in a cycle with WE = 0, so that all 16 RD
+pins fall, the slowest kind of read in bench macro. The table gives the clean-clone CI run
+of commit 7400b49 (section 11).
 
 | Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | Model | Transistors | Error |
 |---|---|---|---|---|---|---|---|
@@ -264,16 +266,17 @@ only, not with the range that LV selects.
 
 ## 8. Logic and its flow
 
-The logic (rtl/finro_ctrl.sv) goes through the kit's stock OpenROAD flow
-(OpenROAD-flow-scripts, platform sky130hd) by one make rule in mk/flow.mk, in about a
-minute on two cores, and its final netlist is the logic in every transistor bench. The
-flow repairs at ss_n40C_1v60 and ff_n40C_1v95 with a 10 ns clock, and bench flow times the
-routed layout in OpenSTA with the flow's extracted parasitics (OpenRCX, one nominal RC corner) at each Liberty corner, one corner
-a session, with a 5% derate. The port budgets of flow/finro_ctrl.sdc come from the
-transistor benches (datasheet setup and hold, the decoders' settling, SO from the whole
-macro's access at ss, the capture margin at ff). The eight kit timing cells that the RTL
-names (clock root, enable gates, interlocks and delay cell) are kept as drawn, and no clock
-tree is built: the RTL's clkbuf_8 drives the clock net.
+The logic (rtl/finro_ctrl.sv) goes through the kit's stock OpenROAD flow (OpenROAD-flow-
+scripts, platform sky130hd) by one make rule in mk/flow.mk, in about a minute on two
+cores, and its final netlist is the logic in every transistor bench. The flow repairs at
+ss_n40C_1v60 and ff_n40C_1v95 with a 10 ns clock, and bench flow times the routed layout
+in OpenSTA with the flow's extracted parasitics (OpenRCX, one nominal RC corner) at each
+Liberty corner, one corner a session, with a 5% derate. The port budgets of
+flow/finro_ctrl.sdc come from the transistor benches (datasheet setup and hold, the
+decoders' settling, SO from the whole macro's access at ss, the capture margin at ff). The
+eight kit timing cells that the RTL names (clock root, enable gates, interlocks and delay
+cell) are kept as drawn, and no clock tree is built: the RTL's clkbuf_8 drives the clock
+net.
 
 | Liberty corner | Period | Worst setup slack | Worst hold slack |
 |---|---|---|---|
