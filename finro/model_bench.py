@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 from .figures import emit
+from .model_access import ModelError
+from .model_access import measure as measure_model
 from .snm import SweepError, report_retention
 from .wave import WaveError, crossings, read_raw, value_at
 
@@ -124,15 +126,8 @@ def reference_access(waves, plan):
 def run_model(stages, folder):
     """The model's read access in both ranges, from its own run under Verilator and cocotb."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "stages.json"
-    path.write_text(json.dumps(stages, indent=1) + "\n")
-    with open(folder / "model.log", "w") as log:
-        done = subprocess.run([sys.executable, "-m", "finro.model_access", str(path), str(folder)],
-                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    values = figures((folder / "model.log").read_text(errors="replace"))
-    if done.returncode != 0 or any(f"access_{name}_ns" not in values for name in RANGES):
-        raise BenchError(f"the model run failed (exit {done.returncode}); see {folder / 'model.log'}")
-    return values
+    (folder / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
+    return measure_model(stages, folder)
 
 
 def error_pct(model, transistors):
@@ -195,7 +190,7 @@ def main(argv):
     except KeyError as missing:
         print(f"Error: {missing} is not set")
         return 1
-    return emit(lambda: measure(root, header, netlist), (BenchError, WaveError, SweepError, OSError, KeyError))
+    return emit(lambda: measure(root, header, netlist), (BenchError, ModelError, WaveError, SweepError, OSError, KeyError))
 
 
 if __name__ == "__main__":
