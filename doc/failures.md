@@ -244,3 +244,10 @@ script's output and mended in layout/finro_column.py.
   pushed it over.
 - Fix: the sign-off runs seven simulations at a time (SIGNOFF_JOBS in the Makefile), which
   bounds the whole-macro runs to 20 GB together.
+
+## 29. CI: pytest without the Yosys netlist
+- Seen: the first clean-clone `.ci/run` after the flow landed stopped in pytest; two reset-test
+  cases found no build/finro_ctrl_mapped.v.
+- Cause: once build/finro_ctrl.sp came from the flow's netlist, nothing in `make` built the
+  Yosys netlist any more, which those cases and `make area` read.
+- Fix: `make` (all) builds it too; the next clean-clone run passed.
