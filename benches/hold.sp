@@ -69,8 +69,8 @@ XSwf    sof    0 finro_wload_pin
 XSif    sof    0 0 vdrvf vdrvf sonf sky130_fd_sc_hd__clkinv_1
 XSlf    sonf vdrvf vdrvf 0 0 vdrvf vdrvf rdf sky130_fd_sc_hd__dlrtp_1
 
-* RBL forced for the trip point, released for the transient
-VFf     vff    0 0
+* RBL forced for the trip point, released for the hold window
+VFf     vff    0 pwl(0 0.3 12n 0.3 212n {vdd})
 RFf     vff    rblf 0.01
 
 * ----------------------------------------------------------------------------
@@ -101,7 +101,7 @@ XSwl    sol    0 finro_wload_pin
 XSil    sol    0 0 vdrvl vdrvl sonl sky130_fd_sc_hd__clkinv_1
 XSll    sonl vdrvl vdrvl 0 0 vdrvl vdrvl rdl sky130_fd_sc_hd__dlrtp_1
 
-VFl     vfl    0 0
+VFl     vfl    0 pwl(0 0.3 12n 0.3 212n {vdd_lv})
 RFl     vfl    rbll 0.01
 
 * ----------------------------------------------------------------------------
@@ -134,14 +134,17 @@ RFl     vfl    rbll 0.01
 .control
 
 * trip points
-* SO crosses half its supply as RBL is forced up through 0.3-1.6 V.
-dc vff 0.3 1.6 10m
+* RBL is forced up from 0.3 V to the supply in 200 ns, and the trip point is RBL where SO
+* falls through half its supply. A DC sweep gives the same curve, but under signoff's
+* HSPICE compatibility mode ngspice solves every sweep point from scratch with gmin
+* stepping, which made this bench ten times slower. SO lags the ramp by about 2.5 mV,
+* which raises the trip point and so lowers the hold figures.
+tran 0.5n 212n
 let half = v(vcolf)[0]/2
-meas dc trip_full_v when v(sof)=$&half cross=1
+meas tran trip_full_v find v(rblf) when v(sof)=$&half fall=1 from=12n
 set tripf = "$&trip_full_v"
-dc vfl 0.3 1.6 10m
 let half = v(vcoll)[0]/2
-meas dc trip_lv_v when v(sol)=$&half cross=1
+meas tran trip_lv_v find v(rbll) when v(sol)=$&half fall=1 from=12n
 set tripl = "$&trip_lv_v"
 
 * hold window

@@ -53,8 +53,17 @@ Each failure met while designing Finro, with its cause and fix. Figures name the
 
 ## 8. Bench hold: DC sweeps 40 times slower under signoff
 - Seen: 76 s for a 1000-point DC sweep under signoff, 2 s in plain ngspice.
-- Cause: signoff runs ngspice with ngbehavior=hsa, in which these DC sweeps run far slower.
-- Fix: the trip sweep covers 0.3-1.6 V in 4 mV steps; the bench takes about 20 s.
+- Cause: signoff runs ngspice with ngbehavior=hsa, and in that mode a DC sweep solves every
+  point from scratch (a full operating point with gmin stepping) instead of starting from
+  the last point. A run of 262 sweep points took about 230 s of its 240 s in the sweeps
+  (ff, 125 C, one mismatch sample, 2026-12-26, eight runs sharing the machine).
+- Fix: first the sweep was cut to 0.3-1.6 V in 10 mV steps (131 points a range). Then
+  the trip point came from a slow transient ramp of RBL from 0.3 V to the supply in
+  200 ns on the same column: 13 s a run in place of 80-250 s. The sense lags the ramp, so
+  the trip point reads 2.4 mV (full range) and 2.8 mV (low-voltage range) above the DC
+  sweep's 1.1851 V and 0.8793 V (`signoff sim signoff/finro.toml hold --corner ff
+  --samples 0`, schematic decoder, extracted column), which lowers the hold figures by as
+  much.
 
 ## 9. Bench write: start state read at the first time step
 - Seen: q_start_v = 1.366 V, above the 1.33 V supply (bench write at snfp, schematic).
