@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches sim check pytest signoff area plots clean
+.PHONY: all benches sim check pytest signoff area plots clean pins
 
 all: build/finro_ctrl.sp build/finro_ctrl_mapped.v benches layout
 
@@ -60,3 +60,7 @@ area: build/gds/finro_column.gds build/finro_ctrl_mapped.v
 # the column's picture (committed; rewritten on request).
 plots: column-png
 	$(PYTHON) scripts/wave_png.py build/signoff/finro/spec/macro/tt benches/macro_pattern.json doc/macro_waves.png
+
+# Input pin capacitance at tt, from a whole-macro run outside CI (about 3 minutes).
+pins: all
+	signoff sim signoff/finro.toml pins --corner tt -j 1 --out build/pins
