@@ -11,11 +11,11 @@ from pathlib import Path
 
 from .model_access import KIT_VERILOG, MODEL, ROOT, RTL, ModelError, build, read_stages, simulate
 
-STAGES = ROOT / "tests/cases/logic/stages_budget.json"
 NETLIST = ROOT / "build/finro_ctrl_mapped.v"
 RESET_BENCH = ROOT / "tests/rtl/tb_reset.sv"
 CYCLES = 100_000
 SEED = 1
+SUPPLIES = {"full": 1.8, "lv": 1.4}
 # The kit's sequential models carry this unit delay, as in the RTL testbench.
 ICARUS_FLAGS = ["-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", f"-I{KIT_VERILOG}"]
 RESET_FIGURES = ("unknown_outputs", "checked_bits")
@@ -25,19 +25,29 @@ RESET_FIGURES = ("unknown_outputs", "checked_bits")
 # Random traffic on the model (cocotb, Verilator)
 # ----------------------------------------------------------------------------
 
-def run_bench(work, stages_path=STAGES, cycles=CYCLES, seed=SEED, model=MODEL, rtl=RTL):
-    """failures, checks and cycles of the random-traffic bench around the model."""
+def traffic(simulator, run_dir, stages_path, supplies=SUPPLIES, cycles=CYCLES, seed=SEED):
+    """failures, checks and cycles of the random-traffic bench on a model already built."""
     stages_path = Path(stages_path).resolve()
     stages = read_stages(stages_path)
-    simulator = build(Path(work) / "model", model=model, rtl=rtl)
-    environment = {"FINRO_STAGES": str(stages_path), "FINRO_CYCLES": str(cycles), "FINRO_SEED": str(seed)}
-    result = simulate(simulator, "logic_bench", Path(work) / "bench", stages, environment)
+    for name in ("full", "lv"):
+        if not supplies[name] > stages["retention_v"]:
+            raise ModelError(f"{name} supply {supplies[name]} V is not above retention ({stages['retention_v']} V)")
+    environment = {"FINRO_STAGES": str(stages_path), "FINRO_CYCLES": str(cycles), "FINRO_SEED": str(seed),
+                   "FINRO_VDD_FULL": repr(float(supplies["full"])), "FINRO_VDD_LV": repr(float(supplies["lv"]))}
+    result = simulate(simulator, "logic_bench", run_dir, stages, environment)
     figures = {name: result.get(name) for name in ("failures", "checks", "cycles")}
-    if any(not isinstance(value, int) for value in figures.values()):
+    if any(isinstance(value, bool) or not isinstance(value, int) for value in figures.values()):
         raise ModelError(f"logic bench results incomplete: {result}")
-    if figures["cycles"] < cycles:
-        raise ModelError(f"logic bench ran {figures['cycles']} cycles of {cycles}")
+    if figures["cycles"] < cycles or figures["checks"] < figures["cycles"]:
+        raise ModelError(f"logic bench ran {figures['cycles']} cycles of {cycles} with {figures['checks']} checks")
     return figures
+
+
+def run_bench(work, stages_path, supplies=SUPPLIES, cycles=CYCLES, seed=SEED, model=MODEL, rtl=RTL):
+    """failures, checks and cycles of the random-traffic bench around the model."""
+    read_stages(stages_path)
+    simulator = build(Path(work) / "model", model=model, rtl=rtl)
+    return traffic(simulator, Path(work) / "bench", stages_path, supplies, cycles, seed)
 
 
 # ----------------------------------------------------------------------------
@@ -81,7 +91,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m finro.logic",
                                      description="Logic bench around the model and reset test of the logic.")
     parser.add_argument("--netlist", default=NETLIST, help="gate-level netlist of finro_ctrl for the reset test")
-    parser.add_argument("--stages", default=STAGES, help="stage delays of the model (JSON)")
+    parser.add_argument("--stages", required=True, help="stage delays of the model (JSON)")
+    parser.add_argument("--vdd", type=float, default=SUPPLIES["full"], help="full-range supply, V")
+    parser.add_argument("--vdd-lv", type=float, default=SUPPLIES["lv"], help="low-voltage supply, V")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
@@ -91,7 +103,7 @@ def main(argv=None):
     try:
         rtl = run_reset(work / "reset", RTL, "rtl")
         netlist = run_reset(work / "reset", args.netlist, "netlist")
-        bench = run_bench(work, args.stages, args.cycles, args.seed)
+        bench = run_bench(work, args.stages, {"full": args.vdd, "lv": args.vdd_lv}, args.cycles, args.seed)
     except ModelError as error:
         print(f"Error: {error}")
         return 1

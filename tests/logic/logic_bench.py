@@ -12,10 +12,10 @@ from cocotb.triggers import Timer
 from finro.model_access import read_stages
 
 ALL = 0xFFFF
-SETUP_PS = 2_000
 STOP_PS = 20_000
 DIP_PS = 50_000
-RANGES = {"full": (10_000, 1.8), "lv": (25_000, 1.4)}     # period in ps, supply in V
+# period, input setup and hold in ps, as the datasheet gives them
+RANGES = {"full": (10_000, 1_500, 1_000), "lv": (25_000, 3_500, 2_500)}
 PATTERNS = (0x0000, 0xFFFF, 0x5555, 0xAAAA, 0x00FF, 0xFF00)
 REPORTED = 20
 
@@ -44,8 +44,8 @@ class Reference:
 
 
 class Bench:
-    def __init__(self, dut, stages, seed):
-        self.dut, self.stages = dut, stages
+    def __init__(self, dut, stages, supplies, seed):
+        self.dut, self.stages, self.supplies = dut, stages, supplies
         self.random = random.Random(seed)
         self.reference = Reference()
         self.failures = self.checks = self.cycles = 0
@@ -55,13 +55,17 @@ class Bench:
     # Range and supply, with CLK stopped low
     def select(self, name):
         self.range = name
-        self.period, self.supply = RANGES[name]
+        self.period, self.setup, self.hold = RANGES[name]
+        self.supply = self.supplies[name]
         self.high = self.period // 2
         stage = {key: self.stages[f"{key}_{name}_ns"] * 1e3 for key in ("clk_ren", "ren_wl", "wl_so", "so_rd")}
         wordline = stage["clk_ren"] + stage["ren_wl"]
         access = wordline + stage["wl_so"] + stage["so_rd"]
         if access >= self.high:
             raise ValueError(f"{name}: access {access:.0f} ps does not end inside the high phase")
+        # The model's logic sees CLK one CLK-to-REN delay late, so its latches close then.
+        if stage["clk_ren"] >= self.hold:
+            raise ValueError(f"{name}: CLK to REN {stage['clk_ren']:.0f} ps is not inside the {self.hold} ps hold")
         # High-phase resets: one between WEN and the write wordline rising, one after the access.
         self.early_reset = int(stage["clk_ren"] + stage["ren_wl"] / 2)
         self.late_reset = int((access + self.high) / 2)
@@ -80,21 +84,32 @@ class Bench:
                 self.dut._log.error(f"{what}, cycle {self.cycles} ({self.range}): RD {rd:04x} RD_X {rd_lost:04x}, "
                                     f"expected {expected:04x} RD_X {expected_lost:04x}")
 
+    def scramble(self):
+        """Random values on every input the macro latches."""
+        draw, dut = self.random, self.dut
+        dut.WE.value, dut.WA.value, dut.WD.value = draw.getrandbits(1), draw.getrandbits(4), draw.getrandbits(16)
+        dut.RE.value, dut.RA.value = draw.getrandbits(1), draw.getrandbits(4)
+
     async def cycle(self, we=0, wa=0, wd=0, re=0, ra=0, reset_at=None):
-        """One clock cycle from the input change, CLK low, to the next."""
+        """One clock cycle from the setup window, CLK low, to the next."""
         dut = self.dut
         dut.WE.value, dut.WA.value, dut.WD.value = we, wa, wd
         dut.RE.value, dut.RA.value = re, ra
-        await Timer(SETUP_PS, "ps")
+        await Timer(self.setup, "ps")
         dut.CLK.value = 1
-        if reset_at is None:
-            await Timer(self.high, "ps")
-        else:
-            await Timer(reset_at, "ps")
-            dut.RST_N.value = 0
-            await Timer(self.high - reset_at, "ps")
-        dut.CLK.value = 0
-        await Timer(self.period - self.high - SETUP_PS, "ps")
+
+        # From the hold time to the next setup window the inputs move twice, once at a random time.
+        events = [(self.hold, self.scramble), (self.high, self.fall),
+                  (self.random.randrange(self.hold, self.period - self.setup), self.scramble)]
+        if reset_at is not None:
+            events.append((reset_at, self.assert_reset))
+        now = 0
+        for at, action in sorted(events, key=lambda event: event[0]):
+            if at > now:
+                await Timer(at - now, "ps")
+                now = at
+            action()
+        await Timer(self.period - self.setup - now, "ps")
         self.cycles += 1
 
         # A reset before the write wordline rises leaves the row unknown and the read undone.
@@ -113,6 +128,12 @@ class Bench:
             reference.reset()
             self.in_reset = True
         self.check("in reset" if self.in_reset else "read" if re else "hold")
+
+    def fall(self):
+        self.dut.CLK.value = 0
+
+    def assert_reset(self):
+        self.dut.RST_N.value = 0
 
     def traffic(self):
         """Inputs of one random cycle; never one row read and written."""
@@ -166,8 +187,9 @@ class Bench:
 @cocotb.test()
 async def random_traffic(dut):
     stages = read_stages(os.environ["FINRO_STAGES"])
-    total = int(os.environ.get("FINRO_CYCLES", "100000"))
-    bench = Bench(dut, stages, int(os.environ.get("FINRO_SEED", "1")))
+    supplies = {name: float(os.environ[f"FINRO_VDD_{name.upper()}"]) for name in RANGES}
+    total = int(os.environ["FINRO_CYCLES"])
+    bench = Bench(dut, stages, supplies, int(os.environ["FINRO_SEED"]))
 
     # Power-up in reset, CLK low
     dut.CLK.value, dut.RST_N.value = 0, 0
