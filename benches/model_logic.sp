@@ -5,6 +5,7 @@ Finro model stages: the logic's CLK to REN and SO to RD, both ranges
 .include macro/wires.sp
 .include cells/finro_dec.sp
 .include cells/finro_sense.sp
+.include cells/finro_pre.sp
 .include build/finro_ctrl.sp
 
 * ----------------------------------------------------------------------------
@@ -12,7 +13,7 @@ Finro model stages: the logic's CLK to REN and SO to RD, both ranges
 * ----------------------------------------------------------------------------
 * Two reads after reset, RA = 0 and WE = 0: c1 reads a one (SO stays low), c2 a zero
 * (RBL falls into the sense 0.1*per after the CLK rise, so SO rises and RD falls).
-.subckt model_logic_range vs=1.8 per=10n
+.subckt model_logic_range vs=1.8 per=10n lv=0
 Vdut vd 0 {vs}
 Vdrv vdrv 0 {vs}
 .param tr = 100p
@@ -29,17 +30,64 @@ Xwclk clk 0 finro_wload_pin
 Xwrst rst_n 0 finro_wload_pin
 Xwre re 0 finro_wload_pin
 
-* sense: RBL falls in 0.3*vs ns, about a column's slope at the trip point
+* sense: RBL falls in 0.3*vs ns, about a column's slope at the trip point. Every bit has
+* its own sense inverter and SO net, loaded as in bench colread: the precharge and keeper
+* cell (the keeper gates), the pin wire, and the logic's input.
 Vrbl rbl 0 pwl(0 {vs} {2.1*per} {vs} {2.1*per+0.3n*vs} 0 {2.5*per+1n} 0 {2.5*per+1.5n} {vs})
-Xsense rbl so vd 0 finro_sense
-* SO: keeper gates and wire
-Cso so 0 3f
-Xwso so 0 finro_wload_pin
+Vlv lv 0 {lv}
+Xsense0 rbl so0 vd 0 finro_sense
+Xpre0 rbl pre_b so0 lv vd 0 finro_pre
+Xwso0 so0 0 finro_wload_pin
+Xsense1 rbl so1 vd 0 finro_sense
+Xpre1 rbl pre_b so1 lv vd 0 finro_pre
+Xwso1 so1 0 finro_wload_pin
+Xsense2 rbl so2 vd 0 finro_sense
+Xpre2 rbl pre_b so2 lv vd 0 finro_pre
+Xwso2 so2 0 finro_wload_pin
+Xsense3 rbl so3 vd 0 finro_sense
+Xpre3 rbl pre_b so3 lv vd 0 finro_pre
+Xwso3 so3 0 finro_wload_pin
+Xsense4 rbl so4 vd 0 finro_sense
+Xpre4 rbl pre_b so4 lv vd 0 finro_pre
+Xwso4 so4 0 finro_wload_pin
+Xsense5 rbl so5 vd 0 finro_sense
+Xpre5 rbl pre_b so5 lv vd 0 finro_pre
+Xwso5 so5 0 finro_wload_pin
+Xsense6 rbl so6 vd 0 finro_sense
+Xpre6 rbl pre_b so6 lv vd 0 finro_pre
+Xwso6 so6 0 finro_wload_pin
+Xsense7 rbl so7 vd 0 finro_sense
+Xpre7 rbl pre_b so7 lv vd 0 finro_pre
+Xwso7 so7 0 finro_wload_pin
+Xsense8 rbl so8 vd 0 finro_sense
+Xpre8 rbl pre_b so8 lv vd 0 finro_pre
+Xwso8 so8 0 finro_wload_pin
+Xsense9 rbl so9 vd 0 finro_sense
+Xpre9 rbl pre_b so9 lv vd 0 finro_pre
+Xwso9 so9 0 finro_wload_pin
+Xsense10 rbl so10 vd 0 finro_sense
+Xpre10 rbl pre_b so10 lv vd 0 finro_pre
+Xwso10 so10 0 finro_wload_pin
+Xsense11 rbl so11 vd 0 finro_sense
+Xpre11 rbl pre_b so11 lv vd 0 finro_pre
+Xwso11 so11 0 finro_wload_pin
+Xsense12 rbl so12 vd 0 finro_sense
+Xpre12 rbl pre_b so12 lv vd 0 finro_pre
+Xwso12 so12 0 finro_wload_pin
+Xsense13 rbl so13 vd 0 finro_sense
+Xpre13 rbl pre_b so13 lv vd 0 finro_pre
+Xwso13 so13 0 finro_wload_pin
+Xsense14 rbl so14 vd 0 finro_sense
+Xpre14 rbl pre_b so14 lv vd 0 finro_pre
+Xwso14 so14 0 finro_wload_pin
+Xsense15 rbl so15 vd 0 finro_sense
+Xpre15 rbl pre_b so15 lv vd 0 finro_pre
+Xwso15 so15 0 finro_wload_pin
 
 Xdut clk rst_n 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + re 0 0 0 0
-+ so so so so so so so so so so so so so so so so
++ so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15
 + wa_l0 wa_l1 wa_l2 wa_l3 we_l ra_l0 ra_l1 ra_l2 ra_l3 re_l
 + wd_q0 wd_q1 wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q10 wd_q11 wd_q12 wd_q13 wd_q14 wd_q15
 + wen ren pre_b
@@ -53,48 +101,115 @@ Xwdec wa_l0 wa_l1 wa_l2 wa_l3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 w
 + wwl11 wwl12 wwl13 wwl14 wwl15 vd 0 finro_dec
 Xwren ren 0 finro_wload_pin
 Xwwen wen 0 finro_wload_pin
-* PRE_B: 16 precharge gates and 50 fF of wire
-Cpre pre_b 0 80f
-* RD pins: wire, a kit inverter and 10 fF
-Xwrd rd0 0 finro_wload_pin
-Xlrd rd0 0 0 vdrv vdrv rdl sky130_fd_sc_hd__inv_1
-Crd rd0 0 10f
+* PRE_B: wire across the columns, beside the 16 precharge gates above
+Xwpre pre_b 0 finro_wload_preb
+* RD pins: wire, a kit inverter and 10 fF each
+Xwrd0 rd0 0 finro_wload_pin
+Xlrd0 rd0 0 0 vdrv vdrv rdl0 sky130_fd_sc_hd__inv_1
+Crd0 rd0 0 10f
+Xwrd1 rd1 0 finro_wload_pin
+Xlrd1 rd1 0 0 vdrv vdrv rdl1 sky130_fd_sc_hd__inv_1
+Crd1 rd1 0 10f
+Xwrd2 rd2 0 finro_wload_pin
+Xlrd2 rd2 0 0 vdrv vdrv rdl2 sky130_fd_sc_hd__inv_1
+Crd2 rd2 0 10f
+Xwrd3 rd3 0 finro_wload_pin
+Xlrd3 rd3 0 0 vdrv vdrv rdl3 sky130_fd_sc_hd__inv_1
+Crd3 rd3 0 10f
+Xwrd4 rd4 0 finro_wload_pin
+Xlrd4 rd4 0 0 vdrv vdrv rdl4 sky130_fd_sc_hd__inv_1
+Crd4 rd4 0 10f
+Xwrd5 rd5 0 finro_wload_pin
+Xlrd5 rd5 0 0 vdrv vdrv rdl5 sky130_fd_sc_hd__inv_1
+Crd5 rd5 0 10f
+Xwrd6 rd6 0 finro_wload_pin
+Xlrd6 rd6 0 0 vdrv vdrv rdl6 sky130_fd_sc_hd__inv_1
+Crd6 rd6 0 10f
+Xwrd7 rd7 0 finro_wload_pin
+Xlrd7 rd7 0 0 vdrv vdrv rdl7 sky130_fd_sc_hd__inv_1
+Crd7 rd7 0 10f
+Xwrd8 rd8 0 finro_wload_pin
+Xlrd8 rd8 0 0 vdrv vdrv rdl8 sky130_fd_sc_hd__inv_1
+Crd8 rd8 0 10f
+Xwrd9 rd9 0 finro_wload_pin
+Xlrd9 rd9 0 0 vdrv vdrv rdl9 sky130_fd_sc_hd__inv_1
+Crd9 rd9 0 10f
+Xwrd10 rd10 0 finro_wload_pin
+Xlrd10 rd10 0 0 vdrv vdrv rdl10 sky130_fd_sc_hd__inv_1
+Crd10 rd10 0 10f
+Xwrd11 rd11 0 finro_wload_pin
+Xlrd11 rd11 0 0 vdrv vdrv rdl11 sky130_fd_sc_hd__inv_1
+Crd11 rd11 0 10f
+Xwrd12 rd12 0 finro_wload_pin
+Xlrd12 rd12 0 0 vdrv vdrv rdl12 sky130_fd_sc_hd__inv_1
+Crd12 rd12 0 10f
+Xwrd13 rd13 0 finro_wload_pin
+Xlrd13 rd13 0 0 vdrv vdrv rdl13 sky130_fd_sc_hd__inv_1
+Crd13 rd13 0 10f
+Xwrd14 rd14 0 finro_wload_pin
+Xlrd14 rd14 0 0 vdrv vdrv rdl14 sky130_fd_sc_hd__inv_1
+Crd14 rd14 0 10f
+Xwrd15 rd15 0 finro_wload_pin
+Xlrd15 rd15 0 0 vdrv vdrv rdl15 sky130_fd_sc_hd__inv_1
+Crd15 rd15 0 10f
 .ends model_logic_range
 
-Xf model_logic_range vs={vdd} per=10n
-Xl model_logic_range vs={vdd_lv} per=25n
+Xf model_logic_range vs={vdd} per=10n lv=0
+Xl model_logic_range vs={vdd_lv} per=25n lv={vdd_lv}
 
-.save v(xf.clk) v(xf.ren) v(xf.so) v(xf.rd0) v(xf.vd)
-.save v(xl.clk) v(xl.ren) v(xl.so) v(xl.rd0) v(xl.vd)
+.save v(xf.clk) v(xf.ren) v(xf.vd) v(xl.clk) v(xl.ren) v(xl.vd)
+.save v(xf.so0) v(xf.so1) v(xf.so2) v(xf.so3) v(xf.so4) v(xf.so5) v(xf.so6) v(xf.so7) v(xf.so8) v(xf.so9) v(xf.so10) v(xf.so11) v(xf.so12) v(xf.so13) v(xf.so14) v(xf.so15)
+.save v(xf.rd0) v(xf.rd1) v(xf.rd2) v(xf.rd3) v(xf.rd4) v(xf.rd5) v(xf.rd6) v(xf.rd7) v(xf.rd8) v(xf.rd9) v(xf.rd10) v(xf.rd11) v(xf.rd12) v(xf.rd13) v(xf.rd14) v(xf.rd15)
+.save v(xl.so0) v(xl.so1) v(xl.so2) v(xl.so3) v(xl.so4) v(xl.so5) v(xl.so6) v(xl.so7) v(xl.so8) v(xl.so9) v(xl.so10) v(xl.so11) v(xl.so12) v(xl.so13) v(xl.so14) v(xl.so15)
+.save v(xl.rd0) v(xl.rd1) v(xl.rd2) v(xl.rd3) v(xl.rd4) v(xl.rd5) v(xl.rd6) v(xl.rd7) v(xl.rd8) v(xl.rd9) v(xl.rd10) v(xl.rd11) v(xl.rd12) v(xl.rd13) v(xl.rd14) v(xl.rd15)
 
 .control
 tran 10p 65n 0 50p
 
-* CLK pin to REN, and SO to RD, in c2
+* CLK pin to REN in c2
 let half = v(xf.vd)[0]/2
 meas tran clk_ren_f trig v(xf.clk) val=$&half rise=2 targ v(xf.ren) val=$&half rise=2
-meas tran so_rd_f trig v(xf.so) val=$&half rise=1 targ v(xf.rd0) val=$&half fall=1
 let half = v(xl.vd)[0]/2
 meas tran clk_ren_l trig v(xl.clk) val=$&half rise=2 targ v(xl.ren) val=$&half rise=2
-meas tran so_rd_l trig v(xl.so) val=$&half rise=1 targ v(xl.rd0) val=$&half fall=1
 
-* RD read one in c1 and zero in c2, sampled late in each high phase
-meas tran rd_c1_f find v(xf.rd0) at=14.5n
-meas tran rd_c2_f find v(xf.rd0) at=24.5n
-meas tran rd_c1_l find v(xl.rd0) at=37n
-meas tran rd_c2_l find v(xl.rd0) at=62n
+* SO to RD in c2, slowest bit. A bit counts only where RD reads one late in c1 and zero
+* late in c2, so that both of its crossings exist: a failed measure keeps the last bit's delay.
+let worst_f = 0
+let bits_f = 0
+let worst_l = 0
+let bits_l = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let half = v(xf.vd)[0]/2
+  meas tran d_f trig v(xf.so$bit) val=$&half rise=1 targ v(xf.rd$bit) val=$&half fall=1
+  meas tran c1_f find v(xf.rd$bit) at=14.5n
+  meas tran c2_f find v(xf.rd$bit) at=24.5n
+  if c1_f gt 1.6*half and c2_f lt 0.4*half
+    let bits_f = bits_f + 1
+    if d_f gt worst_f
+      let worst_f = d_f
+    end
+  end
+  let half = v(xl.vd)[0]/2
+  meas tran d_l trig v(xl.so$bit) val=$&half rise=1 targ v(xl.rd$bit) val=$&half fall=1
+  meas tran c1_l find v(xl.rd$bit) at=37n
+  meas tran c2_l find v(xl.rd$bit) at=62n
+  if c1_l gt 1.6*half and c2_l lt 0.4*half
+    let bits_l = bits_l + 1
+    if d_l gt worst_l
+      let worst_l = d_l
+    end
+  end
+end
 
 let a = clk_ren_f*1e9
-let b = so_rd_f*1e9
+let b = worst_f*1e9
 let c = clk_ren_l*1e9
-let d = so_rd_l*1e9
+let d = worst_l*1e9
 echo "clk_ren_full_ns = $&a"
 echo "so_rd_full_ns = $&b"
+echo "so_rd_bits_full_n = $&bits_f"
 echo "clk_ren_lv_ns = $&c"
 echo "so_rd_lv_ns = $&d"
-echo "rd_c1_full_v = $&rd_c1_f"
-echo "rd_c2_full_v = $&rd_c2_f"
-echo "rd_c1_lv_v = $&rd_c1_l"
-echo "rd_c2_lv_v = $&rd_c2_l"
+echo "so_rd_bits_lv_n = $&bits_l"
 .endc
 .end

@@ -225,10 +225,11 @@ def read_access(waves, rise_ps, word):
 # Access bench
 # ----------------------------------------------------------------------------
 
-def measure(stages, out_dir, vdd=None, vdd_lv=None):
+def measure(stages, out_dir, vdd=None, vdd_lv=None, simulator=None):
     """access_full_ns and access_lv_ns of the model, from its waveform: reads of a stored 1 and a stored 0.
 
     The supplies are vdd and vdd_lv where given, else the stage table's vdd_full_v and vdd_lv_v.
+    A simulator given must come from build() with waves; else the model is built in out_dir.
     """
     stages = check_stages(stages)
     supplies = {"full": vdd if vdd is not None else stages.get("vdd_full_v"),
@@ -239,7 +240,8 @@ def measure(stages, out_dir, vdd=None, vdd_lv=None):
         if not supply > stages["retention_v"]:
             raise ModelError(f"{name} supply {supply} V is not above retention ({stages['retention_v']} V)")
     out_dir = Path(out_dir).resolve()
-    simulator = build(out_dir / "build", waves=True)
+    if simulator is None:
+        simulator = build(out_dir / "build", waves=True)
     environment = {"FINRO_VDD_FULL": repr(float(supplies["full"])), "FINRO_VDD_LV": repr(float(supplies["lv"]))}
     result = simulate(simulator, "access_bench", out_dir, stages, environment, waves=True)
     waves = read_vcd(out_dir / "dump.vcd", "finro_model", ("CLK", "RD", "RD_X"))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# model_bench.py: model stage delays, model run, transistor reference
+# model_bench.py: model stage delays, traffic and transistor reference
 # ----------------------------------------------------------------------------
 
 import json
@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 from .figures import emit
-from .model_access import ModelError
+from .logic import traffic as run_traffic
+from .model_access import ModelError, build
 from .model_access import measure as measure_model
 from .snm import SweepError, report_retention
 from .wave import WaveError, crossings, read_raw, value_at
@@ -19,6 +20,12 @@ ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
 LISTED = ROOT / "cells"          # listed cells come from signoff's netlist, never from the deck
 RANGES = ("full", "lv")
+BITS = 16
+# The retention threshold is the nominal search plus this guard band, which bench
+# retention's 30 fixed-seed mismatch samples set (worst sample 87 mV above nominal, fnsp).
+RETENTION_GUARD_V = 0.1
+TRAFFIC_CYCLES = 100_000
+TRAFFIC_SEED = 1
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILED = re.compile(r"^\s*(Error|Fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                     r"Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit",
@@ -120,25 +127,16 @@ def reference_access(waves, plan):
 
 
 # ----------------------------------------------------------------------------
-# Model run
+# Stage delays and retention at the corner
 # ----------------------------------------------------------------------------
 
-def run_model(stages, folder):
-    """The model's read access in both ranges, from its own run under Verilator and cocotb."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
-    return measure_model(stages, folder)
-
-
-def error_pct(model, transistors):
-    return 100 * abs(model - transistors) / transistors
-
-
-def measure(root, header, netlist):
+def measure_stages(root, header, netlist):
+    """Stage table of the model from the block runs, with the corner's supplies, and the nominal retention."""
     stages = {}
 
     found = report_retention_run(root / "retention", header, netlist)
-    stages["retention_v"] = found["vret_mv"] / 1000
+    nominal = found["vret_mv"] / 1000
+    stages["retention_v"] = nominal + RETENTION_GUARD_V
 
     column = simulate("benches/colread.sp", root / "colread", header, netlist,
                       [f"{kind}_{name}_ns" for kind in ("dec", "column") for name in RANGES]
@@ -146,30 +144,29 @@ def measure(root, header, netlist):
     if column["reads_full"] != 1 or column["reads_lv"] != 1:
         raise BenchError("colread: the column did not read its zero")
     logic = simulate("benches/model_logic.sp", root / "logic", header, netlist,
-                     [f"{kind}_{name}_ns" for kind in ("clk_ren", "so_rd") for name in RANGES])
+                     [f"{kind}_{name}_{unit}" for kind, unit in (("clk_ren", "ns"), ("so_rd", "ns"), ("so_rd_bits", "n"))
+                      for name in RANGES])
     for name in RANGES:
+        if logic[f"so_rd_bits_{name}_n"] != BITS:
+            raise BenchError(f"model_logic: {logic[f'so_rd_bits_{name}_n']:g} of {BITS} RD pins fell in the {name} range")
         stages[f"clk_ren_{name}_ns"] = logic[f"clk_ren_{name}_ns"]
         stages[f"ren_wl_{name}_ns"] = column[f"dec_{name}_ns"]
         stages[f"wl_so_{name}_ns"] = column[f"column_{name}_ns"]
         stages[f"so_rd_{name}_ns"] = logic[f"so_rd_{name}_ns"]
     stages["vdd_full_v"] = float(os.environ["SIGNOFF_VDD"])
     stages["vdd_lv_v"] = float(os.environ["SIGNOFF_VDD_LV"])
+    return stages, nominal
 
-    simulate("benches/model_read.sp", root / "read", header, netlist, [])
-    plan = json.loads((ROOT / "benches/model_read.json").read_text())
-    reference = reference_access(read_raw(root / "read" / "model_read.raw"), plan)
 
-    model = run_model(stages, root / "model")
+def stage_figures(stages, nominal):
     out = {}
     for name in RANGES:
-        out[f"{name}_error_pct"] = error_pct(model[f"access_{name}_ns"], reference[f"access_{name}_ns"])
-        out[f"access_{name}_ns"] = model[f"access_{name}_ns"]
-        out[f"transistor_access_{name}_ns"] = reference[f"access_{name}_ns"]
         out[f"clk_ren_{name}_ns"] = stages[f"clk_ren_{name}_ns"]
         out[f"ren_wl_{name}_ns"] = stages[f"ren_wl_{name}_ns"]
         out[f"column_{name}_ns"] = stages[f"wl_so_{name}_ns"]
         out[f"so_rd_{name}_ns"] = stages[f"so_rd_{name}_ns"]
-    out["retention_mv"] = 1000 * stages["retention_v"]
+    out["retention_mv"] = 1000 * nominal
+    out["retention_threshold_mv"] = 1000 * stages["retention_v"]
     return out
 
 
@@ -178,9 +175,65 @@ def report_retention_run(folder, header, netlist):
     return report_retention(folder)
 
 
+def model_folder(root, stages):
+    folder = root / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stages.json").write_text(json.dumps(stages, indent=1) + "\n")
+    return folder
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
+
+
+# ----------------------------------------------------------------------------
+# Bench model_stages: the model's access and long traffic at the corner
+# ----------------------------------------------------------------------------
+
+def measure_model_stages(root, header, netlist):
+    stages, nominal = measure_stages(root, header, netlist)
+    folder = model_folder(root, stages)
+
+    # One Verilator build with tracing compiled in serves both runs; the traffic runs untraced.
+    simulator = build(folder / "build", waves=True)
+    access = measure_model(stages, folder / "access", simulator=simulator)
+    supplies = {name: stages[f"vdd_{name}_v"] for name in RANGES}
+    traffic = run_traffic(simulator, folder / "traffic", folder / "stages.json", supplies, TRAFFIC_CYCLES, TRAFFIC_SEED)
+
+    out = {f"access_{name}_ns": access[f"access_{name}_ns"] for name in RANGES}
+    out |= stage_figures(stages, nominal)
+    out |= {"traffic_failures": traffic["failures"], "traffic_checks": traffic["checks"],
+            "traffic_cycles": traffic["cycles"]}
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Bench model: the model's access against the transistor reference read
+# ----------------------------------------------------------------------------
+
+def measure_reference(root, header, netlist):
+    stages, nominal = measure_stages(root, header, netlist)
+    folder = model_folder(root, stages)
+
+    simulate("benches/model_read.sp", root / "read", header, netlist, [])
+    plan = json.loads((ROOT / "benches/model_read.json").read_text())
+    reference = reference_access(read_raw(root / "read" / "model_read.raw"), plan)
+
+    model = measure_model(stages, folder)
+    out = {}
+    for name in RANGES:
+        out[f"{name}_error_pct"] = error_pct(model[f"access_{name}_ns"], reference[f"access_{name}_ns"])
+        out[f"access_{name}_ns"] = model[f"access_{name}_ns"]
+        out[f"transistor_access_{name}_ns"] = reference[f"access_{name}_ns"]
+    return out | stage_figures(stages, nominal)
+
+
+PARTS = {"stages": measure_model_stages, "reference": measure_reference}
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m finro.model_bench  (under signoff: SIGNOFF_DIR, _HEADER, _NETLIST set)",
+    if len(argv) != 2 or argv[1] not in PARTS:
+        print("usage: python3 -m finro.model_bench stages|reference  (under signoff: SIGNOFF_DIR, _HEADER, _NETLIST set)",
               file=sys.stderr)
         return 2
     try:
@@ -190,6 +243,7 @@ def main(argv):
     except KeyError as missing:
         print(f"Error: {missing} is not set")
         return 1
+    measure = PARTS[argv[1]]
     return emit(lambda: measure(root, header, netlist), (BenchError, ModelError, WaveError, SweepError, OSError, KeyError))
 
 

@@ -78,3 +78,60 @@ def test_reference_access_takes_the_slowest_bit_in_both_orders():
 def test_reference_access_wrong_word_fails():
     with pytest.raises(WaveError):
         model_bench.reference_access(waves([1.2, 1.5], [3.0, 2.5], wrong_bit=1), PLAN)
+
+
+# Stage table from the block runs
+BLOCKS = {
+    "benches/colread.sp": {"dec_full_ns": 0.17, "dec_lv_ns": 0.32, "column_full_ns": 0.23, "column_lv_ns": 0.39,
+                           "reads_full": 1, "reads_lv": 1},
+    "benches/model_logic.sp": {"clk_ren_full_ns": 0.46, "clk_ren_lv_ns": 0.82, "so_rd_full_ns": 0.35,
+                               "so_rd_lv_ns": 0.63, "so_rd_bits_full_n": 16, "so_rd_bits_lv_n": 16},
+}
+
+
+def stub_blocks(monkeypatch, change=None):
+    blocks = {deck: dict(values) for deck, values in BLOCKS.items()}
+    if change:
+        change(blocks)
+
+    def simulate(deck, folder, header, netlist, need):
+        values = blocks[deck]
+        missing = [name for name in need if name not in values]
+        if missing:
+            raise model_bench.BenchError(f"{deck}: no figure {missing}")
+        return values
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench, "report_retention_run", lambda folder, header, netlist: {"vret_mv": 118.0})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDD_LV", "1.4")
+
+
+def test_stages_take_each_block_figure_and_guard_retention(tmp_path, monkeypatch):
+    stub_blocks(monkeypatch)
+    stages, nominal = model_bench.measure_stages(tmp_path, "h", "n")
+    assert stages["clk_ren_full_ns"] == 0.46 and stages["ren_wl_full_ns"] == 0.17
+    assert stages["wl_so_lv_ns"] == 0.39 and stages["so_rd_lv_ns"] == 0.63
+    assert nominal == pytest.approx(0.118)
+    assert stages["retention_v"] == pytest.approx(0.118 + model_bench.RETENTION_GUARD_V)
+    assert model_bench.RETENTION_GUARD_V >= 0.087      # fnsp, worst sample over nominal
+    assert (stages["vdd_full_v"], stages["vdd_lv_v"]) == (1.8, 1.4)
+    figures = model_bench.stage_figures(stages, nominal)
+    assert figures["retention_threshold_mv"] - figures["retention_mv"] == pytest.approx(1000 * model_bench.RETENTION_GUARD_V)
+    assert figures["column_lv_ns"] == 0.39
+
+
+@pytest.mark.parametrize("change", [
+    lambda b: b["benches/colread.sp"].update(reads_lv=0),
+    lambda b: b["benches/model_logic.sp"].update(so_rd_bits_full_n=15),
+    lambda b: b["benches/model_logic.sp"].pop("so_rd_lv_ns"),
+], ids=["column_read_wrong", "rd_pin_missing", "figure_missing"])
+def test_stages_from_a_failed_block_run_fail(tmp_path, monkeypatch, change):
+    stub_blocks(monkeypatch, change)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.measure_stages(tmp_path, "h", "n")
+
+
+def test_command_needs_its_part(capsys):
+    assert model_bench.main(["model_bench"]) == 2
+    assert model_bench.main(["model_bench", "everything"]) == 2
