@@ -4,43 +4,94 @@
 """Writes benches/model_read.sp and benches/model_read.json, both generated: rerun
 `python3 benches/model_read_gen.py` (make benches) after a change here.
 
-The slowest read that bench macro finds, in both ranges and at every corner, is a
-read of zero in a cycle with WE = 0, RD falling from one. Here each range takes two
-cycles after reset: c1 reads row 1 (all ones), c2 reads row 0 (all zeros), so all 16
-RD pins fall in c2. Rows 2-15 hold zero, the slower case for the read bitline.
+The reference replays, in each range, the last cycles of bench macro's slowest read: the
+same inputs at the same times in the cycle, on the words that the macro's rows hold
+then. Both ranges run in one deck, so the set states hold the words that each range's
+reads need, and a row that the two windows read with different words is rewritten
+between them; the other rows keep the words of the full window.
 """
 
 import argparse
 import json
 from pathlib import Path
 
-from macro_gen import BITS, EDGE, MAX_STEP_NS, RANGES, ROWS, pwl
+from macro_gen import BITS, EDGE, LATE, MASK, MAX_STEP_NS, RANGES, ROWS, pwl, schedule as macro_schedule
 
 HERE = Path(__file__).parent
-WORDS = [0x0000, 0xFFFF] + [0x0000] * (ROWS - 2)
-READS = [1, 0]                   # row read in c1 and c2
 T_START = 10.0                   # first rising edge of the full range
 T_SWITCH = 20.0                  # supply ramp and LV change between the ranges
 
+# Bench macro's slowest read in each range, at tt and at ss (cycle of its range), and the
+# cycles replayed up to it: the one before sets RD, WD_Q and the latched addresses. Those
+# reads come before a cycle whose inputs arrive late, so no input edge falls at the hold
+# time, the simulator's steps grow across RD's fall, and RD crosses up to 0.09 ns later
+# (tt, full range). The next cycle's inputs therefore change when the macro's do.
+SLOWEST = {"full": 59, "lv": 34}
+WINDOW = 2
 
-def schedule():
+
+def windows():
+    """Each range's cycles: the replayed ones, then the next one, whose inputs alone are
+    driven; the words its rows hold before them; the replayed cycles whose inputs arrive late."""
+    init, ranges = macro_schedule()
+    memory, found = list(init), {}
+    for name, r in ranges.items():
+        first = SLOWEST[name] - WINDOW + 1
+        for k, c in enumerate(r["cycles"]):
+            if k == first:
+                found[name] = {"words": list(memory), "cycles": r["cycles"][first:SLOWEST[name] + 2],
+                               "late": [j - first for j in sorted(LATE) if first <= j <= SLOWEST[name] + 1]}
+            if c["we"]:
+                memory[c["wa"]] = c["wd"]
+    return found
+
+
+def rows_read(window):
+    return {c["ra"] for c in window["cycles"][:WINDOW] if c["re"]}
+
+
+def set_words(found):
+    """The set states, and writes after the full range's window. Rows read in the
+    low-voltage window hold its words, except where the full window reads them with
+    another word: such a row is written with the low-voltage word after the full window."""
+    words = list(found["full"]["words"])
+    full_rows = rows_read(found["full"])
+    rewrite = []
+    for row in sorted(rows_read(found["lv"])):
+        word = found["lv"]["words"][row]
+        if row not in full_rows:
+            words[row] = word
+        elif word != words[row]:
+            rewrite.append({"we": 1, "wa": row, "wd": word, "re": 0, "ra": 0})
+    return words, rewrite
+
+
+def schedule(cycles):
     """Rising edges of both ranges, and the ramp between them (ns)."""
     full, lv = RANGES["full"], RANGES["lv"]
-    rises_full = [T_START + k * full["period"] for k in range(len(READS))]
+    rises_full = [T_START + k * full["period"] for k in range(cycles["full"])]
     t_ramp = rises_full[-1] + full["period"] + 2.0
     first_lv = t_ramp + T_SWITCH + lv["period"]
-    rises_lv = [first_lv + k * lv["period"] for k in range(len(READS))]
+    rises_lv = [first_lv + k * lv["period"] for k in range(cycles["lv"])]
     return {"full": rises_full, "lv": rises_lv}, t_ramp, rises_lv[-1] + lv["period"]
 
 
 def deck(max_step):
-    rises, t_ramp, t_end = schedule()
+    found = windows()
+    words, rewrite = set_words(found)
+    # The full range's rewrites take the place of the cycle after its window, and its timing.
+    clocked = {"full": found["full"]["cycles"][:WINDOW] + rewrite, "lv": found["lv"]["cycles"][:WINDOW]}
+    driven = {name: clocked[name] if len(clocked[name]) > WINDOW else clocked[name] + found[name]["cycles"][WINDOW:]
+              for name in RANGES}
+    rises, t_ramp, t_end = schedule({name: len(cycles) for name, cycles in clocked.items()})
     t_lv_pin = t_ramp + T_SWITCH / 2
 
     def supply(t):
         return "vdd" if t < t_ramp else "vdd_lv"
 
-    signals = {name: [(0.0, "0")] for name in ["clk", "rst_n", "re", "lv"] + [f"ra{i}" for i in range(4)]}
+    names = ["clk", "rst_n", "we", "re", "lv"] + [f"wa{i}" for i in range(4)] + [f"ra{i}" for i in range(4)] \
+        + [f"wd{b}" for b in range(BITS)]
+    signals = {name: [(0.0, "0")] for name in names}
 
     def drive(name, t, bit):
         points = signals[name]
@@ -48,25 +99,32 @@ def deck(max_step):
         if points[-1][1] != level:
             points += [(t, points[-1][1]), (t + EDGE, level)]
 
+    def inputs(c):
+        bits = {"we": c["we"], "re": c["re"]}
+        bits |= {f"wa{i}": (c["wa"] >> i) & 1 for i in range(4)} | {f"ra{i}": (c["ra"] >> i) & 1 for i in range(4)}
+        return bits | {f"wd{b}": (c["wd"] >> b) & 1 for b in range(BITS)}
+
     signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, "vdd")]
     for name, r in RANGES.items():
-        first = rises[name][0] - r["period"] / 2
-        for k, (row, rise) in enumerate(zip(READS, rises[name])):
-            change = rises[name][k - 1] + r["hold"] if k else first
-            drive("re", change, 1)
-            for i in range(4):
-                drive(f"ra{i}", change, (row >> i) & 1)
-            drive("clk", rise - EDGE / 2, 1)
-            drive("clk", rise + r["period"] / 2 - EDGE / 2, 0)
+        cycles = driven[name]
+        edges = rises[name] + [rises[name][-1] + r["period"]]
+        for k, (c, rise) in enumerate(zip(cycles, edges)):
+            late = k in found[name]["late"]
+            change = rise - r["setup"] if late else (edges[k - 1] + r["hold"] if k else rise - r["period"] / 2)
+            for pin, bit in inputs(c).items():
+                drive(pin, change, bit)
+            if k < len(clocked[name]):
+                drive("clk", rise - EDGE / 2, 1)
+                drive("clk", rise + r["period"] / 2 - EDGE / 2, 0)
         if name == "full":
-            for pin in ["re"] + [f"ra{i}" for i in range(4)]:
-                drive(pin, rises[name][-1] + r["hold"], 0)
+            for pin in inputs(cycles[0]):
+                drive(pin, t_ramp - 1.0, 0)
             signals["rst_n"] += [(t_ramp, "vdd"), (t_ramp + T_SWITCH / 4, "vdd_lv")]
             signals["lv"] += [(t_lv_pin, "0"), (t_lv_pin + EDGE, "vdd_lv")]
 
     ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})"
     lines = [
-        "Finro model reference: one slowest read in each range, whole macro",
+        "Finro model reference: bench macro's slowest read in each range, whole macro",
         "* ----------------------------------------------------------------------------",
         "* model_read.sp: whole-macro reference read (generated)",
         "* ----------------------------------------------------------------------------",
@@ -78,13 +136,12 @@ def deck(max_step):
         f"VDD vdd 0 {ramp}",
         f"VB  vb  0 {ramp}",
         "",
-        "* inputs through kit buffers; WE and WD held low",
+        "* inputs through kit buffers",
     ]
     for name, points in signals.items():
         lines.append(f"V{name} s_{name} 0 {pwl(points)}")
         lines.append(f"Xb_{name} s_{name} 0 0 vb vb p_{name} sky130_fd_sc_hd__buf_2")
-    lines.append("Xb_low 0 0 0 vb vb p_low sky130_fd_sc_hd__buf_2")
-    macro_pins = ["p_clk", "p_rst_n", "p_low", *["p_low"] * 4, *["p_low"] * BITS, "p_re",
+    macro_pins = ["p_clk", "p_rst_n", "p_we", *[f"p_wa{i}" for i in range(4)], *[f"p_wd{b}" for b in range(BITS)], "p_re",
                   *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
     lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* RD loads: a kit inverter and 10 fF"]
     for b in range(BITS):
@@ -94,15 +151,26 @@ def deck(max_step):
     lines += ["", "* set states"]
     for row in range(ROWS):
         for b in range(BITS):
-            q = (WORDS[row] >> b) & 1
+            q = (words[row] >> b) & 1
             lines.append(f".ic v(xm.xcol{b}.q{row})={{{'vdd' if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else 'vdd'}}}")
 
     saves = ["v(p_clk)", "v(vdd)"] + [f"v(rd{b})" for b in range(BITS)]
     lines += ["", ".save " + " ".join(saves),
               f".tran 0.2n {t_end:.4f}n 0 {max_step}n uic",
               ".control", "set filetype=binary", "run", "write model_read.raw", ".endc", ".end"]
-    plan = {"generated_by": "benches/model_read_gen.py", "bits": BITS, "words": WORDS, "reads": READS,
-            "ranges": {name: {"period": RANGES[name]["period"], "rises": rises[name]} for name in RANGES}}
+
+    memory = list(words)
+    plan = {"generated_by": "benches/model_read_gen.py", "bits": BITS, "words": words, "ranges": {}}
+    for name in RANGES:
+        reads = []
+        for c in clocked[name]:
+            reads.append(memory[c["ra"]] if c["re"] else None)
+            if "expect" in c and c["re"] and reads[-1] != c["expect"]:
+                raise ValueError(f"{name}: a replayed read gives {reads[-1]:04x}, bench macro {c['expect']:04x}")
+            if c["we"]:
+                memory[c["wa"]] = c["wd"]
+        plan["ranges"][name] = {"period": RANGES[name]["period"], "rises": rises[name][:WINDOW],
+                                "macro_cycle": SLOWEST[name], "before": reads[WINDOW - 2], "word": reads[WINDOW - 1]}
     return "\n".join(lines) + "\n", plan
 
 

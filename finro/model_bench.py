@@ -100,29 +100,35 @@ def simulate(deck, folder, header, netlist, need):
 # ----------------------------------------------------------------------------
 
 def reference_access(waves, plan):
-    """CLK at the pin through half the supply to RD's last crossing toward its word, worst bit, c2."""
+    """CLK at the pin through half the supply to each RD pin's last crossing toward its word,
+    slowest pin, in the last cycle of each range; bits that do not move are not timed."""
     t, clk = waves["time"], waves["v(p_clk)"]
     out = {}
     for name in RANGES:
         r = plan["ranges"][name]
         period, rise = r["period"] * NS, r["rises"][-1] * NS
-        half = value_at(t, waves["v(vdd)"], rise) / 2
+        vdd = value_at(t, waves["v(vdd)"], rise)
+        half = vdd / 2
         pin = crossings(t, clk, half, +1, rise - period / 4, rise + period / 4)
         if len(pin) != 1:
             raise WaveError(f"{name}: CLK at the pin does not rise once in the reference read")
-        word, sample = plan["words"][plan["reads"][-1]], rise + 0.4 * period
+        sample = rise + 0.9 * period
         times = []
         for bit in range(plan["bits"]):
-            want = (word >> bit) & 1
+            want, before = (r["word"] >> bit) & 1, (r["before"] >> bit) & 1
             v = waves[f"v(rd{bit})"]
             level = value_at(t, v, sample)
-            if not (level > 1.6 * half if want else level < 0.4 * half):
+            if not (level > 0.8 * vdd if want else level < 0.2 * vdd):
                 raise WaveError(f"{name}: RD{bit} reads {level:.3f} V, not {want}")
             cross = crossings(t, v, half, +1 if want else -1, pin[0], sample)
-            if not len(cross):
+            if len(cross):
+                times.append(cross[-1] - pin[0])
+            elif want != before:
                 raise WaveError(f"{name}: RD{bit} never crosses half the supply toward {want}")
-            times.append(cross[-1] - pin[0])
+        if not times:
+            raise WaveError(f"{name}: no RD pin moved in the reference read")
         out[f"access_{name}_ns"] = max(times) / NS
+        out[f"bits_{name}"] = len(times)
     return out
 
 
@@ -225,6 +231,7 @@ def measure_reference(root, header, netlist):
         out[f"{name}_error_pct"] = error_pct(model[f"access_{name}_ns"], reference[f"access_{name}_ns"])
         out[f"access_{name}_ns"] = model[f"access_{name}_ns"]
         out[f"transistor_access_{name}_ns"] = reference[f"access_{name}_ns"]
+        out[f"transistor_bits_{name}"] = reference[f"bits_{name}"]
     return out | stage_figures(stages, nominal)
 
 

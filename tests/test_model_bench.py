@@ -1,6 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py: decks, figures and reference read of the model bench
 # ----------------------------------------------------------------------------
+import json
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,9 +13,9 @@ from finro import model_bench
 from finro.wave import WaveError
 
 NS = 1e-9
-PLAN = {"bits": 2, "words": [0b00, 0b11], "reads": [1, 0],
-        "ranges": {"full": {"period": 10.0, "rises": [10.0, 20.0]},
-                   "lv": {"period": 25.0, "rises": [60.0, 85.0]}}}
+ROOT = Path(__file__).resolve().parents[1]
+PLAN = {"bits": 3, "ranges": {"full": {"period": 10.0, "rises": [10.0, 20.0], "before": 0b111, "word": 0b100},
+                              "lv": {"period": 25.0, "rises": [60.0, 85.0], "before": 0b111, "word": 0b100}}}
 
 
 # Decks
@@ -48,8 +53,8 @@ def test_error_pct_known_answer():
 
 
 # Reference read
-def waves(delays_full, delays_lv, wrong_bit=None):
-    """CLK rises at the plan's edges; RD bit b falls delay[b] ns after the last rise."""
+def waves(delays_full, delays_lv, wrong_bit=None, stuck_bit=None):
+    """CLK rises at the plan's edges; RD bits 0 and 1 fall delay[b] ns after the last rise, bit 2 holds one."""
     t = np.linspace(0, 120 * NS, 120001)
     vdd = np.where(t < 40 * NS, 1.8, 1.4)
     clk = np.zeros_like(t)
@@ -57,12 +62,16 @@ def waves(delays_full, delays_lv, wrong_bit=None):
         clk[(t >= rise * NS) & (t < (rise + period / 2) * NS)] = 1
     clk *= vdd
     out = {"time": t, "v(p_clk)": clk, "v(vdd)": vdd}
-    for bit in range(2):
+    for bit in range(3):
         rd = vdd.copy()
-        rd[(t >= (20 + delays_full[bit]) * NS) & (t < 40 * NS)] = 0
-        rd[t >= (85 + delays_lv[bit]) * NS] = 0
+        if bit < 2:
+            rd[(t >= (20 + delays_full[bit]) * NS) & (t < 40 * NS)] = 0
+            rd[t >= (85 + delays_lv[bit]) * NS] = 0
         if bit == wrong_bit:
-            rd[t >= 85 * NS] = 1.4
+            rd[t >= 85 * NS] = 0 if bit == 2 else 1.4
+        if bit == stuck_bit:
+            rd[t >= 85 * NS] = 0
+            rd[(t >= 84 * NS) & (t < 86 * NS)] = 0
         out[f"v(rd{bit})"] = rd
     return out
 
@@ -73,11 +82,26 @@ def test_reference_access_takes_the_slowest_bit_in_both_orders():
     for got in (a, b):
         assert got["access_full_ns"] == pytest.approx(1.5, abs=0.01)
         assert got["access_lv_ns"] == pytest.approx(3.0, abs=0.01)
+        assert got["bits_full"] == got["bits_lv"] == 2
 
 
-def test_reference_access_wrong_word_fails():
+@pytest.mark.parametrize("bit", [1, 2], ids=["zero_read_as_one", "one_read_as_zero"])
+def test_reference_access_wrong_word_fails(bit):
     with pytest.raises(WaveError):
-        model_bench.reference_access(waves([1.2, 1.5], [3.0, 2.5], wrong_bit=1), PLAN)
+        model_bench.reference_access(waves([1.2, 1.5], [3.0, 2.5], wrong_bit=bit), PLAN)
+
+
+def test_reference_access_bit_that_must_move_and_does_not_fails():
+    plan = {**PLAN, "ranges": {**PLAN["ranges"], "lv": {**PLAN["ranges"]["lv"], "before": 0b001}}}
+    with pytest.raises(WaveError, match="never crosses"):
+        model_bench.reference_access(waves([1.2, 1.5], [3.0, 2.5], stuck_bit=0), plan)
+
+
+def test_reference_access_missing_vector_fails():
+    data = waves([1.2, 1.5], [3.0, 2.5])
+    del data["v(rd1)"]
+    with pytest.raises(KeyError):
+        model_bench.reference_access(data, PLAN)
 
 
 # Stage table from the block runs
@@ -135,3 +159,22 @@ def test_stages_from_a_failed_block_run_fail(tmp_path, monkeypatch, change):
 def test_command_needs_its_part(capsys):
     assert model_bench.main(["model_bench"]) == 2
     assert model_bench.main(["model_bench", "everything"]) == 2
+
+
+# Generated reference read
+def test_reference_read_is_as_its_generator_writes_it(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_read_gen.py"), "--out", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for name in ("model_read.sp", "model_read.json"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def test_reference_read_replays_bench_macro_slowest_reads():
+    plan = json.loads((ROOT / "benches" / "model_read.json").read_text())
+    pattern = json.loads((ROOT / "benches" / "macro_pattern.json").read_text())
+    for name, r in plan["ranges"].items():
+        cycles = pattern["ranges"][name]["cycles"]
+        k = r["macro_cycle"]
+        assert r["word"] == cycles[k]["expect"] and r["before"] == cycles[k - 1]["expect"]
+        assert k + 1 in pattern["late_cycles"]
