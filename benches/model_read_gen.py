@@ -15,7 +15,8 @@ import argparse
 import json
 from pathlib import Path
 
-from macro_gen import BITS, EDGE, LATE, MASK, MAX_STEP_NS, RANGES, ROWS, pwl, schedule as macro_schedule
+from macro_gen import (BITS, EDGE, LATE, MASK, MAX_STEP_NS, RANGES, ROWS, SPICE_OPTIONS, pwl,
+                       schedule as macro_schedule)
 
 HERE = Path(__file__).parent
 T_START = 10.0                   # first rising edge of the full range
@@ -156,6 +157,7 @@ def deck(max_step):
 
     saves = ["v(p_clk)", "v(vdd)"] + [f"v(rd{b})" for b in range(BITS)]
     lines += ["", ".save " + " ".join(saves),
+              f".option {SPICE_OPTIONS}",
               f".tran 0.2n {t_end:.4f}n 0 {max_step}n uic",
               ".control", "set filetype=binary", "run", "write model_read.raw", ".endc", ".end"]
 
