@@ -4,7 +4,7 @@
 """Writes benches/macro.sp and benches/macro_pattern.json, both generated: rerun
 `python3 benches/macro_gen.py` (make benches) after a change here.
 
-Each range runs the same 67 cycles; cycle numbers below are those of one range.
+Each range runs the same 69 cycles; cycle numbers below are those of one range.
 
     c0        WE = 0 and RE = 0 while WA and RA jump
     c1-c16    write the checkerboard CB into rows 0-15; read the initial words
@@ -13,14 +13,21 @@ Each range runs the same 67 cycles; cycle numbers below are those of one range.
     c34       WE = 0; read ~CB row 0
     c35-c50   write W into rows 0-15; read ~CB rows 1-15
     c51-c66   WE = 0 while WA jumps; read W rows 0-15, after all 16 W writes
+    c67-c68   read W row 0, then row 1, each rewriting the other row with its own word
 
 A row can only be read after the last write of its pass and before the next pass
 overwrites it, and one cycle reads one row, so every pass hand-over needs one cycle
-without a write (c17, c34): 16 + 17 + 17 + 16 reads make 66 cycles, and c0 makes 67.
-In c18-c32 the word written equals the word read in every column, and in c35 and c36
-it is the complement (W starts with two checkerboard words for that). The WD of every
-WE = 0 cycle is the complement of the row it addresses, and that row is read later,
-so a false write would show; the last cycle's row is read in the next range.
+without a write (c17, c34): 16 + 17 + 17 + 16 reads make 66 cycles, c0 makes 67, and
+c67-c68 make 69. In c18-c32 the word written equals the word read in every column, and
+in c35, c36, c67 and c68 it is the complement (W starts with two checkerboard words for
+that). The WD of every WE = 0 cycle is the complement of the row it addresses, and that
+row is read later, so a false write would show; the last cycle's row is read in the
+next range.
+
+Four columns of W hold one value in 15 rows (LONE below), so c67 and c68 read a one
+under 15 leaking zeros and a zero under 15 ones while the complement is written into
+another row of the same column. That rewrite changes no cell, so the count of 15 holds
+through the cycle. The low-voltage range swaps the two values in those columns.
 """
 
 import argparse
@@ -29,7 +36,7 @@ import random
 from pathlib import Path
 
 HERE = Path(__file__).parent
-ROWS, BITS, CYCLES = 16, 16, 67
+ROWS, BITS, CYCLES = 16, 16, 69
 MASK = (1 << BITS) - 1
 CB = [0xAAAA if row % 2 == 0 else 0x5555 for row in range(ROWS)]
 
@@ -52,12 +59,30 @@ MAX_STEP_NS = 0.2
 # WA of the final WE = 0 cycles: always a row read later in the range
 FINAL_WA = [15, 14, 13, 15, 12, 14, 15, 13, 15, 14, 12, 15, 14, 14, 15, 3]
 
+# Columns of W with one value in 15 rows: column: (lone row, value of the other 15).
+# With W's head words 0x5555 and 0xAAAA the lone row can only be row 0 or 1, and
+# distinct columns allow one column of each kind per row, so four columns at most.
+LONE = {
+    "full": {0: (0, 0), 15: (0, 1), 1: (1, 0), 14: (1, 1)},
+    "lv":   {14: (0, 0), 1: (0, 1), 15: (1, 0), 0: (1, 1)},
+}
 
-def distinct_words(seed, head=()):
-    """16 words, different in every row and in every bit column, starting with head."""
+
+def distinct_words(seed, head=(), lone=None):
+    """16 words, different in every row and in every bit column, starting with head;
+    each lone column (as LONE) holds its value in every row but its lone row."""
     pick = random.Random(seed)
+    lone = lone or {}
+    forced = sum(1 << bit for bit in lone)
     while True:
         words = list(head) + [pick.getrandbits(BITS) for _ in range(ROWS - len(head))]
+        for row in range(len(head), ROWS):
+            words[row] &= ~forced & MASK
+            for bit, (lone_row, other) in lone.items():
+                words[row] |= (other ^ (row == lone_row)) << bit
+        for row, word in enumerate(head):
+            for bit, (lone_row, other) in lone.items():
+                assert (word >> bit) & 1 == other ^ (row == lone_row), f"head word {row} breaks lone column {bit}"
         columns = {tuple((word >> bit) & 1 for word in words) for bit in range(BITS)}
         if len(set(words)) == ROWS and len(columns) == BITS:
             return words
@@ -75,20 +100,48 @@ def pattern(words):
             cycles.append({"we": 1, "wa": k, "wd": data(k), "re": 1, "ra": k + 1 if k < 15 else 7})
     for j in range(ROWS):
         cycles.append({"we": 0, "wa": FINAL_WA[j], "re": 1, "ra": j})
+    for read, written in ((0, 1), (1, 0)):
+        cycles.append({"we": 1, "wa": written, "wd": words[written], "re": 1, "ra": read})
     assert len(cycles) == CYCLES
     return cycles
 
 
 def expect(cycles, memory):
-    """Run the pattern on a reference memory: each read's word, and WD of WE = 0 cycles."""
+    """Run the pattern on a reference memory: each read's word, WD of WE = 0 cycles, and
+    the bits read as the lone one or lone zero of their column (lone_reads)."""
     for c in cycles:
         if c["we"] == 0:
             c["wd"] = ~memory[c["wa"]] & MASK
         assert not (c["we"] and c["re"] and c["wa"] == c["ra"]), "same-address cycle"
         c["expect"] = memory[c["ra"]] if c["re"] else None
+        c["one_under_zeros"], c["zero_under_ones"] = lone_reads(c, memory) if c["re"] else (0, 0)
         if c["we"]:
             memory[c["wa"]] = c["wd"]
     return memory
+
+
+def lone_reads(c, memory):
+    """Bits that read a one while the other 15 rows of the column hold zero, and a zero
+    under 15 ones, with the complement written into another row of that column."""
+    ones = zeros = 0
+    if not c["we"]:
+        return ones, zeros
+    for bit in range(BITS):
+        read = (memory[c["ra"]] >> bit) & 1
+        others = {(memory[row] >> bit) & 1 for row in range(ROWS) if row != c["ra"]}
+        if others == {1 - read} and (c["wd"] >> bit) & 1 == 1 - read:
+            if read:
+                ones |= 1 << bit
+            else:
+                zeros |= 1 << bit
+    return ones, zeros
+
+
+def check_lone(cycles, lone):
+    """Each lone column is read as its lone value in this range, with its complement written."""
+    for bit, (_, other) in lone.items():
+        key = "zero_under_ones" if other else "one_under_zeros"
+        assert any((c[key] >> bit) & 1 for c in cycles), (bit, key)
 
 
 def check_coverage(cycles):
@@ -114,9 +167,10 @@ def schedule():
     memory = list(init)
     ranges, t0 = {}, T_START
     for name, r in RANGES.items():
-        cycles = pattern(distinct_words(r["seed"], head=(CB[1], CB[2])))
+        cycles = pattern(distinct_words(r["seed"], head=(CB[1], CB[2]), lone=LONE[name]))
         expect(cycles, memory)
         check_coverage(cycles)
+        check_lone(cycles, LONE[name])
         rises = [t0 + k * r["period"] for k in range(CYCLES)]
         ranges[name] = {**r, "rises": rises, "cycles": cycles}
         t0 = rises[-1] + r["period"] + T_SWITCH + 2 * r["period"]

@@ -34,6 +34,22 @@ def trip_point(waves, r):
     return value_at(t, _need(waves, "v(trip_in)"), cross[0])
 
 
+def _lone_marks(name, k, c, mask):
+    """The pattern's bits read as a one under all zeros or a zero under all ones; each
+    must be a read with the complement written into another row in the same cycle."""
+    marks = {key: c.get(key, 0) for key in ("one_under_zeros", "zero_under_ones")}
+    if not any(marks.values()):
+        return marks
+    if marks["one_under_zeros"] & ~c["expect"] & mask or marks["zero_under_ones"] & c["expect"]:
+        raise WaveError(f"{name} cycle {k}: a lone-value mark on a bit that reads the other value")
+    if marks["one_under_zeros"] & marks["zero_under_ones"]:
+        raise WaveError(f"{name} cycle {k}: a bit marked as both a lone one and a lone zero")
+    marked = marks["one_under_zeros"] | marks["zero_under_ones"]
+    if not c["we"] or c["wa"] == c["ra"] or (c["wd"] ^ c["expect"]) & marked != marked:
+        raise WaveError(f"{name} cycle {k}: lone-value reads without the complement written into another row")
+    return marks
+
+
 def figures(waves, plan):
     t = _need(waves, "time")
     bits, rows = plan["bits"], plan["rows"]
@@ -46,6 +62,7 @@ def figures(waves, plan):
         errors = checked = 0
         access, glitch, capture, margin, precharge = [], [], [], [], []
         kinds = {"equal": ([], []), "oppose": ([], [])}
+        lone = {"one_under_zeros": ([], [], [0]), "zero_under_ones": ([], [], [0])}
         for k, (c, rise_ns) in enumerate(zip(r["cycles"], r["rises"])):
             rise, vdd = rise_ns * NS, _supply(waves, rise_ns * NS)
             half = vdd / 2
@@ -61,7 +78,7 @@ def figures(waves, plan):
                         continue
                     v = _need(waves, f"v(xm.{port}{row})")
                     inside = (t >= rise) & (t < t_next)
-                    glitch.append(float(v[inside].max()) if inside.any() else value_at(t, v, rise))
+                    glitch.append((float(v[inside].max()) if inside.any() else value_at(t, v, rise), port, row, k))
             # precharge reached at the rising edge, after the first cycle
             if k:
                 precharge += [value_at(t, _need(waves, f"v(xm.rbl{bit})"), t_clk) / vdd for bit in range(bits)]
@@ -73,12 +90,16 @@ def figures(waves, plan):
             gate = crossings(t, rdg, half, -1, t_fall - period / 4, t_next)
             if len(gate) != 1:
                 raise WaveError(f"{name} cycle {k}: the RD latch gate does not fall once after CLK falls")
+            marks = _lone_marks(name, k, c, mask)
             sample = t_next - 0.1 * period
             for bit in range(bits):
                 v = _need(waves, f"v(rd{bit})")
                 level = value_at(t, v, sample)
                 want = (c["expect"] >> bit) & 1
+                alone = next((lone[key] for key, bits_marked in marks.items() if (bits_marked >> bit) & 1), None)
                 checked += 1
+                if alone:
+                    alone[2][0] += 1
                 if not (level > 0.8 * vdd if want else level < 0.2 * vdd):
                     errors += 1
                 cross = crossings(t, v, half, +1 if want else -1, t_clk, sample)
@@ -86,12 +107,16 @@ def figures(waves, plan):
                     access.append(cross[-1] - t_clk)
                     if kind:
                         kinds[kind][0].append(cross[-1] - t_clk)
+                    if alone:
+                        alone[0].append(cross[-1] - t_clk)
                 if want:
                     # a read one: RBL must stay above the trip point until the latch closes
                     lowest = window(t, _need(waves, f"v(xm.rbl{bit})"), t_clk, gate[0])[1].min()
                     margin.append(lowest - trip)
                     if kind:
                         kinds[kind][1].append(lowest - trip)
+                    if alone:
+                        alone[1].append(lowest - trip)
             # capture: RD latch gate falling against the first SO to move after CLK fall
             for bit in range(bits):
                 so = _need(waves, f"v(xm.so{bit})")
@@ -104,17 +129,32 @@ def figures(waves, plan):
                             f"capture {len(capture)}, read ones {len(margin)}, precharges {len(precharge)})")
         out |= {f"errors_{name}": errors, f"checked_{name}": checked,
                 f"access_{name}_ns": max(access) / NS, f"access_{name}_checked": len(access),
-                f"glitch_{name}_mv": 1000 * max(glitch), f"glitch_{name}_checked": len(glitch),
+                f"glitch_{name}_mv": 1000 * max(glitch)[0], f"glitch_{name}_checked": len(glitch),
                 f"capture_{name}_ps": min(capture) / 1e-12, f"capture_{name}_checked": len(capture),
                 f"trip_{name}_v": trip,
                 f"rbl_margin_{name}_mv": 1000 * min(margin), f"rbl_margin_{name}_checked": len(margin),
                 f"precharge_{name}_pct": 100 * min(precharge), f"precharge_{name}_checked": len(precharge)}
+        # where each port's highest unselected wordline is
+        for port in ("wwl", "rwl"):
+            highest = max(sample for sample in glitch if sample[1] == port)
+            out |= {f"glitch_{name}_{port}_mv": 1000 * highest[0], f"glitch_{name}_{port}_row": highest[2],
+                    f"glitch_{name}_{port}_cycle": highest[3]}
         for kind, (times, margins) in kinds.items():
             if not margins:
                 raise WaveError(f"{name}: no read one with write data {kind} to the word read")
             out |= {f"rbl_margin_{name}_{kind}_mv": 1000 * min(margins), f"reads_{name}_{kind}": len(margins)}
             if times:
                 out[f"access_{name}_{kind}_ns"] = max(times) / NS
+        # the lone one and lone zero of a column: read alone, and with access for each
+        for key, (times, margins, count) in lone.items():
+            if not times or (key == "one_under_zeros" and not margins):
+                raise WaveError(f"{name}: {count[0]} reads of a {key.replace('_', ' ')} with its complement "
+                                f"written, {len(times)} with an access")
+            out |= {f"reads_{name}_{key}": count[0],
+                    f"access_{name}_{key}_ns": max(times) / NS, f"access_{name}_{key}_checked": len(times)}
+            if margins:
+                out |= {f"rbl_margin_{name}_{key}_mv": 1000 * min(margins),
+                        f"rbl_margin_{name}_{key}_checked": len(margins)}
     full = plan["ranges"]["full"]
     cycles = plan["idd_cycles"]
     start, stop = full["rises"][cycles[0]] * NS, full["rises"][cycles[-1] + 1] * NS

@@ -26,11 +26,28 @@ def write_raw(path, vectors):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
-def plan(expect_words, written=(0b01, 0b01)):
-    """Two 10 ns cycles of a 2-row, 2-bit macro; both read row 1 and write 01 into row 0,
-    so the first cycle's write data equals the word read and the second's opposes it."""
+def plan(expect_words, written=(0b01, 0b01), bits=2):
+    """Two 10 ns cycles of a 2-row macro; both read row 1 and write 01 into row 0, so the
+    first cycle's write data equals the word read and the second's opposes it. A cycle
+    writing the complement of the word read is marked as reading each bit's lone value."""
+    mask = (1 << bits) - 1
     cycles = [{"we": 1, "wa": 0, "wd": wd, "re": 1, "ra": 1, "expect": word} for word, wd in zip(expect_words, written)]
-    return {"bits": 2, "rows": 2, "idd_cycles": [0], "ranges": {"full": {"period": 10.0, "rises": [1.0, 11.0], "cycles": cycles}}}
+    for c in cycles:
+        if c["wd"] == ~c["expect"] & mask:
+            c |= {"one_under_zeros": c["expect"], "zero_under_ones": c["wd"]}
+    return {"bits": bits, "rows": 2, "idd_cycles": [0],
+            "ranges": {"full": {"period": 10.0, "rises": [1.0, 11.0], "cycles": cycles}}}
+
+
+def with_bit2(w, dip, rise_ns):
+    """A third bit: reads 0 in cycle 0 and a one in cycle 1, its RBL dipping to dip and
+    its RD rising through 0.5 V at rise_ns."""
+    t = w["time"]
+    w["v(xm.rbl2)"] = ramp(t, [(0, 1), (1.5, 1), (2, 0), (6.5, 0), (7, 0.97), (11.2, 0.97), (11.5, 1), (13, dip),
+                                (14, 1), (21, 1)])
+    w["v(rd2)"] = ramp(t, [(0, 1), (1.55, 1), (1.65, 0), (rise_ns - 0.05, 0), (rise_ns + 0.05, 1), (21, 1)])
+    w["v(xm.so2)"] = w["v(xm.so1)"]
+    return w
 
 
 def waves(glitches=(0.12, 0.05), dips=(0.8, 0.9)):
@@ -80,6 +97,64 @@ def test_known_answers():
     assert got["rbl_margin_full_equal_mv"] == pytest.approx(200, abs=1)
     assert got["rbl_margin_full_oppose_mv"] == pytest.approx(300, abs=1)
     assert got["access_full_oppose_ns"] == pytest.approx(1.8, abs=0.01)
+
+
+def test_lone_reads_known_answers():
+    got = macro.figures(waves(), plan([0b01, 0b10]))
+    # cycle 1 writes 01 over a read of 10: bit 1 is a lone one, bit 0 a lone zero
+    assert got["reads_full_one_under_zeros"] == 1 and got["reads_full_zero_under_ones"] == 1
+    assert got["rbl_margin_full_one_under_zeros_mv"] == pytest.approx(300, abs=1)    # 0.9 V dip less 0.6 V
+    assert got["rbl_margin_full_one_under_zeros_checked"] == 1
+    assert got["access_full_one_under_zeros_ns"] == pytest.approx(0.3, abs=0.01)      # RD1 rising
+    assert got["access_full_zero_under_ones_ns"] == pytest.approx(1.8, abs=0.01)      # RD0 falling
+    assert got["access_full_one_under_zeros_checked"] == 1
+    assert got["access_full_zero_under_ones_checked"] == 1
+    assert "rbl_margin_full_zero_under_ones_mv" not in got
+
+
+def test_lone_reads_worst_in_either_order():
+    p = plan([0b001, 0b110], written=(0b001, 0b001), bits=3)
+    got = macro.figures(with_bit2(waves(), 0.75, 11.7), p)
+    assert got["reads_full_one_under_zeros"] == 2
+    assert got["rbl_margin_full_one_under_zeros_mv"] == pytest.approx(150, abs=1)    # bit 2's dip
+    assert got["access_full_one_under_zeros_ns"] == pytest.approx(0.7, abs=0.01)      # bit 2's RD
+    got = macro.figures(with_bit2(waves(dips=(0.8, 0.7)), 0.95, 11.1), p)
+    assert got["rbl_margin_full_one_under_zeros_mv"] == pytest.approx(100, abs=1)    # bit 1's dip
+    assert got["access_full_one_under_zeros_ns"] == pytest.approx(0.3, abs=0.01)      # bit 1's RD
+    # the lone reads are also in the figures over every read
+    assert got["rbl_margin_full_mv"] == pytest.approx(100, abs=1)
+
+
+def test_no_lone_reads_fails():
+    p = plan([0b01, 0b10])
+    for c in p["ranges"]["full"]["cycles"]:
+        c.pop("one_under_zeros", None)
+        c.pop("zero_under_ones", None)
+    with pytest.raises(wave.WaveError, match="under"):
+        macro.figures(waves(), p)
+
+
+@pytest.mark.parametrize("change", [
+    {"one_under_zeros": 0b01},            # bit 0 reads a zero in cycle 1
+    {"zero_under_ones": 0b11},            # bit 1 reads a one
+    {"wd": 0b11},                         # the write is not the complement
+    {"wa": 1},                            # the write is to the row read
+    {"we": 0},                            # nothing written
+])
+def test_garbled_lone_mark_fails(change):
+    p = plan([0b01, 0b10])
+    p["ranges"]["full"]["cycles"][1].update(change)
+    with pytest.raises(wave.WaveError, match="lone"):
+        macro.figures(waves(), p)
+
+
+def test_glitch_location_in_either_order():
+    got = macro.figures(waves(), plan([0b01, 0b10]))
+    assert got["glitch_full_wwl_mv"] == pytest.approx(120, abs=1)
+    assert got["glitch_full_wwl_row"] == 1 and got["glitch_full_wwl_cycle"] == 0
+    got = macro.figures(waves((0.05, 0.12)), plan([0b01, 0b10]))
+    assert got["glitch_full_wwl_row"] == 1 and got["glitch_full_wwl_cycle"] == 1
+    assert got["glitch_full_rwl_mv"] == pytest.approx(0, abs=1) and got["glitch_full_rwl_row"] == 0
 
 
 def test_lowest_read_one_in_either_order():
