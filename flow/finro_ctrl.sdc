@@ -4,8 +4,8 @@
 # Range
 # One range at a time: full (10 ns) by default, lv (25 ns) when ::finro_range is lv.
 # The flow repairs the full range at its slow and fast corners; the low-voltage range
-# is timed after the flow at ss_n40C_1v28 with this file read as lv, because one
-# session of the flow holds one clock period for all its corners.
+# is timed after the flow at ss_n40C_1v28 and ff_n40C_1v56 with this file read as lv,
+# because one session of the flow holds one clock period for all its corners.
 if {![info exists ::finro_range]} {
     set ::finro_range [expr {[info exists ::env(FINRO_RANGE)] ? $::env(FINRO_RANGE) : "full"}]
 }

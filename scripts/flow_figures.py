@@ -12,13 +12,19 @@ import ctrl_spice  # noqa: E402
 
 DESIGN = "sky130hd/finro_ctrl/base"
 
-# Liberty corner, range of the SDC, role
+# Liberty corner, range of the SDC
 CORNERS = [
-    ("ss_100C_1v60", "full", "slow"),
-    ("ss_n40C_1v60", "full", "slow"),
-    ("ss_n40C_1v28", "lv", "slow"),
-    ("ff_n40C_1v95", "full", "fast"),
+    ("ss_100C_1v60", "full"),
+    ("ss_n40C_1v60", "full"),
+    ("ss_n40C_1v28", "lv"),
+    ("ff_n40C_1v95", "full"),
+    ("ff_n40C_1v56", "lv"),
 ]
+PERIODS = {"full": 10.0, "lv": 25.0}
+
+# WEN, REN and PRE_B are the clock through kit gates and carry no output delay: their
+# edges are timed on transistors (bench ctrl) and in the whole macro.
+UNTIMED_OUTPUTS = {"WEN", "REN", "PRE_B"}
 
 
 class FlowError(Exception):
@@ -85,9 +91,77 @@ def antennas(log_text):
     return int(nets[-1]), int(pins[-1])
 
 
-def electrical(text):
-    """Slew, capacitance and fanout violators."""
-    return len(re.findall(r"\(VIOLATED\)", text))
+def electrical(log_text, report_text):
+    """Max slew, capacitance and fanout violations counted by OpenSTA, checked against
+    the violators in its report."""
+    counts = {}
+    for kind in ("slew", "capacitance", "fanout"):
+        found = re.findall(r"^max_%s_violations = (\d+)$" % kind, log_text, re.M)
+        if len(found) != 1:
+            raise FlowError("no max %s violation count in the log" % kind)
+        counts[kind] = int(found[0])
+    listed = len(re.findall(r"\(VIOLATED\)", report_text))
+    if listed != sum(counts.values()):
+        raise FlowError("electrical report lists %d violators, the counts add up to %d" % (listed, sum(counts.values())))
+    return counts
+
+
+def constraints(log_text, range_name):
+    """The clock and the endpoint count that one corner's session read; a lost or wrong
+    clock fails."""
+    clocks = re.findall(r"^clocks = (\d+)$", log_text, re.M)
+    periods = re.findall(r"^clock_period (\S+) = (\S+)$", log_text, re.M)
+    endpoints = re.findall(r"^endpoints = (\d+)$", log_text, re.M)
+    if len(clocks) != 1 or len(endpoints) != 1:
+        raise FlowError("no clock or endpoint count in the log")
+    if int(clocks[0]) != 1 or len(periods) != 1 or periods[0][0] != "clk":
+        raise FlowError("%s clocks where the SDC creates clk alone" % clocks[0])
+    if abs(float(periods[0][1]) - PERIODS[range_name]) > 1e-6:
+        raise FlowError("clk period %s ns in the %s range, not %g ns" % (periods[0][1], range_name, PERIODS[range_name]))
+    return int(endpoints[0])
+
+
+def unconstrained(text):
+    """Endpoints that check_setup finds unconstrained, less the clock outputs named in
+    UNTIMED_OUTPUTS, which must be among them."""
+    counts = re.findall(r"There (?:is|are) (\d+) unconstrained endpoints?\.", text)
+    names = [line.strip() for line in text.splitlines()
+             if line.startswith("  ") and line.strip() and " " not in line.strip()]
+    if len(counts) > 1 or (not counts and text.strip()):
+        raise FlowError("unparsed unconstrained-endpoint report")
+    if int(counts[0] if counts else 0) != len(names):
+        raise FlowError("unconstrained-endpoint report counts %s, lists %d" % (counts[0], len(names)))
+    missing = UNTIMED_OUTPUTS - set(names)
+    if missing:
+        raise FlowError("the untimed clock outputs %s are not among the unconstrained endpoints"
+                        % " ".join(sorted(missing)))
+    return sorted(set(names) - UNTIMED_OUTPUTS)
+
+
+def timing(corner, range_name, log_text, reports):
+    """Figures of one corner's session from its log and its setup, hold, electrical and
+    unconstrained-endpoint reports; and the endpoints it left unconstrained."""
+    endpoints = constraints(log_text, range_name)
+    untimed = unconstrained(reports["unconstrained"])
+    setup_slacks = path_slacks(reports["setup"])
+    hold_slacks = path_slacks(reports["hold"])
+    counts = electrical(log_text, reports["electrical"])
+    tag = corner.lower()
+    figures = {"setup_slack_%s_ns" % tag: min(setup_slacks.values()),
+               "hold_slack_%s_ns" % tag: min(hold_slacks.values()),
+               "endpoints_%s" % tag: endpoints,
+               "setup_endpoints_%s" % tag: len(setup_slacks),
+               "hold_endpoints_%s" % tag: len(hold_slacks),
+               "unconstrained_endpoints_%s" % tag: len(untimed)}
+    for kind, count in counts.items():
+        figures["max_%s_violations_%s" % (kind, tag)] = count
+    return figures, untimed
+
+
+def require_constrained(loose):
+    """A lost clock, port delay or check fails the bench rather than shrinking it."""
+    if loose:
+        raise FlowError("unconstrained endpoints: " + ", ".join(loose))
 
 
 # ----------------------------------------------------------------------------
@@ -168,24 +242,22 @@ def main():
     os.makedirs(out, exist_ok=True)
 
     figures = {}
-    setup, hold = [], []
+    loose, violations = [], 0
     antenna_log = ""
-    for k, (corner, range_name, role) in enumerate(CORNERS):
+    for k, (corner, range_name) in enumerate(CORNERS):
         log = run_sta(corner, range_name, results, out, antenna=(k == 0))
         if k == 0:
             antenna_log = log
-        setup_slacks = path_slacks(read(os.path.join(out, corner + "_setup.rpt")))
-        hold_slacks = path_slacks(read(os.path.join(out, corner + "_hold.rpt")))
-        tag = corner.lower()
-        figures["setup_slack_%s_ns" % tag] = min(setup_slacks.values())
-        figures["hold_slack_%s_ns" % tag] = min(hold_slacks.values())
-        figures["setup_checks_%s" % tag] = len(setup_slacks)
-        figures["hold_checks_%s" % tag] = len(hold_slacks)
-        figures["electrical_violations_%s" % tag] = electrical(
-            read(os.path.join(out, corner + "_electrical.rpt")))
-        if role == "slow":
-            setup.append(min(setup_slacks.values()))
-        hold.append(min(hold_slacks.values()))
+        texts = {kind: read(os.path.join(out, "%s_%s.rpt" % (corner, kind)))
+                 for kind in ("setup", "hold", "electrical", "unconstrained")}
+        corner_figures, untimed = timing(corner, range_name, log, texts)
+        figures.update(corner_figures)
+        loose += ["%s at %s" % (name, corner) for name in untimed]
+        violations += sum(value for name, value in corner_figures.items() if name.startswith("max_"))
+    setup = [figures["setup_slack_%s_ns" % corner.lower()] for corner, _ in CORNERS]
+    hold = [figures["hold_slack_%s_ns" % corner.lower()] for corner, _ in CORNERS]
+    setup_ends = [figures["setup_endpoints_%s" % corner.lower()] for corner, _ in CORNERS]
+    hold_ends = [figures["hold_endpoints_%s" % corner.lower()] for corner, _ in CORNERS]
 
     drc = route_drc(read(os.path.join(reports, "5_route_drc.rpt")),
                     read(os.path.join(logs, "5_2_route.log")))
@@ -198,6 +270,11 @@ def main():
 
     print("setup_slack_ns = %.4f" % min(setup))
     print("hold_slack_ns = %.4f" % min(hold))
+    print("corners_timed = %d" % len(CORNERS))
+    print("setup_endpoints = %d" % min(setup_ends))
+    print("hold_endpoints = %d" % min(hold_ends))
+    print("unconstrained_endpoints = %d" % len(loose))
+    print("electrical_violations = %d" % violations)
     print("drc_violations = %d" % drc)
     print("antenna_violations = %d" % antenna_nets)
     print("antenna_pin_violations = %d" % antenna_pins)
@@ -207,6 +284,7 @@ def main():
         print("%s = %s" % (name, "%.4f" % value if isinstance(value, float) else value))
     if changed:
         raise FlowError("the flow changed kept cells or nets: " + " ".join(changed))
+    require_constrained(loose)
 
 
 if __name__ == "__main__":

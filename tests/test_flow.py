@@ -43,6 +43,70 @@ def test_empty_report_fails():
         flow_figures.path_slacks("")
 
 
+# Constraints, endpoints and electrical checks
+
+def test_constraints_of_known_log():
+    assert flow_figures.constraints(case("sta_lv.log"), "lv") == 129
+
+
+def test_wrong_period_or_lost_clock_fails():
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.constraints(case("sta_lv.log"), "full")       # 25 ns where 10 ns is due
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.constraints(case("sta_no_clock.log"), "full")
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.constraints("sta done: ss_100C_1v60 full\n", "full")
+
+
+def test_electrical_counts():
+    counts = flow_figures.electrical(case("sta_tight.log"), case("electrical_tight.rpt"))
+    assert counts == {"slew": 192, "capacitance": 8, "fanout": 5}
+    assert flow_figures.electrical(case("sta_lv.log"), "") == {"slew": 0, "capacitance": 0, "fanout": 0}
+
+
+def test_electrical_mismatch_or_missing_count_fails():
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.electrical(case("sta_tight.log"), "")
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.electrical(case("sta_lv.log"), case("electrical_tight.rpt"))
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.electrical(case("sta_lv.log").replace("max_fanout_violations = 0\n", ""), "")
+
+
+def test_clock_outputs_alone_unconstrained():
+    assert flow_figures.unconstrained(case("unconstrained.rpt")) == []
+
+
+def test_lost_port_delays_fail():
+    # the SDC without WD's input delays and RD's output delays
+    untimed = flow_figures.unconstrained(case("unconstrained_lost.rpt"))
+    assert len(untimed) == 32
+    assert "RD[0]" in untimed and "WD_Q[0]$_DFF_PN0_/D" in untimed
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.require_constrained(["RD[0] at ss_100C_1v60"])
+    flow_figures.require_constrained([])
+
+
+def test_garbled_unconstrained_report_fails():
+    text = case("unconstrained.rpt")
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.unconstrained(text.replace("  REN\n", ""))      # count and list disagree
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.unconstrained("")                               # the clock outputs must show
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.unconstrained(text + text)
+
+
+def test_corner_timing_counts_endpoints():
+    reports = {"setup": case("setup_lv.rpt"), "hold": case("setup_lv.rpt"), "electrical": "",
+               "unconstrained": case("unconstrained_lost.rpt")}
+    figures, untimed = flow_figures.timing("ff_n40C_1v56", "lv", case("sta_lv.log"), reports)
+    assert figures["endpoints_ff_n40c_1v56"] == 129
+    assert figures["setup_endpoints_ff_n40c_1v56"] == 4
+    assert figures["unconstrained_endpoints_ff_n40c_1v56"] == 32 == len(untimed)
+    assert figures["max_slew_violations_ff_n40c_1v56"] == 0
+
+
 # Route DRC and antennas
 
 def test_route_drc_counts():
