@@ -45,8 +45,10 @@ XNH M2 PH VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 * wordline driver
 * Write row: 32 access gates of 0.84 um (27 fF) and 10 fF of wire. PMOS 4 um raises it
 * in 0.13 ns (10-90%) at 1.8 V typical and 0.36 ns at 1.33 V slow -40 C. NMOS 4 um holds
-* an unselected wordline at VSS against its row's other wordline, which couples 11 fF
-* into it across the 16 drawn columns (94 mV at tt with a 2 um NMOS).
+* an unselected wordline at VSS against the wordlines drawn beside it in the 16 columns.
+* The two write wordlines of a mirrored row pair (rows 2k and 2k+1) couple about 15.5 fF
+* into each other, and each row's read and write wordlines couple 11 fF. With a 2 um
+* NMOS the glitch reached 94 mV at tt.
 .subckt finro_dec_wldrv A WL VDD VSS
 XP WL A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN WL A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
