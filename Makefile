@@ -16,6 +16,7 @@ include mk/flow.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/snm_sweep.mk
+include mk/glitch.mk
 
 # Generated benches (committed with their generator; the rule rewrites them).
 benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json

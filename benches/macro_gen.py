@@ -54,6 +54,7 @@ TRACED_COLUMNS = (0, 15)         # columns whose write bitlines and storage node
 
 # Largest transient step. Runs at 0.3, 0.5, 1.0 and 2.5 ns moved glitch_lv by 20-25% and
 # capture_lv by 2-10% at tt, and access by 3% at ss, against this step (README, CI budget).
+# The glitch still reads about 15% low at this step: --window reruns its worst cycles.
 MAX_STEP_NS = 0.2
 
 # WA of the final WE = 0 cycles: always a row read later in the range
@@ -172,19 +173,24 @@ def schedule():
         check_coverage(cycles)
         check_lone(cycles, LONE[name])
         rises = [t0 + k * r["period"] for k in range(CYCLES)]
-        ranges[name] = {**r, "rises": rises, "cycles": cycles}
+        ranges[name] = {**r, "rises": rises, "cycles": cycles, "numbers": list(range(CYCLES))}
         t0 = rises[-1] + r["period"] + T_SWITCH + 2 * r["period"]
     return init, ranges
 
 
 def deck(init, ranges, max_step):
-    full, lv = ranges["full"], ranges["lv"]
-    t_ramp = full["rises"][-1] + full["period"] + 2.0             # CLK low, last RD sampled
+    full, lv = ranges.get("full"), ranges.get("lv")
+    last = lv or full
+    if full and lv:
+        t_ramp = full["rises"][-1] + full["period"] + 2.0         # CLK low, last RD sampled
+    else:
+        t_ramp = 0.0 if lv else last["rises"][-1] + last["period"]
     t_lv_pin = t_ramp + T_SWITCH / 2
-    t_end = lv["rises"][-1] + lv["period"]
+    t_end = last["rises"][-1] + last["period"]
+    start = "vdd" if full else "vdd_lv"
 
     def supply(t):
-        return "vdd" if t < t_ramp else "vdd_lv"
+        return "vdd" if full and t < t_ramp else "vdd_lv"
 
     def level(t, bit):
         return supply(t) if bit else "0"
@@ -203,27 +209,32 @@ def deck(init, ranges, max_step):
         return bits | {f"wd{b}": (c["wd"] >> b) & 1 for b in range(BITS)}
 
     # reset low from the start, released with CLK low before the first edge
-    signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, "vdd")]
-    for r in (full, lv):
+    signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, start)]
+    if not full:
+        signals["lv"] += [(2.0, "0"), (2.0 + EDGE, "vdd_lv")]
+    for r in (r for r in (full, lv) if r):
         first = r["rises"][0] - r["period"] / 2
         for k, (c, rise) in enumerate(zip(r["cycles"], r["rises"])):
-            change = rise - r["setup"] if k in LATE else (r["rises"][k - 1] + r["hold"] if k else first)
+            late = r["numbers"][k] in LATE
+            change = rise - r["setup"] if late else (r["rises"][k - 1] + r["hold"] if k else first)
             for name, bit in inputs(c).items():
                 drive(name, change, bit)
             drive("clk", rise - EDGE / 2, 1)
             drive("clk", rise + r["period"] / 2 - EDGE / 2, 0)
         for name in inputs(r["cycles"][0]):
             drive(name, r["rises"][-1] + r["hold"], 0)
-        if r is full:
+        if r is full and lv:
             # CLK stopped low: the supply ramps (RST_N follows it), then LV rises
             signals["rst_n"] += [(t_ramp, "vdd"), (t_ramp + T_SWITCH / 4, "vdd_lv")]
             signals["lv"] += [(t_lv_pin, "0"), (t_lv_pin + EDGE, "vdd_lv")]
 
     # trip instrument: a slow RBL ramp into a spare sense inverter in each range
-    trip = [(0.0, "0.3"), (full["rises"][1], "0.3"), (full["rises"][-2], "vdd"),
-            (full["rises"][-2] + 1.0, "0.3"), (lv["rises"][1], "0.3"), (lv["rises"][-2], "vdd_lv")]
+    trip = [(0.0, "0.3")]
+    if full and lv:
+        trip += [(full["rises"][1], "0.3"), (full["rises"][-2], "vdd"),
+                 (full["rises"][-2] + 1.0, "0.3"), (lv["rises"][1], "0.3"), (lv["rises"][-2], "vdd_lv")]
 
-    ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})"
+    ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})" if full and lv else f"{{{start}}}"
     lines = [
         "Finro bench macro: the whole macro writes and reads its pattern in both supply ranges",
         "* ----------------------------------------------------------------------------",
@@ -261,7 +272,7 @@ def deck(init, ranges, max_step):
     for row in range(ROWS):
         for b in range(BITS):
             q = (init[row] >> b) & 1
-            lines.append(f".ic v(xm.xcol{b}.q{row})={{{'vdd' if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else 'vdd'}}}")
+            lines.append(f".ic v(xm.xcol{b}.q{row})={{{start if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else start}}}")
             hi, lo = (f"xm.xcol{b}.q{row}", f"xm.xcol{b}.qb{row}") if q else (f"xm.xcol{b}.qb{row}", f"xm.xcol{b}.q{row}")
             terms.append(f"(v({hi})>v(hv)?1:0)*(v({lo})<v(hv)?1:0)")
     lines += ["", "* state count: cells holding their set state (bench instrument, no load)",
@@ -287,13 +298,46 @@ def deck(init, ranges, max_step):
     return "\n".join(lines) + "\n", t_ramp, t_end
 
 
+def window(init, ranges, spec):
+    """A few cycles of one range, as RANGE:FIRST-LAST: the memory as it stands before
+    them, and the cycles with one lead-in cycle before and one lead-out cycle after (none
+    after the range's last cycle), so that the measured cycles see the edges and address
+    moves of the whole pattern."""
+    name, _, span = spec.partition(":")
+    first, _, last = span.partition("-")
+    if name not in ranges or not first.isdigit() or not (last or first).isdigit():
+        raise SystemExit(f"macro_gen.py: --window {spec}: not RANGE:FIRST-LAST")
+    first, last = int(first), int(last or first)
+    if not 1 <= first <= last <= CYCLES - 1:
+        raise SystemExit(f"macro_gen.py: --window {spec}: cycles 1 to {CYCLES - 1} only")
+    memory = list(init)
+    for range_name, r in ranges.items():
+        for k, c in enumerate(r["cycles"]):
+            if range_name == name and k == first - 1:
+                numbers = list(range(first - 1, min(last + 2, CYCLES)))
+                # inputs first move at 5 ns, after the reset release, as in the whole pattern
+                rises = [5.0 + r["period"] * (j + 0.5) for j in range(len(numbers))]
+                short = {**r, "cycles": [r["cycles"][i] for i in numbers], "numbers": numbers, "rises": rises,
+                         "measured": list(range(1, last - first + 2))}
+                return memory, {name: short}
+            if c["we"]:
+                memory[c["wa"]] = c["wd"]
+    raise AssertionError("window not found")
+
+
 def main():
     parser = argparse.ArgumentParser(description="write bench macro and its expected words")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="largest transient step, ns")
     parser.add_argument("--out", type=Path, default=HERE, help="folder for macro.sp and macro_pattern.json")
+    parser.add_argument("--window", help="only cycles FIRST-LAST of one range, as full:40-41 (outside CI)")
     args = parser.parse_args()
     init, ranges = schedule()
+    if args.window:
+        init, ranges = window(init, ranges, args.window)
     text, t_ramp, t_end = deck(init, ranges, args.max_step)
+    if args.window:
+        text = text.replace("Finro bench macro: the whole macro writes and reads its pattern in both supply ranges",
+                            f"Finro bench macro, cycles {args.window} with a lead-in and a lead-out cycle", 1)
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "macro.sp").write_text(text)
     expectations = {
@@ -303,6 +347,9 @@ def main():
         "ranges": {name: {key: r[key] for key in ("supply", "lv", "period", "setup", "hold", "rises", "cycles")}
                    for name, r in ranges.items()},
     }
+    if args.window:
+        for r, short in zip(expectations["ranges"].values(), ranges.values()):
+            r |= {key: short[key] for key in ("numbers", "measured")}
     (args.out / "macro_pattern.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 

@@ -50,6 +50,50 @@ def _lone_marks(name, k, c, mask):
     return marks
 
 
+def _unselected(waves, rows, c, rise, t_next, k):
+    """Highest level of each unselected wordline over one cycle: (volts, port, row, cycle)."""
+    t = waves["time"]
+    inside = (t >= rise) & (t < t_next)
+    samples = []
+    for port, on, selected in (("wwl", c["we"], c["wa"]), ("rwl", c["re"], c["ra"])):
+        for row in range(rows):
+            if on and row == selected:
+                continue
+            v = _need(waves, f"v(xm.{port}{row})")
+            samples.append((float(v[inside].max()) if inside.any() else value_at(t, v, rise), port, row, k))
+    return samples
+
+
+def _glitch_figures(name, samples):
+    """The highest unselected wordline, and each port's highest with its row and cycle."""
+    out = {f"glitch_{name}_mv": 1000 * max(samples)[0], f"glitch_{name}_checked": len(samples)}
+    for port in ("wwl", "rwl"):
+        level, _, row, cycle = max(sample for sample in samples if sample[1] == port)
+        out |= {f"glitch_{name}_{port}_mv": 1000 * level, f"glitch_{name}_{port}_row": row,
+                f"glitch_{name}_{port}_cycle": cycle}
+    return out
+
+
+def glitch_figures(waves, plan):
+    """Glitch figures alone, over the measured cycles of a short deck (macro_gen.py --window)."""
+    t = _need(waves, "time")
+    clk = _need(waves, "v(p_clk)")
+    out = {}
+    for name, r in plan["ranges"].items():
+        period = r["period"] * NS
+        samples = []
+        if not r["measured"]:
+            raise WaveError(f"{name}: no cycle to measure")
+        for j in r["measured"]:
+            rise = r["rises"][j] * NS
+            half = _supply(waves, rise) / 2
+            if len(crossings(t, clk, half, +1, rise - period / 4, rise + period / 4)) != 1:
+                raise WaveError(f"{name} cycle {r['numbers'][j]}: CLK at the pin does not rise once")
+            samples += _unselected(waves, plan["rows"], r["cycles"][j], rise, rise + period, r["numbers"][j])
+        out |= _glitch_figures(name, samples) | {f"glitch_{name}_cycles": len(r["measured"])}
+    return out
+
+
 def figures(waves, plan):
     t = _need(waves, "time")
     bits, rows = plan["bits"], plan["rows"]
@@ -71,14 +115,7 @@ def figures(waves, plan):
             if len(pin_rise) != 1 or len(pin_fall) != 1:
                 raise WaveError(f"{name} cycle {k}: CLK at the pin does not rise and fall once")
             t_clk, t_fall, t_next = pin_rise[0], pin_fall[0], rise + period
-            # unselected wordlines over the whole cycle
-            for port, on, selected in (("wwl", c["we"], c["wa"]), ("rwl", c["re"], c["ra"])):
-                for row in range(rows):
-                    if on and row == selected:
-                        continue
-                    v = _need(waves, f"v(xm.{port}{row})")
-                    inside = (t >= rise) & (t < t_next)
-                    glitch.append((float(v[inside].max()) if inside.any() else value_at(t, v, rise), port, row, k))
+            glitch += _unselected(waves, rows, c, rise, t_next, k)
             # precharge reached at the rising edge, after the first cycle
             if k:
                 precharge += [value_at(t, _need(waves, f"v(xm.rbl{bit})"), t_clk) / vdd for bit in range(bits)]
@@ -129,16 +166,11 @@ def figures(waves, plan):
                             f"capture {len(capture)}, read ones {len(margin)}, precharges {len(precharge)})")
         out |= {f"errors_{name}": errors, f"checked_{name}": checked,
                 f"access_{name}_ns": max(access) / NS, f"access_{name}_checked": len(access),
-                f"glitch_{name}_mv": 1000 * max(glitch)[0], f"glitch_{name}_checked": len(glitch),
+                **_glitch_figures(name, glitch),
                 f"capture_{name}_ps": min(capture) / 1e-12, f"capture_{name}_checked": len(capture),
                 f"trip_{name}_v": trip,
                 f"rbl_margin_{name}_mv": 1000 * min(margin), f"rbl_margin_{name}_checked": len(margin),
                 f"precharge_{name}_pct": 100 * min(precharge), f"precharge_{name}_checked": len(precharge)}
-        # where each port's highest unselected wordline is
-        for port in ("wwl", "rwl"):
-            highest = max(sample for sample in glitch if sample[1] == port)
-            out |= {f"glitch_{name}_{port}_mv": 1000 * highest[0], f"glitch_{name}_{port}_row": highest[2],
-                    f"glitch_{name}_{port}_cycle": highest[3]}
         for kind, (times, margins) in kinds.items():
             if not margins:
                 raise WaveError(f"{name}: no read one with write data {kind} to the word read")
@@ -164,12 +196,13 @@ def figures(waves, plan):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m finro.macro RUN_FOLDER PATTERN_JSON", file=sys.stderr)
+    if len(argv) not in (3, 4) or argv[3:] not in ([], ["--glitch"]):
+        print("usage: python3 -m finro.macro RUN_FOLDER PATTERN_JSON [--glitch]", file=sys.stderr)
         return 2
     def compute():
         plan = json.loads(Path(argv[2]).read_text())
-        return figures(read_raw(Path(argv[1]) / "macro.raw"), plan)
+        measure = glitch_figures if argv[3:] else figures
+        return measure(read_raw(Path(argv[1]) / "macro.raw"), plan)
 
     return emit(compute, (WaveError, OSError, KeyError, ValueError))
 

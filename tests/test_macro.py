@@ -203,3 +203,32 @@ def test_cut_or_missing_raw_fails(tmp_path):
         wave.read_raw(tmp_path / "macro.raw")
     with pytest.raises(wave.WaveError):
         wave.read_raw(tmp_path / "none.raw")
+
+
+def window_plan(measured):
+    p = plan([0b01, 0b10])
+    p["ranges"]["full"] |= {"numbers": [40, 41], "measured": measured}
+    return p
+
+
+def test_glitch_of_measured_cycles_only():
+    got = macro.glitch_figures(waves(), window_plan([1]))
+    assert got["glitch_full_mv"] == pytest.approx(50, abs=1)        # cycle 0's 120 mV left out
+    assert got["glitch_full_wwl_row"] == 1 and got["glitch_full_wwl_cycle"] == 41
+    assert got["glitch_full_cycles"] == 1 and got["glitch_full_checked"] == 2
+    got = macro.glitch_figures(waves(), window_plan([0, 1]))
+    assert got["glitch_full_mv"] == pytest.approx(120, abs=1) and got["glitch_full_wwl_cycle"] == 40
+
+
+def test_glitch_with_nothing_measured_fails():
+    with pytest.raises(wave.WaveError):
+        macro.glitch_figures(waves(), window_plan([]))
+    with pytest.raises(KeyError):
+        macro.glitch_figures(waves(), plan([0b01, 0b10]))
+
+
+def test_glitch_without_clock_edge_fails():
+    w = waves()
+    w["v(p_clk)"] = np.zeros_like(w["time"])
+    with pytest.raises(wave.WaveError):
+        macro.glitch_figures(w, window_plan([1]))

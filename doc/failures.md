@@ -251,3 +251,17 @@ script's output and mended in layout/finro_column.py.
 - Cause: once build/finro_ctrl.sp came from the flow's netlist, nothing in `make` built the
   Yosys netlist any more, which those cases and `make area` read.
 - Fix: `make` (all) builds it too; the next clean-clone run passed.
+
+## 30. Macro bench: the glitch figure reads low at the 0.2 ns step
+- Seen: bench macro at snfp (extracted column, schematic decoder and write driver) gives
+  glitch_full_mv 56.5 mV, on write wordline 1 in cycle 1, the write of row 0. Rerun alone
+  at a 0.05 ns largest step (`make glitch-fine`), that cycle gives 64.8 mV and cycles 67-68
+  give 65.5 mV (write wordline 1, cycle 68, the write of row 0 again); at 0.02 ns cycle 68
+  gives 65.7 mV. The short deck at 0.2 ns gives 54.7 mV for cycle 1, so cutting the window
+  moves the figure by 3% and the step by 15-18%.
+- Cause: the glitch is a pulse about 140 ps wide at half height on the other write
+  wordline of a mirrored row pair, coupled through about 15.5 fF while its partner rises.
+  Time points 0.2 ns apart straddle its peak.
+- Fix: none to the circuit, since 65.7 mV holds the 100 mV row. The glitch rows still
+  read bench macro's 0.2 ns figure, about 15% low at snfp; `make glitch-fine` reruns the
+  cycles that its glitch_*_cycle figures name at 0.05 ns.
