@@ -174,13 +174,19 @@ Brenl renl 0 v = v(ren)>{vs/2}
 Xhv ctrl_harness vs={vdd} per={per_hv}
 Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 
-.tran 10p {5.2*per_lv}
+* Largest step 20 ps: left unset it took the 10 ps print step, which forced 13,000 time
+* points, and 20 ps moves no figure by more than 1% against it (0.3% at tt, 0.8% at ff).
+.tran 10p {5.2*per_lv} 0 20p
 .save v(xhv.clk) v(xhv.wen) v(xhv.ren) v(xhv.pre_b) v(xhv.xdut.rdg) v(xhv.xdut.lg_n)
-+ v(xhv.wd_q0) v(xhv.rd0) v(xhv.rd1) v(xhv.soa) v(xhv.sob) v(xhv.rst_n)
++ v(xhv.wd_q0) v(xhv.soa) v(xhv.sob) v(xhv.rst_n)
 + v(xhv.rde) v(xhv.rdo) v(xhv.wqe) v(xhv.wqo) v(xhv.wal) v(xhv.ral)
++ v(xhv.rd0) v(xhv.rd1) v(xhv.rd2) v(xhv.rd3) v(xhv.rd4) v(xhv.rd5) v(xhv.rd6) v(xhv.rd7)
++ v(xhv.rd8) v(xhv.rd9) v(xhv.rd10) v(xhv.rd11) v(xhv.rd12) v(xhv.rd13) v(xhv.rd14) v(xhv.rd15)
 + v(xlv.clk) v(xlv.wen) v(xlv.ren) v(xlv.pre_b) v(xlv.xdut.rdg) v(xlv.xdut.lg_n)
-+ v(xlv.wd_q0) v(xlv.rd0) v(xlv.rd1) v(xlv.soa) v(xlv.sob) v(xlv.rst_n)
++ v(xlv.wd_q0) v(xlv.soa) v(xlv.sob) v(xlv.rst_n)
 + v(xlv.rde) v(xlv.rdo) v(xlv.wqe) v(xlv.wqo) v(xlv.wal) v(xlv.ral)
++ v(xlv.rd0) v(xlv.rd1) v(xlv.rd2) v(xlv.rd3) v(xlv.rd4) v(xlv.rd5) v(xlv.rd6) v(xlv.rd7)
++ v(xlv.rd8) v(xlv.rd9) v(xlv.rd10) v(xlv.rd11) v(xlv.rd12) v(xlv.rd13) v(xlv.rd14) v(xlv.rd15)
 
 * ----------------------------------------------------------------------------
 * Full range: {vdd}, 10 ns
@@ -199,8 +205,54 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran t_lo3 trig v(xhv.ren) val={vdd/2} fall=2 targ v(xhv.xdut.lg_n) val={vdd/2} fall=4
 .meas tran t_sr0 trig v(xhv.soa) val={vdd/2} rise=1 targ v(xhv.rd0) val={vdd/2} fall=1
 .meas tran t_sr1 trig v(xhv.sob) val={vdd/2} rise=1 targ v(xhv.rd1) val={vdd/2} fall=1
-.meas tran t_cr2 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd0) val={vdd/2} rise=1
-.meas tran t_cr3 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd0) val={vdd/2} rise=2
+* output hold: each RD bit's first change after the read cycles' CLK rises
+.meas tran t_h2_0 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd0) val={vdd/2} rise=1
+.meas tran t_h2_1 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd1) val={vdd/2} rise=1
+.meas tran t_h2_2 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd2) val={vdd/2} rise=1
+.meas tran t_h2_3 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd3) val={vdd/2} rise=1
+.meas tran t_h2_4 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd4) val={vdd/2} rise=1
+.meas tran t_h2_5 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd5) val={vdd/2} rise=1
+.meas tran t_h2_6 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd6) val={vdd/2} rise=1
+.meas tran t_h2_7 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd7) val={vdd/2} rise=1
+.meas tran t_h2_8 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd8) val={vdd/2} rise=1
+.meas tran t_h2_9 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd9) val={vdd/2} rise=1
+.meas tran t_h2_10 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd10) val={vdd/2} rise=1
+.meas tran t_h2_11 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd11) val={vdd/2} rise=1
+.meas tran t_h2_12 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd12) val={vdd/2} rise=1
+.meas tran t_h2_13 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd13) val={vdd/2} rise=1
+.meas tran t_h2_14 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd14) val={vdd/2} rise=1
+.meas tran t_h2_15 trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.rd15) val={vdd/2} rise=1
+.meas tran t_h3_0 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd0) val={vdd/2} rise=2
+.meas tran t_h3_1 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd1) val={vdd/2} fall=1
+.meas tran t_h3_2 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd2) val={vdd/2} rise=2
+.meas tran t_h3_3 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd3) val={vdd/2} fall=1
+.meas tran t_h3_4 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd4) val={vdd/2} rise=2
+.meas tran t_h3_5 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd5) val={vdd/2} fall=1
+.meas tran t_h3_6 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd6) val={vdd/2} rise=2
+.meas tran t_h3_7 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd7) val={vdd/2} fall=1
+.meas tran t_h3_8 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd8) val={vdd/2} rise=2
+.meas tran t_h3_9 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd9) val={vdd/2} fall=1
+.meas tran t_h3_10 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd10) val={vdd/2} rise=2
+.meas tran t_h3_11 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd11) val={vdd/2} fall=1
+.meas tran t_h3_12 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd12) val={vdd/2} rise=2
+.meas tran t_h3_13 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd13) val={vdd/2} fall=1
+.meas tran t_h3_14 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd14) val={vdd/2} rise=2
+.meas tran t_h3_15 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.rd15) val={vdd/2} fall=1
+.meas tran t_hm0 param='min(min(t_h2_0,t_h2_1),min(t_h2_2,t_h2_3))'
+.meas tran t_hm1 param='min(min(t_h2_4,t_h2_5),min(t_h2_6,t_h2_7))'
+.meas tran t_hm2 param='min(min(t_h2_8,t_h2_9),min(t_h2_10,t_h2_11))'
+.meas tran t_hm3 param='min(min(t_h2_12,t_h2_13),min(t_h2_14,t_h2_15))'
+.meas tran t_hm4 param='min(min(t_h3_0,t_h3_1),min(t_h3_2,t_h3_3))'
+.meas tran t_hm5 param='min(min(t_h3_4,t_h3_5),min(t_h3_6,t_h3_7))'
+.meas tran t_hm6 param='min(min(t_h3_8,t_h3_9),min(t_h3_10,t_h3_11))'
+.meas tran t_hm7 param='min(min(t_h3_12,t_h3_13),min(t_h3_14,t_h3_15))'
+.meas tran t_hq0 param='min(min(t_hm0,t_hm1),min(t_hm2,t_hm3))'
+.meas tran t_hq1 param='min(min(t_hm4,t_hm5),min(t_hm6,t_hm7))'
+.meas tran rd_hold_ns param='min(t_hq0,t_hq1)*1e9'
+.meas tran rd_hold_checked param='(t_h2_0>0)+(t_h2_1>0)+(t_h2_2>0)+(t_h2_3>0)+(t_h2_4>0)+(t_h2_5>0)+(t_h2_6>0)+(t_h2_7>0)
++ +(t_h2_8>0)+(t_h2_9>0)+(t_h2_10>0)+(t_h2_11>0)+(t_h2_12>0)+(t_h2_13>0)+(t_h2_14>0)+(t_h2_15>0)
++ +(t_h3_0>0)+(t_h3_1>0)+(t_h3_2>0)+(t_h3_3>0)+(t_h3_4>0)+(t_h3_5>0)+(t_h3_6>0)+(t_h3_7>0)
++ +(t_h3_8>0)+(t_h3_9>0)+(t_h3_10>0)+(t_h3_11>0)+(t_h3_12>0)+(t_h3_13>0)+(t_h3_14>0)+(t_h3_15>0)'
 * function: reset (k = 0), each high phase, each cycle end
 .meas tran c_r0w find v(xhv.wenl) at={0.9*per_hv}
 .meas tran c_r0r find v(xhv.renl) at={0.9*per_hv}
@@ -251,7 +303,6 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran ren_fall_to_pre_b_fall_ps param='min(t_np2,t_np3)*1e12'
 .meas tran en_fall_to_latch_open_ps param='min(min(t_lo1,t_lo2),t_lo3)*1e12'
 .meas tran so_to_rd_ns param='max(t_sr0,t_sr1)*1e9'
-.meas tran clk_to_rd_min_ns param='min(t_cr2,t_cr3)*1e9'
 .meas tran c_f0 param='(abs(c_r0w-0)>0.5)+(abs(c_r0r-0)>0.5)+(abs(c_r0a-0)>0.5)+(abs(c_r0b-0)>0.5)+(abs(c_r0c-0)>0.5)+(abs(c_r0d-0)>0.5)+(abs(c_r0e-0)>0.5)+(abs(c_r0f-0)>0.5)'
 .meas tran c_f1 param='(abs(c_h1w-1)>0.5)+(abs(c_h1r-0)>0.5)+(abs(c_h1a-5)>0.5)+(abs(c_h1b-15)>0.5)+(abs(c_h1c-8)>0.5)+(abs(c_h1d-0)>0.5)+(abs(c_h2w-0)>0.5)+(abs(c_h2r-1)>0.5)'
 .meas tran c_f2 param='(abs(c_h2a-10)>0.5)+(abs(c_h2b-3)>0.5)+(abs(c_h2c-0)>0.5)+(abs(c_h2d-8)>0.5)+(abs(c_h3w-1)>0.5)+(abs(c_h3r-1)>0.5)+(abs(c_h3a-12)>0.5)+(abs(c_h3b-6)>0.5)'
@@ -259,7 +310,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran c_f4 param='(abs(c_d1e-0)>0.5)+(abs(c_d1o-0)>0.5)+(abs(c_d2e-0)>0.5)+(abs(c_d2o-8)>0.5)+(abs(c_d3e-8)>0.5)+(abs(c_d3o-0)>0.5)+(abs(c_d4e-8)>0.5)+(abs(c_d4o-0)>0.5)'
 .meas tran ctrl_failures param='c_f0+c_f1+c_f2+c_f3+c_f4'
 .meas tran ctrl_checks param='40'
-.meas tran edges_measured param='(t_wen>0)+(t_ren>0)+(t_ren3>0)+(t_preb>0)+(t_wdq>0)+(t_rp2>0)+(t_rp3>0)+(t_np2>0)+(t_np3>0)+(t_lo1>0)+(t_lo2>0)+(t_lo3>0)+(t_sr0>0)+(t_sr1>0)+(t_cr2>0)+(t_cr3>0)'
+.meas tran edges_measured param='(t_wen>0)+(t_ren>0)+(t_ren3>0)+(t_preb>0)+(t_wdq>0)+(t_rp2>0)+(t_rp3>0)+(t_np2>0)+(t_np3>0)+(t_lo1>0)+(t_lo2>0)+(t_lo3>0)+(t_sr0>0)+(t_sr1>0)'
 
 * ----------------------------------------------------------------------------
 * Low-voltage range: {vdd_lv}, 25 ns
@@ -278,8 +329,54 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran tl_lo3 trig v(xlv.ren) val={vdd_lv/2} fall=2 targ v(xlv.xdut.lg_n) val={vdd_lv/2} fall=4
 .meas tran tl_sr0 trig v(xlv.soa) val={vdd_lv/2} rise=1 targ v(xlv.rd0) val={vdd_lv/2} fall=1
 .meas tran tl_sr1 trig v(xlv.sob) val={vdd_lv/2} rise=1 targ v(xlv.rd1) val={vdd_lv/2} fall=1
-.meas tran tl_cr2 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd0) val={vdd_lv/2} rise=1
-.meas tran tl_cr3 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd0) val={vdd_lv/2} rise=2
+* output hold: each RD bit's first change after the read cycles' CLK rises
+.meas tran tl_h2_0 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd0) val={vdd_lv/2} rise=1
+.meas tran tl_h2_1 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd1) val={vdd_lv/2} rise=1
+.meas tran tl_h2_2 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd2) val={vdd_lv/2} rise=1
+.meas tran tl_h2_3 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd3) val={vdd_lv/2} rise=1
+.meas tran tl_h2_4 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd4) val={vdd_lv/2} rise=1
+.meas tran tl_h2_5 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd5) val={vdd_lv/2} rise=1
+.meas tran tl_h2_6 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd6) val={vdd_lv/2} rise=1
+.meas tran tl_h2_7 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd7) val={vdd_lv/2} rise=1
+.meas tran tl_h2_8 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd8) val={vdd_lv/2} rise=1
+.meas tran tl_h2_9 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd9) val={vdd_lv/2} rise=1
+.meas tran tl_h2_10 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd10) val={vdd_lv/2} rise=1
+.meas tran tl_h2_11 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd11) val={vdd_lv/2} rise=1
+.meas tran tl_h2_12 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd12) val={vdd_lv/2} rise=1
+.meas tran tl_h2_13 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd13) val={vdd_lv/2} rise=1
+.meas tran tl_h2_14 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd14) val={vdd_lv/2} rise=1
+.meas tran tl_h2_15 trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.rd15) val={vdd_lv/2} rise=1
+.meas tran tl_h3_0 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd0) val={vdd_lv/2} rise=2
+.meas tran tl_h3_1 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd1) val={vdd_lv/2} fall=1
+.meas tran tl_h3_2 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd2) val={vdd_lv/2} rise=2
+.meas tran tl_h3_3 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd3) val={vdd_lv/2} fall=1
+.meas tran tl_h3_4 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd4) val={vdd_lv/2} rise=2
+.meas tran tl_h3_5 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd5) val={vdd_lv/2} fall=1
+.meas tran tl_h3_6 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd6) val={vdd_lv/2} rise=2
+.meas tran tl_h3_7 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd7) val={vdd_lv/2} fall=1
+.meas tran tl_h3_8 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd8) val={vdd_lv/2} rise=2
+.meas tran tl_h3_9 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd9) val={vdd_lv/2} fall=1
+.meas tran tl_h3_10 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd10) val={vdd_lv/2} rise=2
+.meas tran tl_h3_11 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd11) val={vdd_lv/2} fall=1
+.meas tran tl_h3_12 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd12) val={vdd_lv/2} rise=2
+.meas tran tl_h3_13 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd13) val={vdd_lv/2} fall=1
+.meas tran tl_h3_14 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd14) val={vdd_lv/2} rise=2
+.meas tran tl_h3_15 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.rd15) val={vdd_lv/2} fall=1
+.meas tran tl_hm0 param='min(min(tl_h2_0,tl_h2_1),min(tl_h2_2,tl_h2_3))'
+.meas tran tl_hm1 param='min(min(tl_h2_4,tl_h2_5),min(tl_h2_6,tl_h2_7))'
+.meas tran tl_hm2 param='min(min(tl_h2_8,tl_h2_9),min(tl_h2_10,tl_h2_11))'
+.meas tran tl_hm3 param='min(min(tl_h2_12,tl_h2_13),min(tl_h2_14,tl_h2_15))'
+.meas tran tl_hm4 param='min(min(tl_h3_0,tl_h3_1),min(tl_h3_2,tl_h3_3))'
+.meas tran tl_hm5 param='min(min(tl_h3_4,tl_h3_5),min(tl_h3_6,tl_h3_7))'
+.meas tran tl_hm6 param='min(min(tl_h3_8,tl_h3_9),min(tl_h3_10,tl_h3_11))'
+.meas tran tl_hm7 param='min(min(tl_h3_12,tl_h3_13),min(tl_h3_14,tl_h3_15))'
+.meas tran tl_hq0 param='min(min(tl_hm0,tl_hm1),min(tl_hm2,tl_hm3))'
+.meas tran tl_hq1 param='min(min(tl_hm4,tl_hm5),min(tl_hm6,tl_hm7))'
+.meas tran rd_hold_ns_lv param='min(tl_hq0,tl_hq1)*1e9'
+.meas tran rd_hold_checked_lv param='(tl_h2_0>0)+(tl_h2_1>0)+(tl_h2_2>0)+(tl_h2_3>0)+(tl_h2_4>0)+(tl_h2_5>0)+(tl_h2_6>0)+(tl_h2_7>0)
++ +(tl_h2_8>0)+(tl_h2_9>0)+(tl_h2_10>0)+(tl_h2_11>0)+(tl_h2_12>0)+(tl_h2_13>0)+(tl_h2_14>0)+(tl_h2_15>0)
++ +(tl_h3_0>0)+(tl_h3_1>0)+(tl_h3_2>0)+(tl_h3_3>0)+(tl_h3_4>0)+(tl_h3_5>0)+(tl_h3_6>0)+(tl_h3_7>0)
++ +(tl_h3_8>0)+(tl_h3_9>0)+(tl_h3_10>0)+(tl_h3_11>0)+(tl_h3_12>0)+(tl_h3_13>0)+(tl_h3_14>0)+(tl_h3_15>0)'
 * function: reset (k = 0), each high phase, each cycle end
 .meas tran cl_r0w find v(xlv.wenl) at={0.9*per_lv}
 .meas tran cl_r0r find v(xlv.renl) at={0.9*per_lv}
@@ -330,7 +427,6 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran ren_fall_to_pre_b_fall_ps_lv param='min(tl_np2,tl_np3)*1e12'
 .meas tran en_fall_to_latch_open_ps_lv param='min(min(tl_lo1,tl_lo2),tl_lo3)*1e12'
 .meas tran so_to_rd_ns_lv param='max(tl_sr0,tl_sr1)*1e9'
-.meas tran clk_to_rd_min_ns_lv param='min(tl_cr2,tl_cr3)*1e9'
 .meas tran cl_f0 param='(abs(cl_r0w-0)>0.5)+(abs(cl_r0r-0)>0.5)+(abs(cl_r0a-0)>0.5)+(abs(cl_r0b-0)>0.5)+(abs(cl_r0c-0)>0.5)+(abs(cl_r0d-0)>0.5)+(abs(cl_r0e-0)>0.5)+(abs(cl_r0f-0)>0.5)'
 .meas tran cl_f1 param='(abs(cl_h1w-1)>0.5)+(abs(cl_h1r-0)>0.5)+(abs(cl_h1a-5)>0.5)+(abs(cl_h1b-15)>0.5)+(abs(cl_h1c-8)>0.5)+(abs(cl_h1d-0)>0.5)+(abs(cl_h2w-0)>0.5)+(abs(cl_h2r-1)>0.5)'
 .meas tran cl_f2 param='(abs(cl_h2a-10)>0.5)+(abs(cl_h2b-3)>0.5)+(abs(cl_h2c-0)>0.5)+(abs(cl_h2d-8)>0.5)+(abs(cl_h3w-1)>0.5)+(abs(cl_h3r-1)>0.5)+(abs(cl_h3a-12)>0.5)+(abs(cl_h3b-6)>0.5)'
@@ -338,6 +434,6 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran cl_f4 param='(abs(cl_d1e-0)>0.5)+(abs(cl_d1o-0)>0.5)+(abs(cl_d2e-0)>0.5)+(abs(cl_d2o-8)>0.5)+(abs(cl_d3e-8)>0.5)+(abs(cl_d3o-0)>0.5)+(abs(cl_d4e-8)>0.5)+(abs(cl_d4o-0)>0.5)'
 .meas tran ctrl_failures_lv param='cl_f0+cl_f1+cl_f2+cl_f3+cl_f4'
 .meas tran ctrl_checks_lv param='40'
-.meas tran edges_measured_lv param='(tl_wen>0)+(tl_ren>0)+(tl_ren3>0)+(tl_preb>0)+(tl_wdq>0)+(tl_rp2>0)+(tl_rp3>0)+(tl_np2>0)+(tl_np3>0)+(tl_lo1>0)+(tl_lo2>0)+(tl_lo3>0)+(tl_sr0>0)+(tl_sr1>0)+(tl_cr2>0)+(tl_cr3>0)'
+.meas tran edges_measured_lv param='(tl_wen>0)+(tl_ren>0)+(tl_ren3>0)+(tl_preb>0)+(tl_wdq>0)+(tl_rp2>0)+(tl_rp3>0)+(tl_np2>0)+(tl_np3>0)+(tl_lo1>0)+(tl_lo2>0)+(tl_lo3>0)+(tl_sr0>0)+(tl_sr1>0)'
 
 .end

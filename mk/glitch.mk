@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 # Outside CI. Reruns a few cycles of bench macro, with a lead-in and a lead-out cycle,
 # at one corner with a finer largest step; the window names the cycles that bench
-# macro's glitch_*_cycle figures point at.
+# macro's glitch_*_cycle figures point at. Two cycles took 2.3 minutes at snfp, one core.
 GLITCH_WINDOW ?= full:67-68
 GLITCH_CORNER ?= snfp
 GLITCH_STEP   ?= 0.05
