@@ -4,7 +4,7 @@
 """Writes benches/macro.sp and benches/macro_pattern.json, both generated: rerun
 `python3 benches/macro_gen.py` (make benches) after a change here.
 
-Each range runs the same 67 cycles; cycle numbers below are those of one range.
+Each range runs the same 69 cycles; cycle numbers below are those of one range.
 
     c0        WE = 0 and RE = 0 while WA and RA jump
     c1-c16    write the checkerboard CB into rows 0-15; read the initial words
@@ -13,14 +13,21 @@ Each range runs the same 67 cycles; cycle numbers below are those of one range.
     c34       WE = 0; read ~CB row 0
     c35-c50   write W into rows 0-15; read ~CB rows 1-15
     c51-c66   WE = 0 while WA jumps; read W rows 0-15, after all 16 W writes
+    c67-c68   read W row 0, then row 1, each rewriting the other row with its own word
 
 A row can only be read after the last write of its pass and before the next pass
 overwrites it, and one cycle reads one row, so every pass hand-over needs one cycle
-without a write (c17, c34): 16 + 17 + 17 + 16 reads make 66 cycles, and c0 makes 67.
-In c18-c32 the word written equals the word read in every column, and in c35 and c36
-it is the complement (W starts with two checkerboard words for that). The WD of every
-WE = 0 cycle is the complement of the row it addresses, and that row is read later,
-so a false write would show; the last cycle's row is read in the next range.
+without a write (c17, c34): 16 + 17 + 17 + 16 reads make 66 cycles, c0 makes 67, and
+c67-c68 make 69. In c18-c32 the word written equals the word read in every column, and
+in c35, c36, c67 and c68 it is the complement (W starts with two checkerboard words for
+that). The WD of every WE = 0 cycle is the complement of the row it addresses, and that
+row is read later, so a false write would show; the last cycle's row is read in the
+next range.
+
+Four columns of W hold one value in 15 rows (LONE below), so c67 and c68 read a one
+under 15 leaking zeros and a zero under 15 ones while the complement is written into
+another row of the same column. That rewrite changes no cell, so the count of 15 holds
+through the cycle. The low-voltage range swaps the two values in those columns.
 """
 
 import argparse
@@ -29,7 +36,7 @@ import random
 from pathlib import Path
 
 HERE = Path(__file__).parent
-ROWS, BITS, CYCLES = 16, 16, 67
+ROWS, BITS, CYCLES = 16, 16, 69
 MASK = (1 << BITS) - 1
 CB = [0xAAAA if row % 2 == 0 else 0x5555 for row in range(ROWS)]
 
@@ -56,12 +63,30 @@ SPICE_OPTIONS = "bypass=1 trtol=2"
 # WA of the final WE = 0 cycles: always a row read later in the range
 FINAL_WA = [15, 14, 13, 15, 12, 14, 15, 13, 15, 14, 12, 15, 14, 14, 15, 3]
 
+# Columns of W with one value in 15 rows: column: (lone row, value of the other 15).
+# With W's head words 0x5555 and 0xAAAA the lone row can only be row 0 or 1, and
+# distinct columns allow one column of each kind per row, so four columns at most.
+LONE = {
+    "full": {0: (0, 0), 15: (0, 1), 1: (1, 0), 14: (1, 1)},
+    "lv":   {14: (0, 0), 1: (0, 1), 15: (1, 0), 0: (1, 1)},
+}
 
-def distinct_words(seed, head=()):
-    """16 words, different in every row and in every bit column, starting with head."""
+
+def distinct_words(seed, head=(), lone=None):
+    """16 words, different in every row and in every bit column, starting with head;
+    each lone column (as LONE) holds its value in every row but its lone row."""
     pick = random.Random(seed)
+    lone = lone or {}
+    forced = sum(1 << bit for bit in lone)
     while True:
         words = list(head) + [pick.getrandbits(BITS) for _ in range(ROWS - len(head))]
+        for row in range(len(head), ROWS):
+            words[row] &= ~forced & MASK
+            for bit, (lone_row, other) in lone.items():
+                words[row] |= (other ^ (row == lone_row)) << bit
+        for row, word in enumerate(head):
+            for bit, (lone_row, other) in lone.items():
+                assert (word >> bit) & 1 == other ^ (row == lone_row), f"head word {row} breaks lone column {bit}"
         columns = {tuple((word >> bit) & 1 for word in words) for bit in range(BITS)}
         if len(set(words)) == ROWS and len(columns) == BITS:
             return words
@@ -79,20 +104,48 @@ def pattern(words):
             cycles.append({"we": 1, "wa": k, "wd": data(k), "re": 1, "ra": k + 1 if k < 15 else 7})
     for j in range(ROWS):
         cycles.append({"we": 0, "wa": FINAL_WA[j], "re": 1, "ra": j})
+    for read, written in ((0, 1), (1, 0)):
+        cycles.append({"we": 1, "wa": written, "wd": words[written], "re": 1, "ra": read})
     assert len(cycles) == CYCLES
     return cycles
 
 
 def expect(cycles, memory):
-    """Run the pattern on a reference memory: each read's word, and WD of WE = 0 cycles."""
+    """Run the pattern on a reference memory: each read's word, WD of WE = 0 cycles, and
+    the bits read as the lone one or lone zero of their column (lone_reads)."""
     for c in cycles:
         if c["we"] == 0:
             c["wd"] = ~memory[c["wa"]] & MASK
         assert not (c["we"] and c["re"] and c["wa"] == c["ra"]), "same-address cycle"
         c["expect"] = memory[c["ra"]] if c["re"] else None
+        c["one_under_zeros"], c["zero_under_ones"] = lone_reads(c, memory) if c["re"] else (0, 0)
         if c["we"]:
             memory[c["wa"]] = c["wd"]
     return memory
+
+
+def lone_reads(c, memory):
+    """Bits that read a one while the other 15 rows of the column hold zero, and a zero
+    under 15 ones, with the complement written into another row of that column."""
+    ones = zeros = 0
+    if not c["we"]:
+        return ones, zeros
+    for bit in range(BITS):
+        read = (memory[c["ra"]] >> bit) & 1
+        others = {(memory[row] >> bit) & 1 for row in range(ROWS) if row != c["ra"]}
+        if others == {1 - read} and (c["wd"] >> bit) & 1 == 1 - read:
+            if read:
+                ones |= 1 << bit
+            else:
+                zeros |= 1 << bit
+    return ones, zeros
+
+
+def check_lone(cycles, lone):
+    """Each lone column is read as its lone value in this range, with its complement written."""
+    for bit, (_, other) in lone.items():
+        key = "zero_under_ones" if other else "one_under_zeros"
+        assert any((c[key] >> bit) & 1 for c in cycles), (bit, key)
 
 
 def check_coverage(cycles):
@@ -118,23 +171,29 @@ def schedule():
     memory = list(init)
     ranges, t0 = {}, T_START
     for name, r in RANGES.items():
-        cycles = pattern(distinct_words(r["seed"], head=(CB[1], CB[2])))
+        cycles = pattern(distinct_words(r["seed"], head=(CB[1], CB[2]), lone=LONE[name]))
         expect(cycles, memory)
         check_coverage(cycles)
+        check_lone(cycles, LONE[name])
         rises = [t0 + k * r["period"] for k in range(CYCLES)]
-        ranges[name] = {**r, "rises": rises, "cycles": cycles}
+        ranges[name] = {**r, "rises": rises, "cycles": cycles, "numbers": list(range(CYCLES))}
         t0 = rises[-1] + r["period"] + T_SWITCH + 2 * r["period"]
     return init, ranges
 
 
 def deck(init, ranges, max_step):
-    full, lv = ranges["full"], ranges["lv"]
-    t_ramp = full["rises"][-1] + full["period"] + 2.0             # CLK low, last RD sampled
+    full, lv = ranges.get("full"), ranges.get("lv")
+    last = lv or full
+    if full and lv:
+        t_ramp = full["rises"][-1] + full["period"] + 2.0         # CLK low, last RD sampled
+    else:
+        t_ramp = 0.0 if lv else last["rises"][-1] + last["period"]
     t_lv_pin = t_ramp + T_SWITCH / 2
-    t_end = lv["rises"][-1] + lv["period"]
+    t_end = last["rises"][-1] + last["period"]
+    start = "vdd" if full else "vdd_lv"
 
     def supply(t):
-        return "vdd" if t < t_ramp else "vdd_lv"
+        return "vdd" if full and t < t_ramp else "vdd_lv"
 
     def level(t, bit):
         return supply(t) if bit else "0"
@@ -153,27 +212,32 @@ def deck(init, ranges, max_step):
         return bits | {f"wd{b}": (c["wd"] >> b) & 1 for b in range(BITS)}
 
     # reset low from the start, released with CLK low before the first edge
-    signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, "vdd")]
-    for r in (full, lv):
+    signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, start)]
+    if not full:
+        signals["lv"] += [(2.0, "0"), (2.0 + EDGE, "vdd_lv")]
+    for r in (r for r in (full, lv) if r):
         first = r["rises"][0] - r["period"] / 2
         for k, (c, rise) in enumerate(zip(r["cycles"], r["rises"])):
-            change = rise - r["setup"] if k in LATE else (r["rises"][k - 1] + r["hold"] if k else first)
+            late = r["numbers"][k] in LATE
+            change = rise - r["setup"] if late else (r["rises"][k - 1] + r["hold"] if k else first)
             for name, bit in inputs(c).items():
                 drive(name, change, bit)
             drive("clk", rise - EDGE / 2, 1)
             drive("clk", rise + r["period"] / 2 - EDGE / 2, 0)
         for name in inputs(r["cycles"][0]):
             drive(name, r["rises"][-1] + r["hold"], 0)
-        if r is full:
+        if r is full and lv:
             # CLK stopped low: the supply ramps (RST_N follows it), then LV rises
             signals["rst_n"] += [(t_ramp, "vdd"), (t_ramp + T_SWITCH / 4, "vdd_lv")]
             signals["lv"] += [(t_lv_pin, "0"), (t_lv_pin + EDGE, "vdd_lv")]
 
     # trip instrument: a slow RBL ramp into a spare sense inverter in each range
-    trip = [(0.0, "0.3"), (full["rises"][1], "0.3"), (full["rises"][-2], "vdd"),
-            (full["rises"][-2] + 1.0, "0.3"), (lv["rises"][1], "0.3"), (lv["rises"][-2], "vdd_lv")]
+    trip = [(0.0, "0.3")]
+    if full and lv:
+        trip += [(full["rises"][1], "0.3"), (full["rises"][-2], "vdd"),
+                 (full["rises"][-2] + 1.0, "0.3"), (lv["rises"][1], "0.3"), (lv["rises"][-2], "vdd_lv")]
 
-    ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})"
+    ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})" if full and lv else f"{{{start}}}"
     lines = [
         "Finro bench macro: the whole macro writes and reads its pattern in both supply ranges",
         "* ----------------------------------------------------------------------------",
@@ -211,7 +275,7 @@ def deck(init, ranges, max_step):
     for row in range(ROWS):
         for b in range(BITS):
             q = (init[row] >> b) & 1
-            lines.append(f".ic v(xm.xcol{b}.q{row})={{{'vdd' if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else 'vdd'}}}")
+            lines.append(f".ic v(xm.xcol{b}.q{row})={{{start if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else start}}}")
             hi, lo = (f"xm.xcol{b}.q{row}", f"xm.xcol{b}.qb{row}") if q else (f"xm.xcol{b}.qb{row}", f"xm.xcol{b}.q{row}")
             terms.append(f"(v({hi})>v(hv)?1:0)*(v({lo})<v(hv)?1:0)")
     lines += ["", "* state count: cells holding their set state (bench instrument, no load)",
@@ -238,13 +302,46 @@ def deck(init, ranges, max_step):
     return "\n".join(lines) + "\n", t_ramp, t_end
 
 
+def window(init, ranges, spec):
+    """A few cycles of one range, as RANGE:FIRST-LAST: the memory as it stands before
+    them, and the cycles with one lead-in cycle before and one lead-out cycle after (none
+    after the range's last cycle), so that the measured cycles see the edges and address
+    moves of the whole pattern."""
+    name, _, span = spec.partition(":")
+    first, _, last = span.partition("-")
+    if name not in ranges or not first.isdigit() or not (last or first).isdigit():
+        raise SystemExit(f"macro_gen.py: --window {spec}: not RANGE:FIRST-LAST")
+    first, last = int(first), int(last or first)
+    if not 1 <= first <= last <= CYCLES - 1:
+        raise SystemExit(f"macro_gen.py: --window {spec}: cycles 1 to {CYCLES - 1} only")
+    memory = list(init)
+    for range_name, r in ranges.items():
+        for k, c in enumerate(r["cycles"]):
+            if range_name == name and k == first - 1:
+                numbers = list(range(first - 1, min(last + 2, CYCLES)))
+                # inputs first move at 5 ns, after the reset release, as in the whole pattern
+                rises = [5.0 + r["period"] * (j + 0.5) for j in range(len(numbers))]
+                short = {**r, "cycles": [r["cycles"][i] for i in numbers], "numbers": numbers, "rises": rises,
+                         "measured": list(range(1, last - first + 2))}
+                return memory, {name: short}
+            if c["we"]:
+                memory[c["wa"]] = c["wd"]
+    raise AssertionError("window not found")
+
+
 def main():
     parser = argparse.ArgumentParser(description="write bench macro and its expected words")
     parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="largest transient step, ns")
     parser.add_argument("--out", type=Path, default=HERE, help="folder for macro.sp and macro_pattern.json")
+    parser.add_argument("--window", help="only cycles FIRST-LAST of one range, as full:40-41 (outside CI)")
     args = parser.parse_args()
     init, ranges = schedule()
+    if args.window:
+        init, ranges = window(init, ranges, args.window)
     text, t_ramp, t_end = deck(init, ranges, args.max_step)
+    if args.window:
+        text = text.replace("Finro bench macro: the whole macro writes and reads its pattern in both supply ranges",
+                            f"Finro bench macro, cycles {args.window} with a lead-in and a lead-out cycle", 1)
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "macro.sp").write_text(text)
     expectations = {
@@ -254,6 +351,9 @@ def main():
         "ranges": {name: {key: r[key] for key in ("supply", "lv", "period", "setup", "hold", "rises", "cycles")}
                    for name, r in ranges.items()},
     }
+    if args.window:
+        for r, short in zip(expectations["ranges"].values(), ranges.values()):
+            r |= {key: short[key] for key in ("numbers", "measured")}
     (args.out / "macro_pattern.json").write_text(json.dumps(expectations, indent=1) + "\n")
 
 
