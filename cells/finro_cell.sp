@@ -4,6 +4,9 @@
 * Q = 0 turns the read stack on, so Q = 0 is the value that leaks into RBL.
 * Junctions: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um; the read stack's
 * shared middle diffusion counts half on each side.
+* In the drawn column the Q-side pair (XPD1, XPG1) sits 1.52 um from the N-well edge,
+* behind the read stack, and the QB-side pair (XPD2, XPG2) 0.34 um from it. No device here
+* is given the well-proximity parameters, so no run includes the skew that this may cause.
 .subckt finro_cell WBL WBLB WWL RWL RBL Q QB VDD VSS
 
 * store

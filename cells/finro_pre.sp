@@ -1,6 +1,8 @@
 * ----------------------------------------------------------------------------
 * finro_pre: read-bitline precharge and two-leg keeper
 * ----------------------------------------------------------------------------
+* VSS reaches no device here. It stays a port so that the column's blocks all take both
+* rails, and the drawn periphery carries the VSS track past the precharge to the sense.
 .subckt finro_pre RBL PRE_B SO LV VDD VSS
 
 * precharge

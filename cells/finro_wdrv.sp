@@ -21,7 +21,7 @@ XNT DD VDD D VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.
 * output inverters
 * Each bitline is about 20 fF: 8 fF of wire, 10 fF of 16 access drains, 2 fF of its own.
 * NMOS 1.5 um, 1.8 times the 0.84 um access device, sinks the written cell's current
-* against its 0.42/0.35 um pull-up with the low bitline peaking at 154 mV (1.98 V, fast
+* against its 0.42/0.25 um pull-up with the low bitline peaking at 154 mV (1.98 V, fast
 * NMOS slow PMOS, 125 C), well under the cell's flip point (428 mV at 1.33 V, slow NMOS
 * fast PMOS). PMOS 3 um gives the rising bitline about the falling edge's speed.
 XPB WBL DB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
