@@ -53,9 +53,12 @@ check: all pytest ctrl-icarus signoff
 clean:
 	rm -rf build
 
-# Area of the column, the bit cell and the macro; reads the column's last sign-off run.
+# Area of the column, the bit cell and the macro, RBL's coupling to the write bitlines and
+# the logic's die; reads the column's last sign-off run and the flow.
 area: build/gds/finro_column.gds build/finro_ctrl_mapped.v
 	$(PYTHON) scripts/area.py build/signoff/finro_column/report.json build/finro_ctrl_stat.txt $<
+	$(PYTHON) scripts/layout_figures.py build/signoff/finro_column/netlists/finro_column.spice \
+	  build/flow/results/sky130hd/finro_ctrl/base/6_final.def
 
 # The datasheet's write and read waveforms, from the last sign-off run's macro at tt, and
 # the column's picture (committed; rewritten on request).

@@ -1,0 +1,2 @@
+* a capacitor line cut short
+C1 RBL WBL
