@@ -40,7 +40,20 @@ BENCHES = {
     "snm": ("each", r"hold_mv|loop_gain|hold_sweeps"),
     "colread": ("both", r"column_(full|lv)_ns|reads_(full|lv)|states_(full|lv)"),
     "leak": ("each", r"per_bit_na|one_na|zero_na|states"),
+    "ctrl": ("both", r"(ctrl_failures|ctrl_checks|clk_rise_to_ren_rise_ps|rdg_fall_to_pre_b_fall_ps|rd_hold_ns|"
+                     r"rd_hold_checked|so_to_rd_ns)(_lv)?"),
 }
+
+# Each block's shortest bench, and the benches of the configuration that are not run here.
+BLOCKS = [("bit cell", "snm, write, leak"), ("row decoder", "dec"), ("write driver", "wdrv"),
+          ("read column with precharge, keeper and sense", "hold, colread"), ("logic", "ctrl")]
+NOT_HERE = [
+    ("macro", "the whole circuit rather than a block, 30 to 45 minutes a corner"),
+    ("model_stages, model", "the model's stage decks time the column and the logic's read path, which colread and ctrl cover"),
+    ("retention", "the bit cell's supply sweep, whose cell is covered by snm, write and leak"),
+    ("logic, flow", "no transistor corner bears on them"),
+    ("pins", "input capacitance at tt only, for the datasheet"),
+]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?|failed)\b")
 
@@ -140,6 +153,20 @@ def document(config, records, invocation):
         "",
         f"The runs were made by `{invocation}`, one `signoff sim` for each bench and case as "
         f"listed below, on the configuration `{config}`.",
+        "",
+        "The benches run at each crossing, one block's shortest bench or benches at a time, "
+        "are listed in the following table.",
+        "",
+        "| Block | Benches |",
+        "|---|---|",
+        *[f"| {block} | {benches} |" for block, benches in BLOCKS],
+        "",
+        "The other benches of the configuration are not run at the crossings, for the reasons "
+        "in the following table.",
+        "",
+        "| Bench | Reason |",
+        "|---|---|",
+        *[f"| {bench} | {why} |" for bench, why in NOT_HERE],
         "",
         "## 1. Cases",
         "",
