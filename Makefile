@@ -6,9 +6,21 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches sim check pytest signoff area plots clean pins
+.PHONY: all benches sim check pytest signoff area plots clean pins deps environment
 
-all: build/finro_ctrl.sp build/finro_ctrl_mapped.v benches layout
+all: environment build/finro_ctrl.sp build/finro_ctrl_mapped.v benches layout
+
+# Python packages the project imports, once a clone (a stamp in build/)
+deps: build/.deps
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# The kit and the flow come with the machine; each must be named before a build.
+environment:
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must name the folder that holds sky130A"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
 
 include mk/ctrl.mk
 include mk/model.mk
@@ -25,30 +37,32 @@ benches/macro.sp benches/macro_pattern.json &: benches/macro_gen.py
 benches/model_read.sp benches/model_read.json &: benches/model_read_gen.py benches/macro_gen.py
 	$(PYTHON) benches/model_read_gen.py
 
-sim: all
+sim: deps all
 	signoff sim signoff/finro.toml macro --corner tt
 
-pytest:
+pytest: deps all
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration at once: the column's is small beside the macro's, so the two
-# share the cores; each log is printed whole when its run ends. Seven runs at a time, not
-# eight: a whole-macro run holds 2.9 GB, and eight of them (five macro runs and three
-# model benches' reads) overran the machine's 24 GB.
+# One memory budget for every configuration: they run one after another, the short column
+# first, each with SIGNOFF_JOBS simulations at a time. A whole-macro run holds 2.9 GB, so
+# seven at once take 20 GB of the machine's 24 GB, and eight overran it.
 SIGNOFF_JOBS ?= 7
+SIGNOFF_ORDER := $(filter %_column.toml,$(RUNS)) $(filter-out %_column.toml,$(RUNS))
 signoff: all
 	@mkdir -p build/logs; status=0; \
-	for config in $(RUNS); do \
-	  name=$$(basename $$config .toml); \
-	  (signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status) & \
-	done; wait; \
-	for config in $(RUNS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
-	  [ "$$(cat build/logs/signoff-$$name.status)" = 0 ] || status=1; \
+	for config in $(SIGNOFF_ORDER); do \
+	  echo "== signoff run $$config"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
-check: all pytest ctrl-icarus signoff
+# pytest and the Icarus testbench take one core beside the sign-off's seven; their log is
+# printed when the sign-off ends.
+check: deps all
+	@mkdir -p build/logs; \
+	($(MAKE) --no-print-directory pytest ctrl-icarus > build/logs/tests.log 2>&1; echo $$? > build/logs/tests.status) & \
+	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	echo "== pytest and the Icarus testbench"; cat build/logs/tests.log; \
+	[ "$$(cat build/logs/tests.status)" = 0 ] || status=1; exit $$status
 
 clean:
 	rm -rf build
