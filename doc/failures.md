@@ -271,6 +271,26 @@ script's output and mended in layout/finro_column.py.
 - Cause: the glitch is a pulse about 140 ps wide at half height on the other write
   wordline of a mirrored row pair, coupled through about 15.5 fF while its partner rises.
   Time points 0.2 ns apart straddle its peak.
-- Fix: none to the circuit, since 65.7 mV holds the 100 mV row. The glitch rows still
-  read bench macro's 0.2 ns figure, about 15% low at snfp; `make glitch-fine` reruns the
-  cycles that its glitch_*_cycle figures name at 0.05 ns.
+- Fix: none to the circuit, since 65.7 mV holds the 100 mV row. The cause was the time
+  step's error control rather than the step alone (31): bench macro now runs at trtol 2,
+  and `make glitch-fine` still reruns the cycles that its glitch_*_cycle figures name at a
+  0.05 ns largest step.
+
+## 31. Macro bench: read access slow and glitches low from a loose time step
+- Seen: over the first 250 ns of bench macro at tt (extracted column), ngspice's default
+  truncation-error tolerance (trtol 7) with a 0.2 ns largest step read access 1.282 ns and
+  the highest unselected wordline 44.7 mV, where a run at reltol 1e-4 and a 0.05 ns step
+  read 1.173 ns and 54.3 mV. Reads of the same kind scattered from 1.19 to 1.28 ns, and the
+  slowest were those with no input edge at the hold time before them. Method gear read
+  1.209 ns, so the integration method alone was not the cause. The same settings set the
+  model's transistor reference 7% faster than bench macro's worst read.
+- Cause: with trtol 7 the steps grew to 0.10-0.15 ns across the SO and RD edges, which
+  delayed them by up to 0.11 ns, and straddled the glitch pulses.
+- Fix: bench macro and the model's reference read run at trtol 2 with a 0.5 ns largest step
+  and device bypass: 1.182 ns and 55.4 mV in the same window (within 1% and 2%), and every
+  read of the window within 1% of the fine run. The whole deck at tt now reads access 1.183
+  and 2.147 ns in the two ranges, glitches 55.8 and 38.7 mV and supply current 0.433 mA,
+  against 1.301 and 2.278 ns, 44.7 and 31.9 mV and 0.446 mA before; it takes 102,000 Newton
+  iterations against about 81,000 (`signoff sim signoff/finro.toml macro --corner tt`,
+  extracted column, before the wire loads). trtol 1 with a 1 ns step read within 0.1% but
+  took 20% longer; a charge tolerance of 1e-13 halved the run and read 7% slow again.
