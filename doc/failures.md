@@ -290,7 +290,8 @@ script's output and mended in layout/finro_column.py.
   and device bypass: 1.182 ns and 55.4 mV in the same window (within 1% and 2%), and every
   read of the window within 1% of the fine run. The whole deck at tt now reads access 1.183
   and 2.147 ns in the two ranges, glitches 55.8 and 38.7 mV and supply current 0.433 mA,
-  against 1.301 and 2.278 ns, 44.7 and 31.9 mV and 0.446 mA before; it takes 102,000 Newton
-  iterations against about 81,000 (`signoff sim signoff/finro.toml macro --corner tt`,
-  extracted column, before the wire loads). trtol 1 with a 1 ns step read within 0.1% but
+  against 1.301 and 2.278 ns, 44.7 and 31.9 mV and 0.446 mA before. It takes 102,000 Newton
+  iterations against 82,000, but device bypass makes each cheaper: 1,713 s of analysis
+  against 1,876 s (`signoff sim signoff/finro.toml macro --corner tt`, extracted column,
+  69 cycles a range, before the wire loads). trtol 1 with a 1 ns step read within 0.1% but
   took 20% longer; a charge tolerance of 1e-13 halved the run and read 7% slow again.
