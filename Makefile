@@ -8,11 +8,12 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all benches sim check pytest signoff area plots clean
 
-all: build/finro_ctrl.sp build/finro_ctrl_mapped.v benches layout
+all: build/finro_ctrl.sp build/finro_ctrl_mapped.v benches loads layout
 
 include mk/ctrl.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/loads.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/snm_sweep.mk

@@ -88,6 +88,7 @@ Xdut clk rst_n we wa0 wa1 wa2 wa3
 + wen ren pre_b
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vd 0 finro_ctrl
+.include benches/loads/ctrl.sp
 
 * loads: decoder address inputs
 Cwal0 wa_l0 0 5f
@@ -103,8 +104,8 @@ Crel re_l 0 5f
 * decoder EN inputs
 Cwen wen 0 10f
 Cren ren 0 10f
-* PRE_B: 16 precharge gates and 50 fF of wire
-Cpre pre_b 0 80f
+* PRE_B: 16 precharge gates (30 fF) and the columns' drawn PRE_B (17 fF)
+Cpre pre_b 0 47f
 * write-driver inputs
 Cwq0 wd_q0 0 5f
 Cwq1 wd_q1 0 5f

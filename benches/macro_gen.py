@@ -101,6 +101,11 @@ def check_coverage(cycles):
             assert any(c["re"] and c["ra"] == row for c in cycles[last_write + 1:overwrite]), (start, row)
 
 
+def loads(pins):
+    """Wire loads of the macro (benches/loads/macro.sp, generated): its lines in a deck."""
+    return [".include benches/loads/macro.sp", "Xwires " + " ".join(pins) + " finro_macro_wires"]
+
+
 def pwl(points):
     """A PWL source's values; points are (ns, level expression), in time order."""
     times = [time for time, _ in points]
@@ -193,7 +198,8 @@ def deck(init, ranges, max_step):
         lines.append(f"Xb_{name} s_{name} 0 0 vb vb p_{name} sky130_fd_sc_hd__buf_2")
     macro_pins = ["p_clk", "p_rst_n", "p_we", *[f"p_wa{i}" for i in range(4)], *[f"p_wd{b}" for b in range(BITS)], "p_re",
                   *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
-    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* RD loads: a kit inverter and 10 fF"]
+    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* wire loads", *loads(macro_pins),
+              "", "* RD loads: a kit inverter and 10 fF"]
     for b in range(BITS):
         lines.append(f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1")
         lines.append(f"Cld{b} rd{b} 0 10f")

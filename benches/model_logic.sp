@@ -45,16 +45,15 @@ Xdut clk rst_n 0 0 0 0 0
 + wen ren pre_b
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vd 0 finro_ctrl
+.include benches/loads/model_logic.sp
 
 * decoders on the enables and the latched addresses
 Xrdec ra_l0 ra_l1 ra_l2 ra_l3 ren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10
 + rwl11 rwl12 rwl13 rwl14 rwl15 vd 0 finro_dec
 Xwdec wa_l0 wa_l1 wa_l2 wa_l3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
 + wwl11 wwl12 wwl13 wwl14 wwl15 vd 0 finro_dec
-Xwren ren 0 finro_wload_pin
-Xwwen wen 0 finro_wload_pin
-* PRE_B: 16 precharge gates and 50 fF of wire
-Cpre pre_b 0 80f
+* PRE_B: 16 precharge gates (30 fF) and the columns' drawn PRE_B (17 fF)
+Cpre pre_b 0 47f
 * RD pins: wire, a kit inverter and 10 fF
 Xwrd rd0 0 finro_wload_pin
 Xlrd rd0 0 0 vdrv vdrv rdl sky130_fd_sc_hd__inv_1

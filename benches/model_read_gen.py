@@ -14,7 +14,7 @@ import argparse
 import json
 from pathlib import Path
 
-from macro_gen import BITS, EDGE, MAX_STEP_NS, RANGES, ROWS, pwl
+from macro_gen import BITS, EDGE, MAX_STEP_NS, RANGES, ROWS, loads, pwl
 
 HERE = Path(__file__).parent
 WORDS = [0x0000, 0xFFFF] + [0x0000] * (ROWS - 2)
@@ -86,7 +86,8 @@ def deck(max_step):
     lines.append("Xb_low 0 0 0 vb vb p_low sky130_fd_sc_hd__buf_2")
     macro_pins = ["p_clk", "p_rst_n", "p_low", *["p_low"] * 4, *["p_low"] * BITS, "p_re",
                   *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
-    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* RD loads: a kit inverter and 10 fF"]
+    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* wire loads", *loads(macro_pins),
+              "", "* RD loads: a kit inverter and 10 fF"]
     for b in range(BITS):
         lines.append(f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1")
         lines.append(f"Cld{b} rd{b} 0 10f")

@@ -1,9 +1,8 @@
 * ----------------------------------------------------------------------------
 * finro_macro: 16 x 16 register file, wiring only
 * ----------------------------------------------------------------------------
-* The drawn column carries its own bitlines and its segments of every wordline
-* and of PRE_B, so only the pin wires keep estimated loads here.
-.include wires.sp
+* The reference netlist of the drawn macro: no ideal element. The benches put the
+* wire loads on its pins and nets (benches/loads/macro.sp).
 .include ../cells/finro_column.sp
 .subckt finro_macro CLK RST_N WE WA0 WA1 WA2 WA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 RE RA0 RA1 RA2 RA3 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 LV VDD VSS
 
@@ -50,50 +49,4 @@ Xcol13 wbl13 wblb13 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl1
 Xcol14 wbl14 wblb14 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl14 so14 VDD VSS finro_column
 Xcol15 wbl15 wblb15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pre_b LV rbl15 so15 VDD VSS finro_column
 
-* pin wires
-Xpin_CLK CLK VSS finro_wload_pin
-Xpin_RST_N RST_N VSS finro_wload_pin
-Xpin_WE WE VSS finro_wload_pin
-Xpin_WA0 WA0 VSS finro_wload_pin
-Xpin_WA1 WA1 VSS finro_wload_pin
-Xpin_WA2 WA2 VSS finro_wload_pin
-Xpin_WA3 WA3 VSS finro_wload_pin
-Xpin_WD0 WD0 VSS finro_wload_pin
-Xpin_WD1 WD1 VSS finro_wload_pin
-Xpin_WD2 WD2 VSS finro_wload_pin
-Xpin_WD3 WD3 VSS finro_wload_pin
-Xpin_WD4 WD4 VSS finro_wload_pin
-Xpin_WD5 WD5 VSS finro_wload_pin
-Xpin_WD6 WD6 VSS finro_wload_pin
-Xpin_WD7 WD7 VSS finro_wload_pin
-Xpin_WD8 WD8 VSS finro_wload_pin
-Xpin_WD9 WD9 VSS finro_wload_pin
-Xpin_WD10 WD10 VSS finro_wload_pin
-Xpin_WD11 WD11 VSS finro_wload_pin
-Xpin_WD12 WD12 VSS finro_wload_pin
-Xpin_WD13 WD13 VSS finro_wload_pin
-Xpin_WD14 WD14 VSS finro_wload_pin
-Xpin_WD15 WD15 VSS finro_wload_pin
-Xpin_RE RE VSS finro_wload_pin
-Xpin_RA0 RA0 VSS finro_wload_pin
-Xpin_RA1 RA1 VSS finro_wload_pin
-Xpin_RA2 RA2 VSS finro_wload_pin
-Xpin_RA3 RA3 VSS finro_wload_pin
-Xpin_RD0 RD0 VSS finro_wload_pin
-Xpin_RD1 RD1 VSS finro_wload_pin
-Xpin_RD2 RD2 VSS finro_wload_pin
-Xpin_RD3 RD3 VSS finro_wload_pin
-Xpin_RD4 RD4 VSS finro_wload_pin
-Xpin_RD5 RD5 VSS finro_wload_pin
-Xpin_RD6 RD6 VSS finro_wload_pin
-Xpin_RD7 RD7 VSS finro_wload_pin
-Xpin_RD8 RD8 VSS finro_wload_pin
-Xpin_RD9 RD9 VSS finro_wload_pin
-Xpin_RD10 RD10 VSS finro_wload_pin
-Xpin_RD11 RD11 VSS finro_wload_pin
-Xpin_RD12 RD12 VSS finro_wload_pin
-Xpin_RD13 RD13 VSS finro_wload_pin
-Xpin_RD14 RD14 VSS finro_wload_pin
-Xpin_RD15 RD15 VSS finro_wload_pin
-Xpin_LV LV VSS finro_wload_pin
 .ends finro_macro
