@@ -13,7 +13,7 @@ Finro bench dec: write-port row decoder over every one-bit address step, both ra
 * One row of 16 cells holding 1, with the wordline wire. The bitlines write 1, so a
 * selected row loads its wordline without flipping.
 .subckt dec_bench_cells WL VARR VSS vs=1.8
-XW WL VSS finro_wload_wl
+XW WL VSS finro_wload_wwl
 Xc0  VARR VSS WL VSS VARR q0 qb0 VARR VSS finro_cell
 Xc1  VARR VSS WL VSS VARR q1 qb1 VARR VSS finro_cell
 Xc2  VARR VSS WL VSS VARR q2 qb2 VARR VSS finro_cell
@@ -42,7 +42,7 @@ Xc15 VARR VSS WL VSS VARR q15 qb15 VARR VSS finro_cell
 * delay is within 1 ps of a full row at 1.8 V typical and 10 ps (1.6%) faster at 1.33 V
 * slow -40 C, so the delay figures include rows 0 and 15.
 .subckt dec_bench_gates WL VARR VSS
-XW WL VSS finro_wload_wl
+XW WL VSS finro_wload_wwl
 XA VARR WL VARR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
 XB VSS  WL VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
 .ends dec_bench_gates

@@ -11,16 +11,16 @@ Finro hold bench: read one on RBL against leakage and a write swing
 * Stand-ins for the other 15 columns of the macro
 * ----------------------------------------------------------------------------
 * Gate loads only, at their largest (channel under the gate at its source), with the
-* remaining 15/16 of each line's wire. This column's own segments and bitlines carry no
-* estimate, because the drawn column brings its own wiring.
+* other 15 columns' drawn segments of each line. This column's own segments and bitlines
+* come with its drawn wiring.
 .subckt hold_rwl_rest WL VSS
 XA VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
-Cw WL VSS 9.4f
+XW WL VSS finro_wload_rwl_rest
 .ends hold_rwl_rest
 
 .subckt hold_preb_rest P VDD VSS
 XP VDD P VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
-Cw P VSS 47f
+XW P VSS finro_wload_preb_rest
 .ends hold_preb_rest
 
 * ----------------------------------------------------------------------------

@@ -66,7 +66,7 @@ Xr12 vdrv 0 wwl 0 vdd r12 rb12 vdd 0 finro_cell
 Xr13 vdrv 0 wwl 0 vdd r13 rb13 vdd 0 finro_cell
 Xr14 vdrv 0 wwl 0 vdd r14 rb14 vdd 0 finro_cell
 Xr15 vdrv 0 wwl 0 vdd r15 rb15 vdd 0 finro_cell
-Xwr wwl 0 finro_wload_wl
+Xwr wwl 0 finro_wload_wwl
 
 * start states
 .ic v(q)={vdd} v(qb)=0

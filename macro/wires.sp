@@ -1,8 +1,10 @@
 * ----------------------------------------------------------------------------
-* wires.sp: wire-load estimates for blocks not drawn
+* wires.sp: wire loads for benches of single blocks
 * ----------------------------------------------------------------------------
-* Cell pitch about 4 um across and 3 um along a column. Benches of undrawn
-* blocks use these; the drawn column brings its own extracted wiring.
+* Wordline and PRE_B segments at the drawn column's extracted figures, a column
+* each: WWL 2.5 fF, RWL 1.6 fF, PRE_B 1.1 fF (coupling included). A bench whose own
+* column is drawn loads the other 15 columns' segments; a bench of schematic cells
+* loads all 16. The bitline and pin loads are still estimates.
 
 * column bitlines: 16 cells x 3 um = 48 um each
 .subckt finro_wload_col RBL WBL WBLB VSS
@@ -11,17 +13,22 @@ Cwbl WBL VSS 8f
 Cwblb WBLB VSS 8f
 .ends finro_wload_col
 
-* wordline: 16 cells x 4 um = 64 um
-.subckt finro_wload_wl WL VSS
-Cwl WL VSS 10f
-.ends finro_wload_wl
+* write wordline across 16 columns
+.subckt finro_wload_wwl WL VSS
+Cwl WL VSS 40f
+.ends finro_wload_wwl
+
+* read wordline across the other 15 columns
+.subckt finro_wload_rwl_rest WL VSS
+Cwl WL VSS 24f
+.ends finro_wload_rwl_rest
+
+* PRE_B across the other 15 columns
+.subckt finro_wload_preb_rest P VSS
+Cpreb P VSS 16.5f
+.ends finro_wload_preb_rest
 
 * pin wire
 .subckt finro_wload_pin P VSS
 Cpin P VSS 5f
 .ends finro_wload_pin
-
-* PRE_B across 16 columns
-.subckt finro_wload_preb P VSS
-Cpreb P VSS 50f
-.ends finro_wload_preb
