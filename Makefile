@@ -14,12 +14,13 @@ include mk/ctrl.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/loads.mk
+include mk/idd_split.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/snm_sweep.mk
 
 # Generated benches (committed with their generator; the rule rewrites them).
-benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json
+benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json benches/idd_split.sp
 benches/macro.sp benches/macro_pattern.json &: benches/macro_gen.py
 	$(PYTHON) benches/macro_gen.py
 benches/model_read.sp benches/model_read.json &: benches/model_read_gen.py benches/macro_gen.py

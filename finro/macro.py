@@ -115,12 +115,21 @@ def figures(waves, plan):
             out |= {f"rbl_margin_{name}_{kind}_mv": 1000 * min(margins), f"reads_{name}_{kind}": len(margins)}
             if times:
                 out[f"access_{name}_{kind}_ns"] = max(times) / NS
-    full = plan["ranges"]["full"]
-    cycles = plan["idd_cycles"]
-    start, stop = full["rises"][cycles[0]] * NS, full["rises"][cycles[-1] + 1] * NS
-    out["idd_ma"] = -1000 * average(t, _need(waves, "i(vdd)"), start, stop)
-    out["idd_cycles"] = len(cycles)
+    for name, r in plan["ranges"].items():
+        key = "idd" if name == "full" else f"idd_{name}"
+        out[f"{key}_ma"], out[f"{key}_cycles"] = supply_current(waves, r, plan["idd_cycles"])
     return out
+
+
+def supply_current(waves, r, cycles):
+    """The macro's average VDD current (mA) over whole cycles of one range, and their count."""
+    if not cycles or list(cycles) != list(range(cycles[0], cycles[-1] + 1)):
+        raise WaveError(f"idd cycles {cycles} are not a run of whole cycles")
+    if cycles[0] < 0 or cycles[-1] + 1 >= len(r["rises"]):
+        raise WaveError(f"idd cycles {cycles[0]}-{cycles[-1]} and the next rise lie outside the range's "
+                        f"{len(r['rises'])} cycles")
+    start, stop = r["rises"][cycles[0]] * NS, r["rises"][cycles[-1] + 1] * NS
+    return -1000 * average(_need(waves, "time"), _need(waves, "i(vdd)"), start, stop), len(cycles)
 
 
 def main(argv):

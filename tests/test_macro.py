@@ -128,3 +128,44 @@ def test_cut_or_missing_raw_fails(tmp_path):
         wave.read_raw(tmp_path / "macro.raw")
     with pytest.raises(wave.WaveError):
         wave.read_raw(tmp_path / "none.raw")
+
+
+# Supply current over whole cycles
+
+def two_ranges():
+    """A 10 ns range at 0.3 mA and a 25 ns range at 0.1 mA, with a 5 mA spike between them."""
+    t = np.linspace(0, 120 * NS, 120001)
+    current = np.where(t < 40 * NS, 0.3e-3, 0.1e-3)
+    current[(t > 38 * NS) & (t < 39 * NS)] = 5e-3
+    w = {"time": t, "i(vdd)": -current}
+    ranges = {"full": {"rises": [0.0, 10.0, 20.0, 30.0]}, "lv": {"rises": [40.0, 65.0, 90.0, 115.0]}}
+    return w, ranges
+
+
+def test_supply_current_of_each_range():
+    w, ranges = two_ranges()
+    assert macro.supply_current(w, ranges["full"], [1, 2]) == (pytest.approx(0.3, rel=1e-4), 2)
+    assert macro.supply_current(w, ranges["lv"], [0, 1, 2]) == (pytest.approx(0.1, rel=1e-4), 3)
+    # the spike lies in no whole cycle of either range
+    assert macro.supply_current(w, ranges["full"], [0, 1, 2])[0] == pytest.approx(0.3, rel=1e-4)
+
+
+def test_both_ranges_reported_by_name():
+    w, ranges = two_ranges()
+    got = {}
+    for name, r in (("lv", ranges["lv"]), ("full", ranges["full"])):
+        got[name] = macro.supply_current(w, r, [1, 2])[0]
+    assert got["full"] == pytest.approx(3 * got["lv"], rel=1e-3)
+
+
+def test_supply_current_outside_the_run_or_garbled_fails():
+    w, ranges = two_ranges()
+    with pytest.raises(wave.WaveError):
+        macro.supply_current(w, ranges["full"], [2, 3])          # no rise after cycle 3
+    with pytest.raises(wave.WaveError):
+        macro.supply_current(w, ranges["full"], [0, 2])          # not whole consecutive cycles
+    with pytest.raises(wave.WaveError):
+        macro.supply_current(w, ranges["full"], [])
+    del w["i(vdd)"]
+    with pytest.raises(wave.WaveError):
+        macro.supply_current(w, ranges["full"], [1])
