@@ -8,7 +8,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all benches sim check pytest signoff area plots clean pins deps environment
 
-all: environment build/finro_ctrl.sp build/finro_ctrl_mapped.v benches layout
+all: environment build/finro_ctrl.sp build/finro_ctrl_mapped.v benches loads layout
 
 # Python packages the project imports, once a clone (a stamp in build/)
 deps: build/.deps
@@ -25,13 +25,15 @@ environment:
 include mk/ctrl.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/loads.mk
+include mk/idd_split.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/snm_sweep.mk
 include mk/glitch.mk
 
 # Generated benches (committed with their generator; the rule rewrites them).
-benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json
+benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json benches/idd_split.sp
 benches/macro.sp benches/macro_pattern.json &: benches/macro_gen.py
 	$(PYTHON) benches/macro_gen.py
 benches/model_read.sp benches/model_read.json &: benches/model_read_gen.py benches/macro_gen.py

@@ -32,57 +32,41 @@ Xwre re 0 finro_wload_pin
 
 * sense: RBL falls in 0.3*vs ns, about a column's slope at the trip point. Every bit has
 * its own sense inverter and SO net, loaded as in bench colread: the precharge and keeper
-* cell (the keeper gates), the pin wire, and the logic's input.
+* cell (the keeper gates) and the logic's input, with SO's wire in the load file.
 Vrbl rbl 0 pwl(0 {vs} {2.1*per} {vs} {2.1*per+0.3n*vs} 0 {2.5*per+1n} 0 {2.5*per+1.5n} {vs})
 Vlv lv 0 {lv}
 Xsense0 rbl so0 vd 0 finro_sense
 Xpre0 rbl pre_b so0 lv vd 0 finro_pre
-Xwso0 so0 0 finro_wload_pin
 Xsense1 rbl so1 vd 0 finro_sense
 Xpre1 rbl pre_b so1 lv vd 0 finro_pre
-Xwso1 so1 0 finro_wload_pin
 Xsense2 rbl so2 vd 0 finro_sense
 Xpre2 rbl pre_b so2 lv vd 0 finro_pre
-Xwso2 so2 0 finro_wload_pin
 Xsense3 rbl so3 vd 0 finro_sense
 Xpre3 rbl pre_b so3 lv vd 0 finro_pre
-Xwso3 so3 0 finro_wload_pin
 Xsense4 rbl so4 vd 0 finro_sense
 Xpre4 rbl pre_b so4 lv vd 0 finro_pre
-Xwso4 so4 0 finro_wload_pin
 Xsense5 rbl so5 vd 0 finro_sense
 Xpre5 rbl pre_b so5 lv vd 0 finro_pre
-Xwso5 so5 0 finro_wload_pin
 Xsense6 rbl so6 vd 0 finro_sense
 Xpre6 rbl pre_b so6 lv vd 0 finro_pre
-Xwso6 so6 0 finro_wload_pin
 Xsense7 rbl so7 vd 0 finro_sense
 Xpre7 rbl pre_b so7 lv vd 0 finro_pre
-Xwso7 so7 0 finro_wload_pin
 Xsense8 rbl so8 vd 0 finro_sense
 Xpre8 rbl pre_b so8 lv vd 0 finro_pre
-Xwso8 so8 0 finro_wload_pin
 Xsense9 rbl so9 vd 0 finro_sense
 Xpre9 rbl pre_b so9 lv vd 0 finro_pre
-Xwso9 so9 0 finro_wload_pin
 Xsense10 rbl so10 vd 0 finro_sense
 Xpre10 rbl pre_b so10 lv vd 0 finro_pre
-Xwso10 so10 0 finro_wload_pin
 Xsense11 rbl so11 vd 0 finro_sense
 Xpre11 rbl pre_b so11 lv vd 0 finro_pre
-Xwso11 so11 0 finro_wload_pin
 Xsense12 rbl so12 vd 0 finro_sense
 Xpre12 rbl pre_b so12 lv vd 0 finro_pre
-Xwso12 so12 0 finro_wload_pin
 Xsense13 rbl so13 vd 0 finro_sense
 Xpre13 rbl pre_b so13 lv vd 0 finro_pre
-Xwso13 so13 0 finro_wload_pin
 Xsense14 rbl so14 vd 0 finro_sense
 Xpre14 rbl pre_b so14 lv vd 0 finro_pre
-Xwso14 so14 0 finro_wload_pin
 Xsense15 rbl so15 vd 0 finro_sense
 Xpre15 rbl pre_b so15 lv vd 0 finro_pre
-Xwso15 so15 0 finro_wload_pin
 
 Xdut clk rst_n 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -93,16 +77,15 @@ Xdut clk rst_n 0 0 0 0 0
 + wen ren pre_b
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vd 0 finro_ctrl
+.include benches/loads/model_logic.sp
 
 * decoders on the enables and the latched addresses
 Xrdec ra_l0 ra_l1 ra_l2 ra_l3 ren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10
 + rwl11 rwl12 rwl13 rwl14 rwl15 vd 0 finro_dec
 Xwdec wa_l0 wa_l1 wa_l2 wa_l3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
 + wwl11 wwl12 wwl13 wwl14 wwl15 vd 0 finro_dec
-Xwren ren 0 finro_wload_pin
-Xwwen wen 0 finro_wload_pin
-* PRE_B: wire across the columns, beside the 16 precharge gates above
-Xwpre pre_b 0 finro_wload_preb
+* PRE_B: the 16 columns' drawn PRE_B, 1.1 fF a column, beside the precharge gates above
+Cpre pre_b 0 17.6f
 * RD pins: wire, a kit inverter and 10 fF each
 Xwrd0 rd0 0 finro_wload_pin
 Xlrd0 rd0 0 0 vdrv vdrv rdl0 sky130_fd_sc_hd__inv_1

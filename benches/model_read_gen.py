@@ -15,7 +15,7 @@ import argparse
 import json
 from pathlib import Path
 
-from macro_gen import (BITS, EDGE, LATE, MASK, MAX_STEP_NS, RANGES, ROWS, SPICE_OPTIONS, pwl,
+from macro_gen import (BITS, EDGE, LATE, MASK, MAX_STEP_NS, RANGES, ROWS, SPICE_OPTIONS, loads, pwl,
                        schedule as macro_schedule)
 
 HERE = Path(__file__).parent
@@ -144,7 +144,8 @@ def deck(max_step):
         lines.append(f"Xb_{name} s_{name} 0 0 vb vb p_{name} sky130_fd_sc_hd__buf_2")
     macro_pins = ["p_clk", "p_rst_n", "p_we", *[f"p_wa{i}" for i in range(4)], *[f"p_wd{b}" for b in range(BITS)], "p_re",
                   *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
-    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* RD loads: a kit inverter and 10 fF"]
+    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* wire loads", *loads(macro_pins),
+              "", "* RD loads: a kit inverter and 10 fF"]
     for b in range(BITS):
         lines.append(f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1")
         lines.append(f"Cld{b} rd{b} 0 10f")

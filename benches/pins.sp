@@ -54,6 +54,12 @@ Xm p_clk p_rst_n p_we p_wa0 p_wa1 p_wa2 p_wa3 p_wd0 p_wd1 p_wd2 p_wd3 p_wd4 p_wd
 + p_wd8 p_wd9 p_wd10 p_wd11 p_wd12 p_wd13 p_wd14 p_wd15 p_re p_ra0 p_ra1 p_ra2 p_ra3
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 p_lv vdd 0 finro_macro
 
+* wire loads: the pin wires, the logic's routed wiring and the nets between blocks
+.include benches/loads/macro.sp
+Xwires p_clk p_rst_n p_we p_wa0 p_wa1 p_wa2 p_wa3 p_wd0 p_wd1 p_wd2 p_wd3 p_wd4 p_wd5 p_wd6 p_wd7
++ p_wd8 p_wd9 p_wd10 p_wd11 p_wd12 p_wd13 p_wd14 p_wd15 p_re p_ra0 p_ra1 p_ra2 p_ra3
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 p_lv vdd 0 finro_macro_wires
+
 * RD loads: a kit inverter and 10 fF
 Xld0  rd0  0 0 vb vb rdl0  sky130_fd_sc_hd__inv_1
 Xld1  rd1  0 0 vb vb rdl1  sky130_fd_sc_hd__inv_1
