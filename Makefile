@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches sim check pytest signoff area plots clean pins deps environment
+.PHONY: all benches sim check pytest signoff area plots clean pins standby deps environment
 
 all: environment build/finro_ctrl.sp build/finro_ctrl_mapped.v benches loads layout
 
@@ -33,7 +33,9 @@ include mk/snm_sweep.mk
 include mk/glitch.mk
 
 # Generated benches (committed with their generator; the rule rewrites them).
-benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json benches/idd_split.sp
+benches: benches/macro.sp benches/macro_pattern.json benches/model_read.sp benches/model_read.json benches/idd_split.sp benches/standby.sp
+benches/standby.sp: benches/standby_gen.py benches/macro_gen.py
+	$(PYTHON) benches/standby_gen.py
 benches/macro.sp benches/macro_pattern.json &: benches/macro_gen.py
 	$(PYTHON) benches/macro_gen.py
 benches/model_read.sp benches/model_read.json &: benches/model_read_gen.py benches/macro_gen.py
@@ -84,3 +86,8 @@ plots: column-png
 # Input pin capacitance at tt, from a whole-macro run outside CI (about 3 minutes).
 pins: all
 	signoff sim signoff/finro.toml pins --corner tt -j 1 --out build/pins
+
+# Standby current of the whole macro in both ranges at every corner, outside CI (about
+# 3 minutes a corner, two at a time).
+standby: all
+	signoff sim signoff/finro.toml standby --corner tt,ss,ff,snfp,fnsp -j 2 --out build/standby
