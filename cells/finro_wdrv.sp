@@ -7,16 +7,17 @@
 .subckt finro_wdrv D WBL WBLB VDD VSS
 
 * input inverter
-* Drives the WBL output inverter, about 7 fF.
-XPI DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XNI DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* Drives the WBL output inverter, about 7 fF. Near minimum, with the gate below: D is
+* latched in the low phase, a phase ahead of the write, so the driver's delay is on no
+* path, and its input is the logic's load, switched with every word.
+XPI DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delay-matching transmission gate
-* About the input inverter's resistance into the same load. PMOS 2 um, not 1.3: the
-* output inverter trips above VDD/2 at slow and cold, so the rising DD edge must be the
-* faster one. Skew at 1.33 V slow -40 C: 34 ps, against 50 ps with 1.3 um.
-XPT DD VSS D VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNT DD VDD D VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* About the input inverter's resistance into the same load, PMOS the wider so that the
+* rising DD edge is the faster one (the output inverter trips above VDD/2 at slow and cold).
+XPT DD VSS D VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT DD VDD D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters
 * Each bitline is about 20 fF: 8 fF of wire, 10 fF of 16 access drains, 2 fF of its own.

@@ -23,10 +23,11 @@ export HOLD_SLACK_MARGIN  = 0.1
 export DONT_BUFFER_PORTS  = 1
 
 # Floorplan
-export CORE_UTILIZATION   = 30
+# Dense: the routed wire of the latch gates, RD and WD_Q switches every cycle.
+export CORE_UTILIZATION   = 55
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.5
+export PLACE_DENSITY      = 0.75
 
 # Kit cells named in the RTL
 # The platform's list is appended to this one.

@@ -38,8 +38,8 @@ set_timing_derate -late 1.05 -net_delay
 # Drivers and loads
 # Bench drivers are kit buf_2 cells. Each output carries its block's input and 5 fF of
 # pin wire: decoder A about 7 fF and EN about 31 fF (the decoder's own figures), write
-# driver D about 5 fF, and PRE_B's 16 precharge gates with their wire (80 fF, as the
-# benches load it). RD carries a kit inverter and 10 fF, as the benches load it.
+# driver D about 5 fF, and PRE_B's 16 precharge gates with the columns' drawn PRE_B (47 fF,
+# as the benches load it). RD carries a kit inverter and 10 fF, as the benches load it.
 set data_inputs [get_ports {RST_N WE WA[*] WD[*] RE RA[*] SO[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
@@ -47,7 +47,7 @@ set_load 0.012 [get_ports {WA_L[*] RA_L[*]}]
 set_load 0.005 [get_ports {WE_L RE_L}]
 set_load 0.010 [get_ports {WD_Q[*]}]
 set_load 0.036 [get_ports {WEN REN}]
-set_load 0.080 [get_ports PRE_B]
+set_load 0.047 [get_ports PRE_B]
 set_load 0.012 [get_ports {RD[*]}]
 
 # Address and enables

@@ -43,7 +43,7 @@ SO_DEPTH = 1.32                  # SO's met1 below the column's top edge
 PRE_B_DEPTH = 1.40               # PRE_B's met2 line below the top edge
 LV_DEPTH = 0.55                  # LV's met2 line below the top edge
 ROW0_DEPTH = 28.66               # wordline 0 below the top edge
-LOGIC_HEIGHT = 36.0              # the flow's die area (60.7 um square) over the 102.4 um array
+LOGIC_HEIGHT = 36.0              # the logic at 30% utilization (60.7 um square) over the 102.4 um array
 WDRV_INPUT = 2.0                 # write driver's input below the array
 PREDECODE_RUN = 10.0             # an address line across the predecode: an inverter, two NOR2
 

@@ -128,3 +128,21 @@ def test_instance_lookup():
     with pytest.raises(bench_loads.LoadError):
         bench_loads.find_instance("Xa a other\n", "finro_ctrl")
 
+
+
+# Kit cells simulated from their layout
+
+def test_every_kit_cell_in_use_is_extracted():
+    """A kit cell missing from the configuration runs as the kit's schematic, without
+    junctions, and lowers the supply current without a word."""
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "finro.toml").read_text())
+    extracted = {c["name"] for c in config["cell"] if c.get("parasitics") == "c"}
+    model = next(b for b in config["bench"] if b["name"] == "model")
+    sources = [ROOT / "build" / "finro_ctrl.sp", *sorted((ROOT / "benches").glob("*.sp"))]
+    used = set()
+    for path in sources:
+        used |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", path.read_text()))
+    assert len(used) >= 10
+    assert used <= extracted, sorted(used - extracted)
+    assert used <= set(model["cell"]), sorted(used - set(model["cell"]))

@@ -89,7 +89,7 @@ module tb_ctrl;
         check(WA_L === wa_c && WE_L === we_c && RA_L === ra_c && RE_L === re_c,
               "latches not closed in the high phase");
         check(WEN === we_c && REN === re_c, "WEN/REN wrong in the high phase");
-        check(WD_Q === wd_c, "WD_Q did not capture WD at the rise");
+        check(WD_Q === wd_c, "WD_Q latch did not close at the rise");
         check(PRE_B === 1'b1, "PRE_B low in the high phase");
         check(dut.rdg === re_c, "RD latch gate wrong in the high phase");
         if (we_c) ref_mem[wa_c] = wd_c;
@@ -99,7 +99,7 @@ module tb_ctrl;
         check(WEN === 1'b0 && REN === 1'b0 && dut.rdg === 1'b0, "enable high after the fall");
         check(PRE_B === 1'b0, "PRE_B did not fall in the low phase");
         check(RD === rd_exp, $sformatf("RD = %h, expected %h (RA %0d)", RD, rd_exp, ra_c));
-        check(WD_Q === wd_c, "WD_Q not held after the fall");
+        check(WD_Q === WD, "WD_Q latch not transparent after the fall");
     endtask
 
     initial begin
