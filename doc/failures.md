@@ -251,3 +251,48 @@ script's output and mended in layout/finro_column.py.
 - Cause: once build/finro_ctrl.sp came from the flow's netlist, nothing in `make` built the
   Yosys netlist any more, which those cases and `make area` read.
 - Fix: `make` (all) builds it too; the next clean-clone run passed.
+
+## 30. Supply current with loaded nets: most of it in the logic's storage
+- Seen: with the logic's routed wiring (SPEF, 196 fF) and the wire estimates between
+  blocks (94 fF) on, bench macro at tt gave idd_ma = 0.453 mA (extracted column,
+  build/macro_tt_loads) against the project's 0.40 mA row. `make idd-split` with the
+  extracted column (build/idd_ext_run) gave 0.454 mA: array 0.069, write drivers 0.073,
+  write decoder 0.022, read decoder 0.017 and logic 0.273 mA. A diagnostic split of the
+  logic's supply put 0.098 mA in the 16 WD flops and 0.076 mA in the 16 RD latches.
+- Cause: each flop clocks a master and a slave stage on both edges, 110 fJ a cycle of
+  which about 30 fJ charges WD_Q. In these steady cycles every RD and WD_Q bit changes
+  (the rows read alternate between 0xAAAA and 0x5555), so no RD pin shows the precharged
+  one for nothing. The waveforms showed no crowbar worth a cut: the write drivers' two
+  output stages drew the same charge, 21 fF a rising bitline.
+- Fix, attempt 1: WD captured by kit latches on the address latches' gate, which opens
+  after WEN has fallen (the write wordline is off 0.5 ns before WD_Q moves at tt); the
+  clock root cut from clkbuf_8 to clkbuf_2 now that it drives five gates; the RD latch
+  gate from and2_4 to and2_2; lg_n's gate from or3_2 to or3_4 (note 31). Short deck,
+  extracted column (build/idd_cut1): 0.424 mA, logic 0.247 mA.
+
+## 31. Flow: write-data hold in the low-voltage range
+- Seen: with the 16 WD latches on lg_n, still driven by or3_2, the flow's timing at
+  ss_n40C_1v28 gave a hold slack of -0.015 ns on WD into the latches (build/flow/sta).
+- Cause: or3_2 into 26 latch gates closed the latches 2.48 ns after CLK, past the low-voltage
+  range's 2.5 ns WD hold less the latch's own hold time.
+- Fix: or3_4; the worst hold slack is 0.40 ns (ss_n40C_1v60) and 0.63 ns at 1v28.
+
+## 32. Supply current, attempt 2
+- Seen: after attempt 1 the logic still took 0.24 mA of 0.42 mA, and the write drivers'
+  input stage, sized for bitline skew under a flop landing at CLK rise, loaded every WD_Q.
+- Cause: with WD latched in the low phase the bitlines settle a phase before the write, so
+  the drivers' delay and skew are on no path; the logic's placement at 30% utilization left
+  long gate nets (lg_n 23 fF and rdg 16 fF of routing).
+- Fix: write-driver input inverter 0.84/0.42 um and gate 1/0.42 um (skew 18 ps at tt, 24 ps
+  at ss, bench wdrv; low bitline 121 mV at tt, 88 mV at ss, outputs unchanged); PRE_B's gate
+  or2_2; the logic placed at 55% utilization (SPEF 186 fF); clkbuf_2, or2_2 and or3_4
+  listed for extraction, without which they ran as schematics. Short deck, extracted
+  column (build/idd_cut4): 0.422 mA, logic 0.238 mA. Bench macro at tt (build/macro_tt,
+  extracted column): idd_ma 0.421 mA, 0.021 mA over the row, with every other row of the
+  run held (access 1.31 / 2.32 ns, glitch 48 / 28 mV, capture 1142 / 2284 ps).
+- Left: of 7.6 pJ a cycle, the RD pins, bitlines, wordlines, read bitlines and sense outputs
+  switched by the data take about 3.6 pJ, and the 42 kit latches 2.1 pJ beyond their
+  outputs, 1.3 pJ of it their own clocking (32 fJ a latch a cycle, diagnostic split of
+  the short deck). The next cuts are in drawn or locked parts:
+  the keeper's 1 um gates are half of each sense output's 16 fF, and the write drivers'
+  3 um pull-ups, which the write-margin bench assumes, load every bitline.
