@@ -196,7 +196,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran t_ren trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.ren) val={vdd/2} rise=1
 .meas tran t_ren3 trig v(xhv.clk) val={vdd/2} rise=4 targ v(xhv.ren) val={vdd/2} rise=2
 .meas tran t_preb trig v(xhv.clk) val={vdd/2} rise=3 targ v(xhv.pre_b) val={vdd/2} rise=3
-.meas tran t_wdq trig v(xhv.clk) val={vdd/2} rise=2 targ v(xhv.wd_q0) val={vdd/2} rise=1
+.meas tran t_wdq trig v(xhv.wda) val={vdd/2} rise=2 targ v(xhv.wd_q0) val={vdd/2} rise=2
 .meas tran t_rp2 trig v(xhv.xdut.rdg) val={vdd/2} fall=1 targ v(xhv.pre_b) val={vdd/2} fall=3
 .meas tran t_rp3 trig v(xhv.xdut.rdg) val={vdd/2} fall=2 targ v(xhv.pre_b) val={vdd/2} fall=4
 .meas tran t_np2 trig v(xhv.ren) val={vdd/2} fall=1 targ v(xhv.pre_b) val={vdd/2} fall=3
@@ -299,7 +299,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran clk_to_ren_ns param='t_ren*1e9'
 .meas tran clk_rise_to_ren_rise_ps param='min(t_ren, t_ren3)*1e12'
 .meas tran clk_to_pre_b_rise_ns param='t_preb*1e9'
-.meas tran clk_to_wd_q_ns param='t_wdq*1e9'
+.meas tran wd_to_wd_q_ns param='t_wdq*1e9'
 .meas tran rdg_fall_to_pre_b_fall_ps param='min(t_rp2,t_rp3)*1e12'
 .meas tran ren_fall_to_pre_b_fall_ps param='min(t_np2,t_np3)*1e12'
 .meas tran en_fall_to_latch_open_ps param='min(min(t_lo1,t_lo2),t_lo3)*1e12'
@@ -320,7 +320,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran tl_ren trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.ren) val={vdd_lv/2} rise=1
 .meas tran tl_ren3 trig v(xlv.clk) val={vdd_lv/2} rise=4 targ v(xlv.ren) val={vdd_lv/2} rise=2
 .meas tran tl_preb trig v(xlv.clk) val={vdd_lv/2} rise=3 targ v(xlv.pre_b) val={vdd_lv/2} rise=3
-.meas tran tl_wdq trig v(xlv.clk) val={vdd_lv/2} rise=2 targ v(xlv.wd_q0) val={vdd_lv/2} rise=1
+.meas tran tl_wdq trig v(xlv.wda) val={vdd_lv/2} rise=2 targ v(xlv.wd_q0) val={vdd_lv/2} rise=2
 .meas tran tl_rp2 trig v(xlv.xdut.rdg) val={vdd_lv/2} fall=1 targ v(xlv.pre_b) val={vdd_lv/2} fall=3
 .meas tran tl_rp3 trig v(xlv.xdut.rdg) val={vdd_lv/2} fall=2 targ v(xlv.pre_b) val={vdd_lv/2} fall=4
 .meas tran tl_np2 trig v(xlv.ren) val={vdd_lv/2} fall=1 targ v(xlv.pre_b) val={vdd_lv/2} fall=3
@@ -423,7 +423,7 @@ Xlv ctrl_harness vs={vdd_lv} per={per_lv}
 .meas tran clk_to_ren_ns_lv param='tl_ren*1e9'
 .meas tran clk_rise_to_ren_rise_ps_lv param='min(tl_ren, tl_ren3)*1e12'
 .meas tran clk_to_pre_b_rise_ns_lv param='tl_preb*1e9'
-.meas tran clk_to_wd_q_ns_lv param='tl_wdq*1e9'
+.meas tran wd_to_wd_q_ns_lv param='tl_wdq*1e9'
 .meas tran rdg_fall_to_pre_b_fall_ps_lv param='min(tl_rp2,tl_rp3)*1e12'
 .meas tran ren_fall_to_pre_b_fall_ps_lv param='min(tl_np2,tl_np3)*1e12'
 .meas tran en_fall_to_latch_open_ps_lv param='min(min(tl_lo1,tl_lo2),tl_lo3)*1e12'

@@ -13,13 +13,12 @@ range writes CB back over it. Cycles 2-11 of each range are averaged.
 import argparse
 from pathlib import Path
 
-from macro_gen import BITS, CB, EDGE, MASK, RANGES, ROWS, T_START, T_SWITCH, loads, pwl
+from macro_gen import BITS, CB, EDGE, MASK, MAX_STEP_NS, RANGES, ROWS, SPICE_OPTIONS, T_START, T_SWITCH, loads, pwl
 
 HERE = Path(__file__).parent
 CYCLES = 13
 STEADY = range(2, 12)
 BLOCKS = ["array", "wdrv", "wdec", "rdec", "logic"]
-MAX_STEP_NS = 0.2
 
 
 def cycles(name):
@@ -113,7 +112,7 @@ def deck(ranges, max_step):
 
     saves = ["v(p_clk)", "v(vdd)", "i(VDD)"] + [f"i(v.xm.v{block})" for block in BLOCKS]
     saves += [f"v(rd{b})" for b in range(BITS)]
-    lines += ["", ".save " + " ".join(saves), f".tran 0.2n {t_end:.4f}n 0 {max_step}n uic", ""]
+    lines += ["", ".save " + " ".join(saves), f".option {SPICE_OPTIONS}", f".tran 0.2n {t_end:.4f}n 0 {max_step}n uic", ""]
 
     # averages over the steady cycles, and the words read in them
     for name, r in ranges.items():
