@@ -340,3 +340,18 @@ script's output and mended in layout/finro_column.py.
   the short deck). The next cuts are in drawn or locked parts:
   the keeper's 1 um gates are half of each sense output's 16 fF, and the write drivers'
   3 um pull-ups, which the write-margin bench assumes, load every bitline.
+
+## 35. Supply current, attempt 3
+- Seen: at the macro's new time step (31) the short deck with the extracted column gives
+  0.4156 mA at tt (`make idd-split IDD_SPLIT_VIEW=`): array 0.070, write drivers 0.069,
+  write decoder 0.022, read decoder 0.017 and logic 0.238 mA. The schematic view gives
+  0.301 mA with 0.167 mA in the logic, so the kit cells' own drawn wiring adds 0.07 mA.
+- Cause: the logic's share is its storage and its outputs. The 16 RD pins change in every
+  steady cycle and each drives a kit inverter, 10 fF and its wire; the 42 latches clock
+  their own gate inverters every cycle.
+- Fix tried: the logic placed denser, at 70% utilization and a placement density of 0.85
+  (from 55% and 0.75), to shorten its routed nets further. The router's total rose from
+  185.5 to 265.5 fF, so the change was undone. No other cut was found in the blocks not
+  yet drawn: the rest is in the drawn column (the keeper's 1 um gates on each SO) and in
+  the write drivers' pull-ups, which the write-margin rows rest on. The 0.40 mA project row
+  stands open in the pending list with 0.416 mA; the specification's 0.5 mA row holds.
