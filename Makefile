@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches sim check pytest signoff area plots clean pins standby deps environment
+.PHONY: all benches sim check pytest signoff area plots clean pins standby deps environment ci-budget
 
 all: environment build/finro_ctrl.sp build/finro_ctrl_mapped.v benches loads layout
 
@@ -91,3 +91,7 @@ pins: all
 # 3 minutes a corner, two at a time).
 standby: all
 	signoff sim signoff/finro.toml standby --corner tt,ss,ff,snfp,fnsp -j 2 --out build/standby
+
+# Core-minutes, longest run and ngspice's program size of each bench in the last sign-off run.
+ci-budget:
+	$(PYTHON) scripts/ci_budget.py build/signoff/finro/spec

@@ -9,14 +9,15 @@ Finro design review
 1. Findings
 ===========
 
-Each row is a fault that a review of the plan showed with a concrete case, before the
-circuit that it concerns was built. R1 to R12 come from the first review of the plan, S1
-and S2 from the second review of the plan, and C1 to C5 from the review of the drawn column,
-the model bench, the faults and the CI budget. Severity is High where the fault would
-ship a part that fails its specification, Medium where a row would pass for the wrong
-reason, and Low where only a figure or the CI time is at stake. A figure in the last
-column names the run that made it and says whether it is from the schematic or the
-extracted column.
+Each row is a fault that a review showed with a concrete case. R1 to R12 come from the
+first review of the plan, S1 and S2 from the second review of the plan, and C1 to C5 from
+the review of the drawn column, the model bench, the faults and the CI budget, each before
+the circuit that it concerns was built. V1 to V13 come from the review of the finished
+brief, and P1 to P5 from the review of the plan for the drawn macro, whose fixes come with
+that macro where the row says so. Severity is High where the fault would ship a part that
+fails its specification, Medium where a row would pass for the wrong reason, and Low where
+only a figure or the CI time is at stake. A figure in the last column names the run that
+made it and says whether it is from the schematic or the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +175,127 @@ extracted column.
      - The estimates stay for undrawn blocks; the instances on nets the drawn column
        carries left the macro, hold and colread.
      - Benches macro, hold and colread on the extracted column.
+   * - V1
+     - The long random traffic ran on a hand-written stage file (retention fixed at 0.5 V),
+       and the model with the corner's measured delays made four reads only.
+     - High
+     - Bench model_stages runs at least 100,000 random cycles at each corner on the stage
+       delays and retention that it measured in the same run, with resets and supply dips,
+       against a Python reference. Retention is the nominal search plus a 100 mV guard band;
+       the worst mismatch sample of bench retention lies at most 87 mV above its corner's
+       nominal (fnsp).
+     - Row model_traffic at every corner (``signoff run signoff/finro.toml``).
+   * - V2
+     - The model's transistor reference read 7% faster than bench macro's worst read, so the
+       model looked better than it is.
+     - Medium
+     - The slowest reads came from the time step (section 4), not from their history. The
+       reference replays bench macro's slowest read of each range with its words, inputs and
+       input timing, and both decks run at the new time step.
+     - Bench model's transistor figures against bench macro's worst access at tt and ss
+       (section 4, and the datasheet's model section).
+   * - V3
+     - The logic bench never moved an input while CLK was high, so latches tied transparent
+       passed all its checks.
+     - Medium
+     - Random values on WE, WA, WD, RE and RA from the datasheet hold time to the next setup
+       window; the slip is a planted fault.
+     - Fault logic_latch_open against row logic_bench.
+   * - V4
+     - The SO-to-RD stage drove 16 RD latches from one sense output.
+     - Low
+     - One sense inverter and SO net for each bit in the logic-stage deck.
+     - Bench model_stages, so_rd figures.
+   * - V5
+     - No wire on the nets between the logic and the array, the logic without its routed
+       wiring, and the other columns' wordline segments at 9.4 fF against 24 fF drawn.
+     - Medium
+     - Generated bench-side load files: the flow's SPEF totals on the logic's nets and
+       floorplan estimates (length and metal stated) on SO, WD_Q, WEN, REN, the PRE_B trunk,
+       the decoders' lines and LV; the pin wires left the macro. Wordline and PRE_B stand-ins
+       at the drawn column's 2.5, 1.6 and 1.1 fF a column.
+     - Rows supply_current and the macro's rows, colread, hold and dec on loaded nets.
+   * - V6
+     - 8 pJ a cycle with no breakdown, and 11% of margin on the supply current at tt.
+     - Medium
+     - ``make idd-split`` (one supply a block, schematic or extracted). Write data moved into
+       latches and the logic's gates shrank. Three recorded attempts reached 0.416 mA at tt
+       against the project's 0.40 mA row, which stands open.
+     - Row supply_current_margin (pending, Design failures 32, 34 and 35); datasheet table.
+   * - V7
+     - Bench macro never read a one under more than 11 leaking zeros, and wrote the
+       complement of the word read into its column in two cycles only.
+     - Medium
+     - Two cycles a range read a one under 15 zeros and a zero under 15 ones in four
+       columns, each with the complement written into another row of that column.
+     - Bench macro's one_under_zeros and zero_under_ones figures within the function,
+       access and margin rows.
+   * - V8
+     - The glitch row rested on the 0.2 ns step, which moved it by 20-25%.
+     - Medium
+     - The time step (section 4); the worst cycles rerun at 0.05 ns read 65.7 mV at snfp.
+       The decoder's comment names both couplings.
+     - Rows glitch_full and glitch_lv; ``make glitch-fine`` (Design failures, 30).
+   * - V9
+     - Bench leak tied each write bitline to the stored value, the bias that leaks least.
+     - Low
+     - The write drivers hold the opposite word, in both data states.
+     - Stretch row bit_leakage.
+   * - V10
+     - RD's validity was stated two ways, and the output hold was measured in the full range
+       at ff only.
+     - Medium
+     - Bench ctrl measures the least CLK-to-RD delay of every bit in both ranges at every
+       corner; the datasheet states it once.
+     - Bench ctrl's rd_hold figures; datasheet, operation and timing.
+   * - V11
+     - The flow gated the slow corners' setup slack only, and a lost constraint shrank the
+       check silently.
+     - Medium
+     - Five Liberty corners, ff_n40C_1v56 at 25 ns among them, all in the slack figures;
+       endpoint and electrical-violation counts; a missing clock or constraint fails.
+     - Rows flow_setup_slack, flow_setup_endpoints, flow_hold_endpoints,
+       flow_unconstrained and flow_electrical.
+   * - V12
+     - A fresh clone failed two reset cases in ``make pytest``; no environment, views, pin
+       capacitance, low-voltage current or standby current per corner in the documents; the
+       crossings claimed a bench ctrl that never ran there.
+     - Low
+     - ``make sim`` and ``make check`` install and build what they need; the README names
+       the environment; the datasheet's integration section; bench ctrl at the crossings.
+     - Clean-clone ``.ci/run``; README; datasheet; crossings.
+   * - V13
+     - The cell's two pull-down pairs sit 1.52 and 0.34 um from the N-well, a
+       well-proximity skew that no model here simulates.
+     - Low
+     - Stated in the cell's notes; no run includes it.
+     - None (the bit cell's notes).
+   * - P1
+     - Flat net names of an extracted macro break the post scripts and the model's read.
+     - High
+     - Comes with the drawn macro.
+     - Open until the macro is drawn.
+   * - P2
+     - Ideal elements in the LVS reference.
+     - High
+     - The pin wires and every wire load left macro/finro_macro.sp and the logic's netlist
+       for bench-side files; the breakdown uses a split copy of the netlist.
+     - The macro's LVS, when drawn.
+   * - P3
+     - The decoder can't sit on a uniform 1.55 um pitch.
+     - High
+     - Comes with the drawn decoder.
+     - Open until the decoder is drawn.
+   * - P4
+     - The logic's metals and the LV and PRE_B routes.
+     - Medium
+     - Comes with the drawn macro.
+     - Open until the macro is drawn.
+   * - P5
+     - CI memory and time across configurations.
+     - Medium
+     - The configurations run one after another within one budget of seven simulations.
+     - README's CI budget; the clean-clone CI log.
 
 2. Write-bitline coupling into the read bitline
 ===============================================
