@@ -380,3 +380,43 @@ through 0.70 fF a column of side-by-side met2. The wordline driver's pull-down w
 from 2 um to 4 um, and the highest unselected wordline is now 56.5 mV at worst (snfp, full
 range, clean-clone CI run of commit 7400b49). The project rows glitch_full and glitch_lv
 cover it at every corner.
+
+4. Time step found while closing V2 and V8
+==========================================
+
+Closing V2 and V8 showed a fault that no review had named: bench macro's time step. Over
+the first 250 ns of bench macro at tt (extracted column), ngspice's default truncation
+error tolerance (trtol 7) with a 0.2 ns largest step let the steps grow to 0.10-0.15 ns
+across the SO and RD edges. The table below compares the figures of that window with a
+run at reltol 1e-4 and a 0.05 ns largest step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Worst access
+     - Highest unselected wordline
+     - Newton iterations
+   * - reltol 1e-4, largest step 0.05 ns
+     - 1.173 ns
+     - 54.3 mV
+     - 33,193
+   * - trtol 7, largest step 0.2 ns (before)
+     - 1.282 ns
+     - 44.7 mV
+     - 12,143
+   * - trtol 2, largest step 0.5 ns, device bypass (now)
+     - 1.183 ns
+     - 55.4 mV
+     - 16,797
+   * - trtol 1, largest step 1 ns
+     - 1.173 ns
+     - 54.9 mV
+     - 21,238
+
+With trtol 7 the reads of one kind scattered from 1.19 to 1.28 ns, and the slowest were
+those with no input edge at the hold time before them, which is why the model's two-cycle
+reference read 7% faster than bench macro's worst read (V2) and why the glitch moved with
+the step (V8). Bench macro, the model's reference read and the supply-current split now
+run at trtol 2 with a 0.5 ns largest step and device bypass (Design failures, 31). The
+other transient benches already step at 20 ps or less.
