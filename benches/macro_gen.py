@@ -163,6 +163,88 @@ def loads(pins):
     return [".include benches/loads/macro.sp", "Xwires " + " ".join(pins) + " finro_macro_wires"]
 
 
+INPUTS = (["clk", "rst_n", "we", "re", "lv"] + [f"wa{i}" for i in range(4)] + [f"ra{i}" for i in range(4)]
+          + [f"wd{b}" for b in range(BITS)])
+
+
+class Stimulus:
+    """PWL points of every input, from 0 at t = 0; level(t, bit) names a bit's level at t."""
+
+    def __init__(self, level):
+        self.level = level
+        self.signals = {name: [(0.0, "0")] for name in INPUTS}
+
+    def drive(self, name, t, bit):
+        points = self.signals[name]
+        if points[-1][1] != self.level(t, bit):
+            points += [(t, points[-1][1]), (t + EDGE, self.level(t, bit))]
+
+    def inputs(self, c, t):
+        """One cycle's input bits, changing at t."""
+        for name, bit in cycle_inputs(c).items():
+            self.drive(name, t, bit)
+
+    def clock(self, rise, period):
+        """CLK high for half the period from rise."""
+        self.drive("clk", rise - EDGE / 2, 1)
+        self.drive("clk", rise + period / 2 - EDGE / 2, 0)
+
+    def switch(self, t_ramp, t_lv_pin):
+        """CLK stopped low: the supply ramps (RST_N follows it), then LV rises."""
+        self.signals["rst_n"] += [(t_ramp, "vdd"), (t_ramp + T_SWITCH / 4, "vdd_lv")]
+        self.signals["lv"] += [(t_lv_pin, "0"), (t_lv_pin + EDGE, "vdd_lv")]
+
+
+def cycle_inputs(c):
+    """The input bits of one cycle, by input name."""
+    bits = {"we": c["we"], "re": c["re"]}
+    bits |= {f"wa{i}": (c["wa"] >> i) & 1 for i in range(4)} | {f"ra{i}": (c["ra"] >> i) & 1 for i in range(4)}
+    return bits | {f"wd{b}": (c["wd"] >> b) & 1 for b in range(BITS)}
+
+
+def ramp_pwl(t_ramp):
+    """The supply: vdd until t_ramp, then vdd_lv."""
+    return f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})"
+
+
+def supply_lines(ramp):
+    """The macro's VDD and the bench's own supply, both on one PWL, then the input heading."""
+    return ["", "* supplies: the macro's VDD alone, and the bench's drivers and loads",
+            f"VDD vdd 0 {ramp}", f"VB  vb  0 {ramp}", "", "* inputs through kit buffers"]
+
+
+MACRO_PINS = ["p_clk", "p_rst_n", "p_we", *[f"p_wa{i}" for i in range(4)], *[f"p_wd{b}" for b in range(BITS)], "p_re",
+              *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
+
+
+def buffered(signals):
+    """Each input's PWL source and the kit buffer that drives its pin."""
+    lines = []
+    for name, points in signals.items():
+        lines += [f"V{name} s_{name} 0 {pwl(points)}", f"Xb_{name} s_{name} 0 0 vb vb p_{name} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def macro_lines(pins=MACRO_PINS):
+    """The macro, its wire loads and each RD pin's load: a kit inverter and 10 fF."""
+    lines = ["", "* macro", "Xm " + " ".join(pins) + " finro_macro", "", "* wire loads", *loads(pins),
+             "", "* RD loads: a kit inverter and 10 fF"]
+    for b in range(BITS):
+        lines += [f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1", f"Cld{b} rd{b} 0 10f"]
+    return lines
+
+
+def set_states(words, supply="vdd"):
+    """An .ic line a cell, holding each at its word's bit."""
+    lines = []
+    for row in range(ROWS):
+        for b in range(BITS):
+            q = (words[row] >> b) & 1
+            lines.append(f".ic v(xm.xcol{b}.q{row})={{{supply if q else '0'}}} "
+                         f"v(xm.xcol{b}.qb{row})={{{'0' if q else supply}}}")
+    return lines
+
+
 def pwl(points):
     """A PWL source's values; points are (ns, level expression), in time order."""
     times = [time for time, _ in points]
@@ -203,18 +285,8 @@ def deck(init, ranges, max_step):
     def level(t, bit):
         return supply(t) if bit else "0"
 
-    signals = {name: [(0.0, "0")] for name in ["clk", "rst_n", "we", "re", "lv"] + [f"wa{i}" for i in range(4)]
-               + [f"ra{i}" for i in range(4)] + [f"wd{b}" for b in range(BITS)]}
-
-    def drive(name, t, bit):
-        points = signals[name]
-        if points[-1][1] != level(t, bit):
-            points += [(t, points[-1][1]), (t + EDGE, level(t, bit))]
-
-    def inputs(c):
-        bits = {"we": c["we"], "re": c["re"]}
-        bits |= {f"wa{i}": (c["wa"] >> i) & 1 for i in range(4)} | {f"ra{i}": (c["ra"] >> i) & 1 for i in range(4)}
-        return bits | {f"wd{b}": (c["wd"] >> b) & 1 for b in range(BITS)}
+    stimulus = Stimulus(level)
+    signals, drive, inputs = stimulus.signals, stimulus.drive, cycle_inputs
 
     # reset low from the start, released with CLK low before the first edge
     signals["rst_n"] += [(4.0, "0"), (4.0 + EDGE, start)]
@@ -225,16 +297,12 @@ def deck(init, ranges, max_step):
         for k, (c, rise) in enumerate(zip(r["cycles"], r["rises"])):
             late = r["numbers"][k] in LATE
             change = rise - r["setup"] if late else (r["rises"][k - 1] + r["hold"] if k else first)
-            for name, bit in inputs(c).items():
-                drive(name, change, bit)
-            drive("clk", rise - EDGE / 2, 1)
-            drive("clk", rise + r["period"] / 2 - EDGE / 2, 0)
+            stimulus.inputs(c, change)
+            stimulus.clock(rise, r["period"])
         for name in inputs(r["cycles"][0]):
             drive(name, r["rises"][-1] + r["hold"], 0)
         if r is full and lv:
-            # CLK stopped low: the supply ramps (RST_N follows it), then LV rises
-            signals["rst_n"] += [(t_ramp, "vdd"), (t_ramp + T_SWITCH / 4, "vdd_lv")]
-            signals["lv"] += [(t_lv_pin, "0"), (t_lv_pin + EDGE, "vdd_lv")]
+            stimulus.switch(t_ramp, t_lv_pin)
 
     # trip instrument: a slow RBL ramp into a spare sense inverter in each range
     trip = [(0.0, "0.3")]
@@ -242,7 +310,7 @@ def deck(init, ranges, max_step):
         trip += [(full["rises"][1], "0.3"), (full["rises"][-2], "vdd"),
                  (full["rises"][-2] + 1.0, "0.3"), (lv["rises"][1], "0.3"), (lv["rises"][-2], "vdd_lv")]
 
-    ramp = f"PWL(0 {{vdd}} {t_ramp:.4f}n {{vdd}} {t_ramp + T_SWITCH / 4:.4f}n {{vdd_lv}})" if full and lv else f"{{{start}}}"
+    ramp = ramp_pwl(t_ramp) if full and lv else f"{{{start}}}"
     lines = [
         "Finro bench macro: the whole macro writes and reads its pattern in both supply ranges",
         "* ----------------------------------------------------------------------------",
@@ -253,35 +321,20 @@ def deck(init, ranges, max_step):
         "* and reltol 1e-4 (benches/macro_gen.py explains).",
         ".include macro/finro_macro.sp",
         ".include build/finro_ctrl.sp",
-        "",
-        "* supplies: the macro's VDD alone, and the bench's drivers and loads",
-        f"VDD vdd 0 {ramp}",
-        f"VB  vb  0 {ramp}",
-        "",
-        "* inputs through kit buffers",
+        *supply_lines(ramp),
     ]
-    pins = {"clk": "CLK", "rst_n": "RST_N", "we": "WE", "re": "RE", "lv": "LV"}
-    for name, points in signals.items():
-        lines.append(f"V{name} s_{name} 0 {pwl(points)}")
-        lines.append(f"Xb_{name} s_{name} 0 0 vb vb p_{name} sky130_fd_sc_hd__buf_2")
-    macro_pins = ["p_clk", "p_rst_n", "p_we", *[f"p_wa{i}" for i in range(4)], *[f"p_wd{b}" for b in range(BITS)], "p_re",
-                  *[f"p_ra{i}" for i in range(4)], *[f"rd{b}" for b in range(BITS)], "p_lv", "vdd", "0"]
-    lines += ["", "* macro", "Xm " + " ".join(macro_pins) + " finro_macro", "", "* wire loads", *loads(macro_pins),
-              "", "* RD loads: a kit inverter and 10 fF"]
-    for b in range(BITS):
-        lines.append(f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1")
-        lines.append(f"Cld{b} rd{b} 0 10f")
+    lines += buffered(signals) + macro_lines()
     lines += ["", "* trip instrument: a spare sense inverter on the bench supply; its input",
               "* ramps through RBL's range in each range, slowly enough to be a DC sweep",
               f"Vtrip trip_in 0 {pwl(trip)}", "Xtrip trip_in trip_so vb 0 finro_sense"]
 
     lines += ["", "* set states: the initial words, fixed seed; the storage nets of the",
               "* column have no dot, so the same names reach the extracted column"]
+    lines += set_states(init, start)
     terms = []
     for row in range(ROWS):
         for b in range(BITS):
             q = (init[row] >> b) & 1
-            lines.append(f".ic v(xm.xcol{b}.q{row})={{{start if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else start}}}")
             hi, lo = (f"xm.xcol{b}.q{row}", f"xm.xcol{b}.qb{row}") if q else (f"xm.xcol{b}.qb{row}", f"xm.xcol{b}.q{row}")
             terms.append(f"(v({hi})>v(hv)?1:0)*(v({lo})<v(hv)?1:0)")
     lines += ["", "* state count: cells holding their set state (bench instrument, no load)",

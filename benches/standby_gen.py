@@ -6,7 +6,7 @@ benches) after a change here."""
 
 from pathlib import Path
 
-from macro_gen import BITS, CB, ROWS, loads
+from macro_gen import BITS, CB, macro_lines, set_states
 
 HERE = Path(__file__).parent
 IDLE_US = 4.0                    # idle time in each range
@@ -42,22 +42,12 @@ def deck():
         "Xb_lv    s_lv    0 0 vb vb p_lv    sky130_fd_sc_hd__buf_2",
         "Xb_low   0       0 0 vb vb p_low   sky130_fd_sc_hd__buf_2",
         "",
-        "* macro: CLK, WE, WA, WD, RE and RA held low by one buffer",
-        "Xm " + " ".join(pins) + " finro_macro",
+        "* CLK, WE, WA, WD, RE and RA are held low by one buffer",
+        *macro_lines(pins),
         "",
-        "* wire loads",
-        *loads(pins),
-        "",
-        "* RD loads: a kit inverter and 10 fF",
+        "* set states: the checkerboard",
+        *set_states(CB),
     ]
-    for b in range(BITS):
-        lines.append(f"Xld{b} rd{b} 0 0 vb vb rdl{b} sky130_fd_sc_hd__inv_1")
-        lines.append(f"Cld{b} rd{b} 0 10f")
-    lines += ["", "* set states: the checkerboard"]
-    for row in range(ROWS):
-        for b in range(BITS):
-            q = (CB[row] >> b) & 1
-            lines.append(f".ic v(xm.xcol{b}.q{row})={{{'vdd' if q else '0'}}} v(xm.xcol{b}.qb{row})={{{'0' if q else 'vdd'}}}")
     end = 2 * ramp + 10
     windows = {"full": (ramp - 2 * WINDOW_NS, ramp - WINDOW_NS, ramp), "lv": (end - 2 * WINDOW_NS, end - WINDOW_NS, end)}
     lines += ["", ".save i(VDD) v(vdd)", f".tran 1n {end:g}n 0 {WINDOW_NS / 10:g}n uic", "", ".control", "run"]
