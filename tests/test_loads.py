@@ -138,11 +138,13 @@ def test_every_kit_cell_in_use_is_extracted():
     import tomllib
     config = tomllib.loads((ROOT / "signoff" / "finro.toml").read_text())
     extracted = {c["name"] for c in config["cell"] if c.get("parasitics") == "c"}
-    model = next(b for b in config["bench"] if b["name"] == "model")
+    commands = [b for b in config["bench"] if "command" in b and "cell" in b]
     sources = [ROOT / "build" / "finro_ctrl.sp", *sorted((ROOT / "benches").glob("*.sp"))]
     used = set()
     for path in sources:
         used |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", path.read_text()))
     assert len(used) >= 10
     assert used <= extracted, sorted(used - extracted)
-    assert used <= set(model["cell"]), sorted(used - set(model["cell"]))
+    assert {b["name"] for b in commands} >= {"model", "model_stages"}
+    for bench in commands:
+        assert used <= set(bench["cell"]), (bench["name"], sorted(used - set(bench["cell"])))
