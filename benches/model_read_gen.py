@@ -22,12 +22,12 @@ HERE = Path(__file__).parent
 T_START = 10.0                   # first rising edge of the full range
 T_SWITCH = 20.0                  # supply ramp and LV change between the ranges
 
-# Bench macro's slowest read in each range, at tt and at ss (cycle of its range), and the
-# cycles replayed up to it: the one before sets RD, WD_Q and the latched addresses. Those
-# reads come before a cycle whose inputs arrive late, so no input edge falls at the hold
-# time, the simulator's steps grow across RD's fall, and RD crosses up to 0.09 ns later
-# (tt, full range). The next cycle's inputs therefore change when the macro's do.
-SLOWEST = {"full": 59, "lv": 34}
+# Bench macro's slowest read in each range (cycle of its range), within 2% of the slowest
+# at both tt and ss: in the full range the first read of the last pass (row 0, after all
+# 16 writes of its words, with WE = 0), in the low-voltage range a read of row 4 while row 3
+# is written. The cycle before is replayed too, since it sets RD, WD_Q and the latched
+# addresses, and the next cycle's inputs change when the macro's do.
+SLOWEST = {"full": 51, "lv": 21}
 WINDOW = 2
 
 

@@ -177,4 +177,3 @@ def test_reference_read_replays_bench_macro_slowest_reads():
         cycles = pattern["ranges"][name]["cycles"]
         k = r["macro_cycle"]
         assert r["word"] == cycles[k]["expect"] and r["before"] == cycles[k - 1]["expect"]
-        assert k + 1 in pattern["late_cycles"]
