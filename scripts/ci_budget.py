@@ -5,7 +5,8 @@
 """Reads the run folders of a sign-off run (build/signoff/NAME/spec/BENCH/RUN) and prints,
 for each bench, its runs, their core-minutes, the longest run and the largest ngspice
 program size that a run reported. A run starts when signoff writes its command file
-(run.log.cmd) and ends at its last log (run.log, or post.log where a post script ran)."""
+(run.log.cmd, or command.log.cmd for a command bench) and ends at its last log (run.log or
+command.log, or post.log where a post script ran)."""
 
 import re
 import sys
@@ -19,11 +20,13 @@ class BudgetError(Exception):
 
 
 def run_time(folder):
-    """Seconds from a run's command file to its last log."""
-    start = folder / "run.log.cmd"
-    logs = [path for path in (folder / "run.log", folder / "post.log") if path.is_file()]
-    if not start.is_file() or not logs:
-        raise BudgetError(f"{folder}: no run.log.cmd or no log")
+    """Seconds from a run's command file to its last log (a deck's run.log, or a command
+    bench's command.log)."""
+    starts = [path for path in (folder / "run.log.cmd", folder / "command.log.cmd") if path.is_file()]
+    logs = [path for path in (folder / "run.log", folder / "command.log", folder / "post.log") if path.is_file()]
+    if len(starts) != 1 or not logs:
+        raise BudgetError(f"{folder}: no single run.log.cmd or command.log.cmd, or no log")
+    start = starts[0]
     seconds = max(path.stat().st_mtime for path in logs) - start.stat().st_mtime
     if seconds < 0:
         raise BudgetError(f"{folder}: its log is older than its command")

@@ -46,3 +46,13 @@ def test_missing_command_or_runs_fails(tmp_path):
         ci_budget.budget(tmp_path)
     with pytest.raises(ci_budget.BudgetError):
         ci_budget.budget(tmp_path / "none")
+
+
+def test_command_bench_folder(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m finro.model_bench\n")
+    (folder / "command.log").write_text("figures\n")
+    os.utime(folder / "command.log.cmd", (1000, 1000))
+    os.utime(folder / "command.log", (1300, 1300))
+    assert ci_budget.budget(tmp_path)["model"] == (1, pytest.approx(5.0), pytest.approx(5.0), None)
