@@ -116,7 +116,7 @@ XSll    sonl vdrvl vdrvl 0 0 vdrvl vdrvl rdl sky130_fd_sc_hd__dlrtp_1
 .save v(xl.q8) v(xl.q9) v(xl.q10) v(xl.q11) v(xl.q12) v(xl.q13) v(xl.q14) v(xl.q15)
 
 .control
-tran 5p 8n
+tran 5p 12n
 
 * decoder EN to read wordline, and read delay
 let half = v(vcolf)[0]/2
