@@ -91,7 +91,7 @@ made it and says whether it is from the schematic or the extracted column.
      - RST_N cleared only part of the logic, and cells and latches were left to the
        operating point, so a metastable cell drew crowbar current.
      - Medium
-     - RST_N clears every latch and flop; every cell starts from a set state.
+     - RST_N clears every latch of the logic; every cell starts from a set state.
      - Row logic_reset: the Icarus reset test (tests/rtl/tb_reset.sv) on the RTL and
        on the flow's final netlist, 1,260 output bits, none unknown (bench logic); the
        logic's Icarus bench (make ctrl-icarus); bench macro's cells_set count.
@@ -301,10 +301,10 @@ made it and says whether it is from the schematic or the extracted column.
 ===============================================
 
 The figures below show finding R5 closed on the extracted column. They come from the
-clean-clone CI run of commit 7400b49 (`signoff run signoff/finro.toml`). In bench hold,
-WBL and WBLB are driven by write drivers and swing through a full write edge in each
-direction inside the hold window; the table gives the lowest read-one RBL less the trip
-point at ff, 125 C.
+clean-clone CI run of section 11 of the datasheet (`signoff run signoff/finro.toml`). In
+bench hold, WBL and WBLB are driven by write drivers and swing through a full write edge in
+each direction inside the hold window; the table gives the lowest read-one RBL less the
+trip point at ff, 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -314,25 +314,25 @@ point at ff, 125 C.
      - WBL falling
      - WBLB falling
    * - Full (1.98 V, both keeper legs, 10 ns)
-     - 794.3 mV
-     - 794.0 mV
-     - 794.6 mV
+     - 791.9 mV
+     - 791.7 mV
+     - 792.2 mV
    * - Low-voltage (1.47 V, one keeper leg, 25 ns)
-     - 590.8 mV
-     - 589.8 mV
-     - 590.3 mV
+     - 587.9 mV
+     - 587.0 mV
+     - 587.5 mV
 
-WBL falling is the direction that couples most, by 0.3 mV and 1.0 mV, because the drawn
-column puts a supply track between RBL and each write bitline (0.009 fF from RBL to WBL and
-none to WBLB in the extraction). The rows rbl_hold_full and rbl_hold_lv take that worst
+WBL falling is the direction that couples most, by 0.2 mV and 1.0 mV, because the drawn
+column puts a supply track between RBL and each write bitline (0.0094 fF from RBL to WBL
+and none to WBLB in the extraction). The rows rbl_hold_full and rbl_hold_lv take that worst
 edge.
 
 In bench macro every column's write bitlines swing at the CLK rise of each write cycle. In
-cycles 18 to 32 of each range the word written equals the word read, and in cycles 35 and
-36 it is its complement. The table gives the worst of those reads at each corner (read
-access, and the lowest read-one RBL less the trip point), full range then low-voltage
-range, from the clean-clone CI run of commit 7400b49, on the extracted column with the
-flow's netlist of the logic.
+cycles 18 to 32 of each range the word written equals the word read, and in cycles 35, 36,
+67 and 68 it is its complement. The table gives the worst of
+those reads at each corner (read access, and the lowest read-one RBL less the trip point),
+full range then low-voltage range, from the same run, on the extracted column with the
+flow's netlist of the logic and the wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -343,33 +343,33 @@ flow's netlist of the logic.
      - RBL margin, equal
      - RBL margin, opposing
    * - tt
-     - 1.28 / 2.26 ns
-     - 1.21 / 2.19 ns
-     - 842 / 664 mV
-     - 841 / 665 mV
+     - 1.21 / 2.18 ns
+     - 1.20 / 2.18 ns
+     - 847 / 666 mV
+     - 846 / 666 mV
    * - ss
-     - 1.98 / 4.44 ns
-     - 1.92 / 4.38 ns
-     - 817 / 637 mV
-     - 816 / 637 mV
+     - 1.96 / 4.87 ns
+     - 1.96 / 4.83 ns
+     - 824 / 635 mV
+     - 823 / 635 mV
    * - ff
-     - 0.89 / 1.69 ns
-     - 0.90 / 1.68 ns
-     - 970 / 751 mV
-     - 969 / 751 mV
+     - 0.87 / 1.60 ns
+     - 0.87 / 1.59 ns
+     - 971 / 751 mV
+     - 971 / 751 mV
    * - snfp
-     - 1.66 / 2.47 ns
-     - 1.58 / 2.42 ns
-     - 574 / 446 mV
-     - 576 / 446 mV
+     - 1.54 / 2.39 ns
+     - 1.54 / 2.40 ns
+     - 578 / 446 mV
+     - 578 / 446 mV
    * - fnsp
-     - 1.10 / 1.81 ns
-     - 1.06 / 1.83 ns
+     - 1.05 / 1.73 ns
+     - 1.05 / 1.73 ns
      - 906 / 708 mV
      - 906 / 708 mV
 
-The two classes differ by at most 0.08 ns in access and 2.3 mV in margin at any corner,
-and every read returned its word.
+The two classes differ by at most 0.05 ns in access and 1 mV in margin at any corner, and
+every read returned its word.
 
 3. Wordline coupling found after extraction
 ===========================================
@@ -377,9 +377,10 @@ and every read returned its word.
 The first macro run on the extracted column showed a fault that no review had named: a
 read wordline rising lifted its own row's write wordline to 94 mV at tt and 104 mV at ff,
 through 0.70 fF a column of side-by-side met2. The wordline driver's pull-down was widened
-from 2 um to 4 um, and the highest unselected wordline is now 56.5 mV at worst (snfp, full
-range, clean-clone CI run of commit 7400b49). The project rows glitch_full and glitch_lv
-cover it at every corner.
+from 2 um to 4 um. With the time step of section 4, the highest unselected wordline is
+70.1 mV at worst (fnsp, full range, write wordline 1 in cycle 68, clean-clone CI run of
+section 11 of the datasheet). The project rows glitch_full and glitch_lv cover it at every
+corner.
 
 4. Time step found while closing V2 and V8
 ==========================================

@@ -26,7 +26,7 @@ The block diagram below shows the blocks and the nets between them.
    +--------v----v---v----v-------v------v----v-------------------------+   |
    | finro_ctrl (rtl/finro_ctrl.sv, kit cells, OpenROAD flow)           |   |
    |  clock root -> address/enable latches (open after WEN, REN fall)   |   |
-   |             -> WD flops -> WD_Q      WEN = CLK & WE_L              |   |
+   |             -> WD latches -> WD_Q    WEN = CLK & WE_L              |   |
    |             -> REN = CLK & RE_L      PRE_B = CLK | REN | RDG (+dly)|   |
    |             -> RD latches (gate RDG = CLK & RE_L, D = not SO) -> RD[15:0]
    +--+-------------+-----------------+---------------+-------------^---+   |
@@ -46,28 +46,32 @@ The block diagram below shows the blocks and the nets between them.
 
 ## 2. Pins
 
-The macro has the following pins.
+The macro has the following pins. Input capacitance is the charge that each input draws
+over a 0 to 1.8 V ramp divided by the swing, at tt with CLK low, the latches transparent and
+the pin's wire estimate included (`make pins`, whole macro with the extracted column and
+the logic's routed wiring); the larger of the rising and falling figures is given.
 
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | in | clock; one clock buffer (kit clkbuf_8) at the logic's root |
-| RST_N | in | asynchronous reset, active low: clears every latch and flop of the logic, RD = 0; release it with CLK low |
-| WE, WA[3:0], WD[15:0] | in | write enable, address and data, captured at CLK rise |
-| RE, RA[3:0] | in | read enable and address, captured at CLK rise |
-| RD[15:0] | out | read data, valid from the access time until the next read's access |
-| LV | in | 1 selects the low-voltage range; static, changed only with CLK stopped low |
-| VDD, VSS | supply | one supply in either range |
+| Pin | Direction | Capacitance | Function |
+|---|---|---|---|
+| CLK | in | 7.8 fF | clock; one clock buffer (kit clkbuf_2) at the logic's root |
+| RST_N | in | 133 fF | asynchronous reset, active low: clears every latch of the logic, RD = 0 |
+| WE, WA[3:0] | in | 7.8 to 9.4 fF | write enable and address, latched while CLK is high |
+| WD[15:0] | in | 7.6 to 11.6 fF | write data, latched while CLK is high |
+| RE, RA[3:0] | in | 7.5 to 9.0 fF | read enable and address, latched while CLK is high |
+| RD[15:0] | out | | read data (section 3) |
+| LV | in | 43 fF | 1 selects the low-voltage range; static (section 9) |
+| VDD, VSS | supply | | one supply in either range |
 
 ## 3. Operation and timing
 
-A write and a read can use the same cycle on different rows. Inputs are captured as CLK
-rises: the address and enable latches are transparent while CLK is low and close at the
-rising edge, and WD is captured by flops. With CLK high, WEN and REN raise the selected
-write and read wordlines. A cell storing 0 discharges its read bitline against the keeper,
-the sense output SO rises, and the RD latches, transparent while CLK and the latched RE are
-high, pass RD = not SO. At CLK fall the RD latches close first, and PRE_B falls one delay
-cell later to precharge the read bitlines for the next cycle. RD holds its word through
-cycles with RE = 0.
+A write and a read can use the same cycle on different rows. The address, enable and
+write-data latches are transparent while CLK is low and close as CLK rises, after WEN and
+REN have fallen, so an input may change from the hold time on. With CLK high, WEN and REN
+raise the selected write and read wordlines. A cell storing 0 discharges its read
+bitline against the keeper, the sense output SO rises, and the RD latches, transparent
+while CLK and the latched RE are high, pass RD = not SO. At CLK fall the RD latches close
+first, and PRE_B falls one delay cell later to precharge the read bitlines for the next
+cycle.
 
 The input timing below is the one that bench macro applies at every corner. Setup includes
 the decoders' settling before their enables rise.
@@ -79,50 +83,84 @@ the decoders' settling before their enables rise.
 | Input setup to CLK rise (WE, WA, WD, RE, RA) | 1.5 ns | 3.5 ns |
 | Input hold after CLK rise | 1.0 ns | 2.5 ns |
 
-Read access is the time from CLK rising through VDD/2 at the pin to RD's last crossing of
-VDD/2 toward its final value, with each RD pin loaded by a kit inverter and 10 fF. RD
-shows the precharged value (one) briefly after each rising edge when RE is high, so the
-output hold time is the least CLK-to-RD delay: 0.56 ns at ff in the full range (bench
-ctrl, the flow's netlist on transistors). The access figures below are the worst of up to
-890 RD transitions in each range of bench macro, on the extracted column with the flow's
-netlist of the logic, from the clean-clone CI run of commit 7400b49 (section 11).
+RD is valid from the read access time after a rising edge with RE high until the output
+hold time after the next such edge, and it holds its word through cycles with RE = 0. In
+between, right after a rising edge that reads, each RD pin shows the precharged value (one)
+until its sense output settles. Read access is the time from CLK rising through VDD/2 at
+the pin to RD's last crossing of VDD/2 toward its final value, and output hold is the least
+time from CLK rising to any RD pin moving, each RD pin loaded by a kit inverter and 10 fF.
+Access is the worst of up to 890 RD transitions a range in bench macro (extracted column,
+the logic's final netlist, its routed wiring and the wire estimates between blocks), and
+output hold the least of 32 transitions a range in bench ctrl (the logic's netlist on
+transistors with the same loads), both from the clean-clone CI run of section 11.
 
-| Corner | Full range | Low-voltage range |
-|---|---|---|
-| tt, 1.80 / 1.40 V, 27 C | 1.30 ns | 2.28 ns |
-| ss, 1.62 / 1.33 V, -40 C | 2.07 ns | 4.47 ns |
-| ff, 1.98 / 1.47 V, -40 C | 0.91 ns | 1.71 ns |
-| snfp, 1.62 / 1.33 V, 125 C | 1.66 ns | 2.51 ns |
-| fnsp, 1.98 / 1.47 V, 125 C | 1.10 ns | 1.84 ns |
-| Limit | 4 ns | 10 ns |
+| Corner | Access, full | Access, low-voltage | Output hold, full | Output hold, low-voltage |
+|---|---|---|---|---|
+| tt, 1.80 / 1.40 V, 27 C | 1.21 ns | 2.19 ns | 0.91 ns | 1.74 ns |
+| ss, 1.62 / 1.33 V, -40 C | 1.97 ns | 4.87 ns | 1.70 ns | 4.49 ns |
+| ff, 1.98 / 1.47 V, -40 C | 0.87 ns | 1.60 ns | 0.66 ns | 1.24 ns |
+| snfp, 1.62 / 1.33 V, 125 C | 1.55 ns | 2.42 ns | 1.06 ns | 1.66 ns |
+| fnsp, 1.98 / 1.47 V, 125 C | 1.06 ns | 1.74 ns | 0.82 ns | 1.45 ns |
+| Limit | 4 ns | 10 ns | | |
 
-Every corner reads all 1,040 bits of each range correctly (67 cycles: three full passes of
-writes, each row read after all 16 writes of its pass, and cycles with WE = 0 while the
-write address moves). The plot below shows a write and a read of row 0 at tt in the full
-range, from bench macro's waveforms in the same run.
+Every corner reads all 1,072 bits of each range correctly. A range is 69 cycles: three
+full passes of writes, each row read after all 16 writes of its pass, cycles with WE = 0
+while the write address moves, and two cycles that read a one under 15 leaking zeros and
+a zero under 15 ones in four columns while the complement is written into another row of
+the same column. The plot below shows a write and a read of row 0 at tt in the full range,
+from bench macro's waveforms.
 
 ![Write and read waveforms, tt, full range](macro_waves.png)
 
 ## 4. Electrical characteristics
 
-The figures below are from the clean-clone CI run of commit 7400b49 (section 11). Each
-says which netlist made it: the schematic cell, or the whole macro with the extracted
-column.
+The figures below are from the clean-clone CI run of section 11 unless a make target is
+named. Each says which netlist made it.
 
 Supply current is the average into the macro's VDD over ten steady cycles of one read and
-one write a cycle on a checkerboard, at 100 MHz in the full range (bench macro, extracted
-column). The specification limits it at tt, 1.8 V, 27 C.
+one write a cycle on a checkerboard (bench macro, extracted column, with the logic's routed
+wiring and the wire estimates between blocks). The specification limits the full range at
+tt, 1.8 V, 27 C, to 0.5 mA; the project's own row asks for 0.40 mA there and is open
+(section 11).
 
-| Corner | Supply current |
-|---|---|
-| tt, 1.80 V, 27 C | 0.446 mA (limit 0.5 mA) |
-| ss, 1.62 V, -40 C | 0.380 mA |
-| ff, 1.98 V, -40 C | 0.473 mA |
-| snfp, 1.62 V, 125 C | 0.426 mA |
-| fnsp, 1.98 V, 125 C | 0.517 mA |
+| Corner | Full range, 100 MHz | Low-voltage range, 40 MHz |
+|---|---|---|
+| tt, 1.80 / 1.40 V, 27 C | 0.415 mA | 0.126 mA |
+| ss, 1.62 / 1.33 V, -40 C | 0.364 mA | 0.117 mA |
+| ff, 1.98 / 1.47 V, -40 C | 0.452 mA | 0.129 mA |
+| snfp, 1.62 / 1.33 V, 125 C | 0.404 mA | 0.133 mA |
+| fnsp, 1.98 / 1.47 V, 125 C | 0.480 mA | 0.135 mA |
 
-The limit applies at tt. The current is highest at fnsp, at the top of the full range and
-125 C; ff, at the same supply and -40 C, draws 0.473 mA.
+`make idd-split` runs the same steady cycles at tt on a copy of the macro netlist with one
+supply for each block (the product keeps its one VDD pin). The table gives each block's
+share, with the read column extracted and on its schematic.
+
+| Block, mA at tt | Extracted, full | Extracted, low-voltage | Schematic, full | Schematic, low-voltage |
+|---|---|---|---|---|
+| 16 columns: cells, precharge, keeper, sense | 0.070 | 0.021 | 0.050 | 0.015 |
+| 16 write drivers | 0.069 | 0.021 | 0.058 | 0.017 |
+| Write decoder | 0.022 | 0.007 | 0.014 | 0.004 |
+| Read decoder | 0.017 | 0.005 | 0.012 | 0.004 |
+| Logic (kit cells) | 0.238 | 0.073 | 0.167 | 0.050 |
+| Total | 0.416 | 0.126 | 0.301 | 0.090 |
+
+The logic's share is its storage and its outputs: the 16 RD pins change in every steady
+cycle, each into a kit inverter, 10 fF and its wire, and its 42 latches clock their own
+gate inverters every cycle. The extracted view takes every kit cell from the kit's layout,
+whose own wiring adds 0.07 mA to the logic.
+
+Standby current is the macro's VDD with CLK stopped low, every input low and the
+checkerboard stored, averaged over the last 500 ns of 4 us in each range (`make standby`,
+whole macro with the extracted column). The last two 500 ns windows agree within 3.2%,
+except ss in the full range, where 3.5 nA still moved by 6%.
+
+| Corner | Full range | Low-voltage range |
+|---|---|---|
+| tt, 1.80 / 1.40 V, 27 C | 42 nA | 16 nA |
+| ss, 1.62 / 1.33 V, -40 C | 3.5 nA | 2.5 nA |
+| ff, 1.98 / 1.47 V, -40 C | 16 nA | 4.3 nA |
+| snfp, 1.62 / 1.33 V, 125 C | 9.2 uA | 6.3 uA |
+| fnsp, 1.98 / 1.47 V, 125 C | 2.2 uA | 0.98 uA |
 
 The cell's static figures follow, on the schematic cell. Hold noise margin and retention
 are the worst of 30 fixed-seed mismatch samples at each corner; retention is the supply at
@@ -137,8 +175,9 @@ which the smaller butterfly lobe closes.
 | fnsp | 422 mV | 222 mV | 135 mV |
 | Limit | at least 150 mV | at most 0.5 V (stretch) | |
 
-The nominal retention voltages are the model bench's own searches (bench model), which the
-model uses as its retention threshold at each corner.
+The nominal retention voltages are bench model_stages' own searches. The model's retention
+threshold at each corner is that figure plus a 100 mV guard band, which covers the worst
+sample of bench retention at every corner (at most 87 mV above its nominal, fnsp).
 
 The write, hold and leakage figures are held at the corners that the specification names
 for them.
@@ -146,15 +185,17 @@ for them.
 | Figure | Condition | Nominal | Worst of 30 samples | Limit | Netlist |
 |---|---|---|---|---|---|
 | Write margin (write bitline at which the cell flips) | snfp, 1.33 V, -40 C | 428 mV | 381 mV | at least 250 mV | schematic cell in its column and row |
-| Write margin | snfp, 1.33 V, 125 C | 442 mV | | at least 250 mV | same |
-| Read-bitline hold above the trip point, both keeper legs, 10 ns | ff, 1.98 V, 125 C | 794 mV | 726 mV | at least 200 mV | extracted column |
-| Read-bitline hold, one keeper leg (LV = 1), 25 ns | ff, 1.47 V, 125 C | 590 mV | 530 mV | at least 200 mV | extracted column |
-| Standby leakage per bit | ff, 1.47 V, 125 C | 0.48 nA | | at most 2 nA (stretch) | schematic cell with its read stack |
+| Write margin | snfp, 1.33 V, 125 C | 442 mV | 394 mV | at least 250 mV | same |
+| Read-bitline hold above the trip point, both keeper legs, 10 ns | ff, 1.98 V, 125 C | 792 mV | 748 mV | at least 200 mV | extracted column |
+| Read-bitline hold, one keeper leg (LV = 1), 25 ns | ff, 1.47 V, 125 C | 587 mV | 528 mV | at least 200 mV | extracted column |
+| Standby leakage per bit, write drivers holding the opposite word | ff, 1.47 V, 125 C | 0.70 nA | | at most 2 nA (stretch) | schematic cell with its read stack |
 
-The sense trip point, the read-bitline level at which SO crosses half the supply, is
-measured by a spare sense inverter in each macro run: 0.95 / 0.73 V at tt, 0.79 / 0.69 V at
-ss, 1.01 / 0.72 V at ff, 1.04 / 0.88 V at snfp and 1.07 / 0.76 V at fnsp (full / low-voltage
-range).
+The read-bitline hold takes the trip point of its own column from a slow RBL ramp, which
+reads it about 2.5 mV high and so lowers the hold figure by as much (Design failures, 8).
+The sense trip point in the macro, the read-bitline level at which SO crosses half the
+supply, is measured by a spare sense inverter in each macro run: 0.95 / 0.73 V at tt,
+0.80 / 0.69 V at ss, 1.01 / 0.72 V at ff, 1.04 / 0.88 V at snfp and 1.07 / 0.76 V at fnsp
+(full / low-voltage range).
 
 ## 5. Noise margin against supply
 
@@ -193,10 +234,12 @@ The read column is drawn by layout/finro_column.py under the kit's ordinary logi
 16 mirrored 8T cells sharing VSS and bitline contacts and one N-well, tap rows at both ends
 and between cells 7 and 8, and the precharge, keeper and sense at the read bitline's end.
 Its met1 tracks run WBL, VSS, RBL, VDD, WBLB across the cell, so a supply track shields RBL
-from both write bitlines (0.009 fF from RBL to WBL and none to WBLB in the extraction).
-The wordlines, PRE_B and LV run on met2 across the full width, so 16 columns abut side by
-side. Its own sign-off (`signoff run signoff/finro_column.toml`) finds it DRC clean, with
-an LVS match of 134 devices and 40 ports and 94.5 fF of extracted wiring.
+from both write bitlines (0.0094 fF from RBL to WBL and none to WBLB in the extraction,
+printed by `make area`). The wordlines, PRE_B and LV run on met2 across the full width, so
+16 columns abut side by side. Its own sign-off (`signoff run signoff/finro_column.toml`)
+finds it DRC clean, with an LVS match of 134 devices and 40 ports and 94.5 fF of extracted
+wiring. In the drawn cell the Q-side pull-down and access pair sits 1.52 um from the N-well
+edge and the QB-side pair 0.34 um; no run here includes a well-proximity effect.
 
 ![Drawn read column](column_layout.png)
 
@@ -208,14 +251,14 @@ The areas below come from `make area`.
 | Read column | 197.6 um2 | drawn (signoff's finro_column.area_um2) |
 | 16 columns | 3,161 um2 | drawn columns side by side |
 | Two row decoders | 413 um2 | transistor area, lower bound |
-| 16 write drivers | 159 um2 | transistor area, lower bound |
-| Logic | 965 um2 | cell area of the synthesised logic (sky130_fd_sc_hd) |
-| Macro estimate | 4,697 um2 | sum of the rows above |
+| 16 write drivers | 136 um2 | transistor area, lower bound |
+| Logic | 836 um2 | cell area of the synthesised logic (sky130_fd_sc_hd) |
+| Macro estimate | 4,546 um2 | sum of the rows above |
 
-The estimate gives 54,500 bits per mm2 for the macro, and the 16 drawn columns alone
+The estimate gives 56,300 bits per mm2 for the macro, and the 16 drawn columns alone
 81,000. Transistor area is gate plus source and drain diffusion, with no spacing or wiring,
-so the decoders' and drivers' share is a lower bound. The flow places the logic's 67 cells
-in a 60.7 um square at 30% utilisation, an area that a macro floorplan would not keep.
+so the decoders' and drivers' share is a lower bound. The flow places the logic's cells in
+a 43.0 um square die at 55% utilisation.
 
 ## 7. Model
 
@@ -296,15 +339,43 @@ in Icarus (tests/rtl/tb_reset.sv) checks every output bit of the logic for an un
 after reset and through cycles with CLK running, on the RTL and on the flow's final netlist
 with the kit's Verilog models: 0 unknown of 1,260 bits.
 
-## 9. Restrictions
+## 9. Integration
 
+The IP ships the following views, each built from source by `make`.
+
+| View | Where | State |
+|---|---|---|
+| SPICE of every block, hand-written | cells/, macro/finro_macro.sp | the LVS reference of the drawn parts; no ideal element |
+| The logic: RTL, its flow and its routed netlist as SPICE | rtl/, flow/, build/finro_ctrl.sp | the flow's final netlist, kit cells by name |
+| The read column's GDS and its extraction | layout/finro_column.py, built into build/gds/; extracted by signoff | drawn, DRC clean, LVS matched |
+| Real-number model | model/finro_model.sv | compared with the transistors at every corner (section 7) |
+| Wire loads for the benches | benches/loads/ (generated by scripts/bench_loads.py) | SPEF totals and floorplan estimates, bench-side only |
+| This datasheet | doc/ | |
+
+The decoders, the write drivers and the whole macro are not drawn yet, so there is no GDS or
+LEF of the macro; they come next. No Liberty view ships: the access and hold figures are
+transistor-level measurements of a self-timed read path, and the rows of this datasheet
+judge the SPICE netlists and the model directly.
+
+The macro is used within these restrictions.
+
+- Supply and LV: the full range is 1.62 to 1.98 V with LV = 0, the low-voltage range 1.33
+  to 1.47 V with LV = 1. Between 1.47 and 1.62 V, and with LV set for the other range, the
+  macro is not characterised.
+- Range changes: CLK stops low first. Bench macro then ramps VDD from the full range to the
+  low-voltage range in 5 ns, raises LV 10 ns after the ramp starts and gives the next
+  rising edge 28 ns after LV. The reverse order, LV falling before VDD rises, is not
+  simulated.
+- Data is held down to 0.5 V at every corner: the worst of 30 mismatch samples closes its
+  butterfly at 0.42 V (ss). Below that the stored words are lost; the model marks every
+  word unknown until it is written again.
+- RST_N is released with CLK low. The benches release it 6 ns before the first rising edge
+  (bench macro) and 0.3 of a period before it (bench ctrl: 3 ns in the full range, 7.5 ns
+  in the low-voltage range). RST_N clears the logic, not the array.
 - Reading and writing the same row in one cycle is undefined: each bit may return the old
   word, the new word or an unknown value. The model returns unknown.
-- LV = 0 in the low-voltage range, or LV = 1 in the full range, is outside this datasheet.
-  LV changes only with CLK stopped low.
-- Below the retention voltage the stored words are lost; the model marks every word
-  unknown until it is written again.
-- RST_N is released with CLK low. It clears the logic, not the array.
+- Inputs meet the setup and hold times of section 3; between them they may move freely, as
+  the logic bench drives them.
 
 ## 10. Stability and start-up
 
