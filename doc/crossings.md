@@ -4,6 +4,26 @@ The corners of the specification pair slow transistors with cold and fast ones w
 
 The runs were made by `python3 scripts/crossings.py --config signoff/finro.toml --out build/crossings --doc doc/crossings.md`, one `signoff sim` for each bench and case as listed below, on the configuration `signoff/finro.toml`.
 
+The benches run at each crossing, one block's shortest bench or benches at a time, are listed in the following table.
+
+| Block | Benches |
+|---|---|
+| bit cell | snm, write, leak |
+| row decoder | dec |
+| write driver | wdrv |
+| read column with precharge, keeper and sense | hold, colread |
+| logic | ctrl |
+
+The other benches of the configuration are not run at the crossings, for the reasons in the following table.
+
+| Bench | Reason |
+|---|---|
+| macro | the whole circuit rather than a block, 30 to 45 minutes a corner |
+| model_stages, model | the model's stage decks time the column and the logic's read path, which colread and ctrl cover |
+| retention | the bit cell's supply sweep, whose cell is covered by snm, write and leak |
+| logic, flow | no transistor corner bears on them |
+| pins | input capacitance at tt only, for the datasheet |
+
 ## 1. Cases
 
 The crossings and their settings are listed in the following table.
@@ -33,16 +53,16 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 |---|---|
 | dec.wrong_rows_full | 0 |
 | dec.wrong_rows_checked_full | 1040 |
-| dec.glitch_mv_full | 0.3606 |
+| dec.glitch_mv_full | 0.2934 |
 | dec.addresses_full | 65 |
-| dec.en_to_wl_ns_full | 0.3125 |
-| dec.wl_fall_ns_full | 0.298 |
+| dec.en_to_wl_ns_full | 0.3701 |
+| dec.wl_fall_ns_full | 0.3198 |
 | dec.wrong_rows_lv | 0 |
 | dec.wrong_rows_checked_lv | 1040 |
-| dec.glitch_mv_lv | 0.1618 |
+| dec.glitch_mv_lv | 0.1407 |
 | dec.addresses_lv | 65 |
-| dec.en_to_wl_ns_lv | 0.7259 |
-| dec.wl_fall_ns_lv | 0.5694 |
+| dec.en_to_wl_ns_lv | 0.8481 |
+| dec.wl_fall_ns_lv | 0.6053 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
@@ -50,8 +70,8 @@ The rows of the configuration that use these figures were judged by signoff as f
 |---|---|---|---|---|---|---|---|
 | Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_full compared, schematic, every corner | at most 0 | 0 | rows | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
 | Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_lv compared, schematic, every corner | at most 0 | 0 | rows | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_full addresses, schematic, every corner | at most 100 | 0.36059 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.36059 | 0.36059 | met on the schematic |
-| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_lv addresses, schematic, every corner | at most 100 | 0.16185 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.16185 | 0.16185 | met on the schematic |
+| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_full addresses, schematic, every corner | at most 100 | 0.29336 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.29336 | 0.29336 | met on the schematic |
+| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_lv addresses, schematic, every corner | at most 100 | 0.14068 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.14068 | 0.14068 | met on the schematic |
 
 ### 2.2 Bench wdrv
 
@@ -65,25 +85,25 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| wdrv.d_to_wbl_ns_full | 0.1737 |
-| wdrv.d_to_wblb_ns_full | 0.1592 |
-| wdrv.skew_ps_full | 14.5 |
-| wdrv.write_ns_full | 0.09797 |
-| wdrv.wbl_low_mv_full | 87.69 |
+| wdrv.d_to_wbl_ns_full | 0.1992 |
+| wdrv.d_to_wblb_ns_full | 0.1749 |
+| wdrv.skew_ps_full | 24.3 |
+| wdrv.write_ns_full | 0.09795 |
+| wdrv.wbl_low_mv_full | 87.52 |
 | wdrv.write_checks_ok_full | 3 |
-| wdrv.d_to_wbl_ns_lv | 0.3613 |
-| wdrv.d_to_wblb_ns_lv | 0.3956 |
-| wdrv.skew_ps_lv | 34.27 |
+| wdrv.d_to_wbl_ns_lv | 0.4052 |
+| wdrv.d_to_wblb_ns_lv | 0.4034 |
+| wdrv.skew_ps_lv | 20.79 |
 | wdrv.write_ns_lv | 0.2417 |
-| wdrv.wbl_low_mv_lv | 56.58 |
+| wdrv.wbl_low_mv_lv | 56.45 |
 | wdrv.write_checks_ok_lv | 3 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 87.693 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 87.693 | 87.693 | met on the schematic |
-| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 56.577 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 56.577 | 56.577 | met on the schematic |
+| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 87.52 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 87.52 | 87.52 | met on the schematic |
+| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 56.446 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 56.446 | 56.446 | met on the schematic |
 
 ### 2.3 Bench write
 
@@ -131,25 +151,25 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| hold.trip_full_v | 0.8003 |
-| hold.trip_lv_v | 0.6751 |
+| hold.trip_full_v | 0.85 |
+| hold.trip_lv_v | 0.8235 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 818.7 |
-| hold.full_wblb_falls_mv | 819.3 |
-| hold.full_wbl_falls_mv | 819 |
-| hold.full_mv | 818.7 |
-| hold.lv_quiet_mv | 656.9 |
-| hold.lv_wblb_falls_mv | 655.1 |
-| hold.lv_wbl_falls_mv | 654.4 |
-| hold.lv_mv | 654.4 |
+| hold.full_quiet_mv | 768.7 |
+| hold.full_wblb_falls_mv | 769.6 |
+| hold.full_wbl_falls_mv | 769.3 |
+| hold.full_mv | 768.7 |
+| hold.lv_quiet_mv | 508.4 |
+| hold.lv_wblb_falls_mv | 506.6 |
+| hold.lv_wbl_falls_mv | 505.9 |
+| hold.lv_mv | 505.9 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 818.74 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 818.74 | 818.74 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 654.36 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 654.36 | 654.36 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 768.72 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 768.72 | 768.72 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 505.93 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 505.93 | 505.93 | met on the schematic |
 
 ### 2.5 Bench snm
 
@@ -191,15 +211,15 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.3401 |
-| colread.column_lv_ns | 0.6383 |
+| colread.column_full_ns | 0.3644 |
+| colread.column_lv_ns | 0.6978 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.34011 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.34011 | 0.34011 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.63827 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.63827 | 0.63827 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.36437 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.36437 | 0.36437 | met on the schematic |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.69776 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.69776 | 0.69776 | met on the schematic |
 
 ### 2.7 Bench leak
 
@@ -231,7 +251,45 @@ The rows of the configuration that use these figures were judged by signoff as f
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Per-bit standby leakage at 1.47 V, fast corner, 125 C | at most 2 | 0.0090618 | nA | ss temp=-40.0 vdd=1.62 | 0.0067106 | 0.0090618 | met on the schematic (stretch) |
+| Per-bit standby leakage at 1.47 V, fast corner, 125 C | at most 2 | 0.0090618 | nA | ss temp=-40.0 vdd=1.62 | 0.0067107 | 0.0090618 | met on the schematic (stretch) |
+
+### 2.8 Bench ctrl
+
+Command:
+
+```
+signoff sim signoff/finro.toml ctrl --corner ss --at temp=-40 --samples 0 --out build/crossings/slow_cold/ctrl -j 2 --at vdd=1.62 --at vdd_lv=1.33
+```
+
+The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
+
+| Figure | Value |
+|---|---|
+| ctrl.rd_hold_ns | 1.697 |
+| ctrl.rd_hold_checked | 32 |
+| ctrl.clk_rise_to_ren_rise_ps | 567.1 |
+| ctrl.rdg_fall_to_pre_b_fall_ps | 1713 |
+| ctrl.so_to_rd_ns | 0.5823 |
+| ctrl.ctrl_failures | 0 |
+| ctrl.ctrl_checks | 40 |
+| ctrl.rd_hold_ns_lv | 4.486 |
+| ctrl.rd_hold_checked_lv | 32 |
+| ctrl.clk_rise_to_ren_rise_ps_lv | 1368 |
+| ctrl.rdg_fall_to_pre_b_fall_ps_lv | 4522 |
+| ctrl.so_to_rd_ns_lv | 1.437 |
+| ctrl.ctrl_failures_lv | 0 |
+| ctrl.ctrl_checks_lv | 40 |
+
+The rows of the configuration that use these figures were judged by signoff as follows.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Logic on transistors, full range, 100 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks, every corner | at most 0 | 0 | checks | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
+| Logic on transistors, low-voltage range, 40 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks_lv, every corner | at most 0 | 0 | checks | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
+| Logic on transistors, full range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 567.11 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 567.11 | 567.11 | met |
+| Logic on transistors, low-voltage range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 1368 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 1368 | 1368 | met |
+| Logic on transistors, full range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 1712.5 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 1712.5 | 1712.5 | met |
+| Logic on transistors, low-voltage range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 4521.7 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 4521.7 | 4521.7 | met |
 
 ## 3. Fast and hot, bottom of each range
 
@@ -249,16 +307,16 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 |---|---|
 | dec.wrong_rows_full | 0 |
 | dec.wrong_rows_checked_full | 1040 |
-| dec.glitch_mv_full | 0.5846 |
+| dec.glitch_mv_full | 0.5642 |
 | dec.addresses_full | 65 |
-| dec.en_to_wl_ns_full | 0.2018 |
-| dec.wl_fall_ns_full | 0.189 |
+| dec.en_to_wl_ns_full | 0.254 |
+| dec.wl_fall_ns_full | 0.2083 |
 | dec.wrong_rows_lv | 0 |
 | dec.wrong_rows_checked_lv | 1040 |
-| dec.glitch_mv_lv | 0.354 |
+| dec.glitch_mv_lv | 0.3182 |
 | dec.addresses_lv | 65 |
-| dec.en_to_wl_ns_lv | 0.308 |
-| dec.wl_fall_ns_lv | 0.2644 |
+| dec.en_to_wl_ns_lv | 0.3669 |
+| dec.wl_fall_ns_lv | 0.2961 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
@@ -266,8 +324,8 @@ The rows of the configuration that use these figures were judged by signoff as f
 |---|---|---|---|---|---|---|---|
 | Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_full compared, schematic, every corner | at most 0 | 0 | rows | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
 | Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_lv compared, schematic, every corner | at most 0 | 0 | rows | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_full addresses, schematic, every corner | at most 100 | 0.58463 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.58463 | 0.58463 | met on the schematic |
-| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_lv addresses, schematic, every corner | at most 100 | 0.35404 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.35404 | 0.35404 | met on the schematic |
+| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_full addresses, schematic, every corner | at most 100 | 0.56419 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.56419 | 0.56419 | met on the schematic |
+| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_lv addresses, schematic, every corner | at most 100 | 0.31822 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.31822 | 0.31822 | met on the schematic |
 
 ### 3.2 Bench wdrv
 
@@ -281,25 +339,25 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| wdrv.d_to_wbl_ns_full | 0.1202 |
-| wdrv.d_to_wblb_ns_full | 0.1053 |
-| wdrv.skew_ps_full | 14.87 |
+| wdrv.d_to_wbl_ns_full | 0.1275 |
+| wdrv.d_to_wblb_ns_full | 0.1144 |
+| wdrv.skew_ps_full | 20.29 |
 | wdrv.write_ns_full | 0.05968 |
-| wdrv.wbl_low_mv_full | 120.6 |
+| wdrv.wbl_low_mv_full | 120.5 |
 | wdrv.write_checks_ok_full | 3 |
-| wdrv.d_to_wbl_ns_lv | 0.1758 |
-| wdrv.d_to_wblb_ns_lv | 0.162 |
-| wdrv.skew_ps_lv | 16.39 |
-| wdrv.write_ns_lv | 0.09842 |
-| wdrv.wbl_low_mv_lv | 90.74 |
+| wdrv.d_to_wbl_ns_lv | 0.1792 |
+| wdrv.d_to_wblb_ns_lv | 0.1732 |
+| wdrv.skew_ps_lv | 28.84 |
+| wdrv.write_ns_lv | 0.09841 |
+| wdrv.wbl_low_mv_lv | 90.58 |
 | wdrv.write_checks_ok_lv | 3 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 120.6 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 120.6 | 120.6 | met on the schematic |
-| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 90.739 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 90.739 | 90.739 | met on the schematic |
+| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 120.47 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 120.47 | 120.47 | met on the schematic |
+| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 90.578 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 90.578 | 90.578 | met on the schematic |
 
 ### 3.3 Bench write
 
@@ -333,7 +391,7 @@ The rows of the configuration that use these figures were judged by signoff as f
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Write margin at 1.33 V: the write-bitline voltage at or below which the cell flips, slow-NMOS fast-PMOS corner, -40 and 125 C, schematic | at least 250 | 552.27 | mV | ff temp=125.0 vdd=1.33 | 552.27 | 762.45 | met on the schematic |
+| Write margin at 1.33 V: the write-bitline voltage at or below which the cell flips, slow-NMOS fast-PMOS corner, -40 and 125 C, schematic | at least 250 | 552.28 | mV | ff temp=125.0 vdd=1.33 | 552.28 | 762.46 | met on the schematic |
 
 ### 3.4 Bench hold
 
@@ -347,25 +405,25 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| hold.trip_full_v | 0.964 |
-| hold.trip_lv_v | 0.8043 |
+| hold.trip_full_v | 0.9666 |
+| hold.trip_lv_v | 0.8076 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 655.4 |
-| hold.full_wblb_falls_mv | 655.6 |
-| hold.full_wbl_falls_mv | 655.2 |
-| hold.full_mv | 655.2 |
-| hold.lv_quiet_mv | 526.4 |
-| hold.lv_wblb_falls_mv | 525.4 |
-| hold.lv_wbl_falls_mv | 524.9 |
-| hold.lv_mv | 524.9 |
+| hold.full_quiet_mv | 652.7 |
+| hold.full_wblb_falls_mv | 652.9 |
+| hold.full_wbl_falls_mv | 652.6 |
+| hold.full_mv | 652.6 |
+| hold.lv_quiet_mv | 523 |
+| hold.lv_wblb_falls_mv | 522 |
+| hold.lv_wbl_falls_mv | 521.5 |
+| hold.lv_mv | 521.5 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 655.21 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 655.21 | 655.21 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 524.87 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 524.87 | 524.87 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 652.59 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 652.59 | 652.59 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 521.49 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 521.49 | 521.49 | met on the schematic |
 
 ### 3.5 Bench snm
 
@@ -407,15 +465,15 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.2297 |
-| colread.column_lv_ns | 0.3345 |
+| colread.column_full_ns | 0.2422 |
+| colread.column_lv_ns | 0.3549 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.22968 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.22968 | 0.22968 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.33451 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.33451 | 0.33451 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.24224 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.24224 | 0.24224 | met on the schematic |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.35492 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.35492 | 0.35492 | met on the schematic |
 
 ### 3.7 Bench leak
 
@@ -429,25 +487,63 @@ The run ff_temp_125.0_vdd_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| leak.one_na | 0.374 |
-| leak.zero_na | 0.4512 |
+| leak.one_na | 0.5632 |
+| leak.zero_na | 0.6404 |
 | leak.states | 2 |
-| leak.per_bit_na | 0.4512 |
+| leak.per_bit_na | 0.6404 |
 
 The run ff_temp_125.0_vdd_1.62 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| leak.one_na | 0.4185 |
-| leak.zero_na | 0.5214 |
+| leak.one_na | 0.6606 |
+| leak.zero_na | 0.7635 |
 | leak.states | 2 |
-| leak.per_bit_na | 0.5214 |
+| leak.per_bit_na | 0.7635 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Per-bit standby leakage at 1.47 V, fast corner, 125 C | at most 2 | 0.52139 | nA | ff temp=125.0 vdd=1.62 | 0.45124 | 0.52139 | met on the schematic (stretch) |
+| Per-bit standby leakage at 1.47 V, fast corner, 125 C | at most 2 | 0.7635 | nA | ff temp=125.0 vdd=1.62 | 0.64043 | 0.7635 | met on the schematic (stretch) |
+
+### 3.8 Bench ctrl
+
+Command:
+
+```
+signoff sim signoff/finro.toml ctrl --corner ff --at temp=125 --samples 0 --out build/crossings/fast_hot/ctrl -j 2 --at vdd=1.62 --at vdd_lv=1.33
+```
+
+The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
+
+| Figure | Value |
+|---|---|
+| ctrl.rd_hold_ns | 0.9143 |
+| ctrl.rd_hold_checked | 32 |
+| ctrl.clk_rise_to_ren_rise_ps | 344.2 |
+| ctrl.rdg_fall_to_pre_b_fall_ps | 872.5 |
+| ctrl.so_to_rd_ns | 0.3526 |
+| ctrl.ctrl_failures | 0 |
+| ctrl.ctrl_checks | 40 |
+| ctrl.rd_hold_ns_lv | 1.321 |
+| ctrl.rd_hold_checked_lv | 32 |
+| ctrl.clk_rise_to_ren_rise_ps_lv | 482.6 |
+| ctrl.rdg_fall_to_pre_b_fall_ps_lv | 1313 |
+| ctrl.so_to_rd_ns_lv | 0.5232 |
+| ctrl.ctrl_failures_lv | 0 |
+| ctrl.ctrl_checks_lv | 40 |
+
+The rows of the configuration that use these figures were judged by signoff as follows.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Logic on transistors, full range, 100 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks, every corner | at most 0 | 0 | checks | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
+| Logic on transistors, low-voltage range, 40 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks_lv, every corner | at most 0 | 0 | checks | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
+| Logic on transistors, full range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 344.25 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 344.25 | 344.25 | met |
+| Logic on transistors, low-voltage range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 482.63 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 482.63 | 482.63 | met |
+| Logic on transistors, full range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 872.49 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 872.49 | 872.49 | met |
+| Logic on transistors, low-voltage range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 1312.5 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 1312.5 | 1312.5 | met |
 
 ## 4. Fast transistors, high wiring capacitance
 
@@ -463,25 +559,25 @@ The run ff_wiring_high_temp_125.0_vdd_1.98_vdd_lv_1.47 printed the following fig
 
 | Figure | Value |
 |---|---|
-| hold.trip_full_v | 1.185 |
-| hold.trip_lv_v | 0.8793 |
+| hold.trip_full_v | 1.187 |
+| hold.trip_lv_v | 0.8821 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 794.3 |
-| hold.full_wblb_falls_mv | 794.6 |
-| hold.full_wbl_falls_mv | 794 |
-| hold.full_mv | 794 |
-| hold.lv_quiet_mv | 590.8 |
-| hold.lv_wblb_falls_mv | 590.3 |
-| hold.lv_wbl_falls_mv | 589.8 |
-| hold.lv_mv | 589.8 |
+| hold.full_quiet_mv | 791.9 |
+| hold.full_wblb_falls_mv | 792.2 |
+| hold.full_wbl_falls_mv | 791.7 |
+| hold.full_mv | 791.7 |
+| hold.lv_quiet_mv | 587.9 |
+| hold.lv_wblb_falls_mv | 587.5 |
+| hold.lv_wbl_falls_mv | 587 |
+| hold.lv_mv | 587 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 794.03 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 794.03 | 794.03 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 589.78 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 589.78 | 589.78 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 791.67 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 791.67 | 791.67 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 586.95 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 586.95 | 586.95 | met on the schematic |
 
 ### 4.2 Bench colread
 
@@ -499,15 +595,15 @@ The run ff_wiring_high_temp_125.0_vdd_1.98_vdd_lv_1.47 printed the following fig
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.1719 |
-| colread.column_lv_ns | 0.272 |
+| colread.column_full_ns | 0.1802 |
+| colread.column_lv_ns | 0.2878 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.17186 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.17186 | 0.17186 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.27199 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.27199 | 0.27199 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.18018 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.18018 | 0.18018 | met on the schematic |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.28776 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.28776 | 0.28776 | met on the schematic |
 
 ## 5. Slow transistors, low wiring capacitance
 
@@ -523,25 +619,25 @@ The run ss_wiring_low_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figu
 
 | Figure | Value |
 |---|---|
-| hold.trip_full_v | 0.8003 |
-| hold.trip_lv_v | 0.6751 |
+| hold.trip_full_v | 0.85 |
+| hold.trip_lv_v | 0.8235 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 818.7 |
-| hold.full_wblb_falls_mv | 819.3 |
-| hold.full_wbl_falls_mv | 819 |
-| hold.full_mv | 818.7 |
-| hold.lv_quiet_mv | 656.9 |
-| hold.lv_wblb_falls_mv | 655.1 |
-| hold.lv_wbl_falls_mv | 654.4 |
-| hold.lv_mv | 654.4 |
+| hold.full_quiet_mv | 768.7 |
+| hold.full_wblb_falls_mv | 769.6 |
+| hold.full_wbl_falls_mv | 769.3 |
+| hold.full_mv | 768.7 |
+| hold.lv_quiet_mv | 508.4 |
+| hold.lv_wblb_falls_mv | 506.6 |
+| hold.lv_wbl_falls_mv | 505.9 |
+| hold.lv_mv | 505.9 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 818.74 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 818.74 | 818.74 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 654.36 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 654.36 | 654.36 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 768.72 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 768.72 | 768.72 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 505.93 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 505.93 | 505.93 | met on the schematic |
 
 ### 5.2 Bench colread
 
@@ -559,15 +655,15 @@ The run ss_wiring_low_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figu
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.3401 |
-| colread.column_lv_ns | 0.6383 |
+| colread.column_full_ns | 0.3644 |
+| colread.column_lv_ns | 0.6978 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.34011 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.34011 | 0.34011 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.63827 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.63827 | 0.63827 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.36437 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.36437 | 0.36437 | met on the schematic |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.69776 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.69776 | 0.69776 | met on the schematic |
 
 ## 6. Findings
 
