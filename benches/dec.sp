@@ -1,4 +1,4 @@
-Finro bench dec: write-port row decoder over every one-bit address step, both ranges
+Finro bench dec: write-port row decoder over every one-bit address step, one range a run
 * ----------------------------------------------------------------------------
 * dec.sp: row decoder selection, glitches and delays
 * ----------------------------------------------------------------------------
@@ -160,61 +160,39 @@ VUen uen 0 PULSE(0 1 2n {tr} {tr} {3n-tr} {cyc})
 * Each strobe has exactly 0.5 ns of unit area, so its integral counts cycles.
 VUstb ustb 0 PULSE(0 1 4.4n {tr} {tr} 0.4n {cyc})
 
-Xfull ua0 ua1 ua2 ua3 uen ustb dec_bench_range vs={vdd}
-Xlv   ua0 ua1 ua2 ua3 uen ustb dec_bench_range vs={vdd_lv}
+* One range a run (dec_lv = 0 or 1, set by each row): with both in one transient every
+* time point of either range evaluates both decoders.
+.param vs_full = {vdd}
+.param vs_lv = {vdd_lv}
+.param vs_run = {dec_lv ? vs_lv : vs_full}
+Xr ua0 ua1 ua2 ua3 uen ustb dec_bench_range vs={vs_run}
 
-.save v(uen) v(xfull.en) v(xfull.wl0) v(xfull.wl1) v(xfull.wl15) v(xfull.g15) v(xfull.w15) v(xfull.n15)
-+ v(xlv.en) v(xlv.wl0) v(xlv.wl1) v(xlv.wl15) v(xlv.g15) v(xlv.w15) v(xlv.n15)
+.save v(uen) v(xr.en) v(xr.wl0) v(xr.wl1) v(xr.wl15) v(xr.g15) v(xr.w15) v(xr.n15)
 .tran 20p {65*cyc} 0 0.5n
 
 * ----------------------------------------------------------------------------
-* Full range
+* Measurements
 * ----------------------------------------------------------------------------
 * selection
-.meas tran wsum_full integ v(xfull.w15) from=0 to={65*cyc}
-.meas tran nsum_full integ v(xfull.n15) from=0 to={65*cyc}
-.meas tran wrong_rows_full param='abs(ceil(wsum_full/0.5n - 0.01))'
-.meas tran wrong_rows_checked_full param='floor(nsum_full/0.5n + 0.5)'
+.meas tran wsum integ v(xr.w15) from=0 to={65*cyc}
+.meas tran nsum integ v(xr.n15) from=0 to={65*cyc}
+.meas tran wrong_rows param='abs(ceil(wsum/0.5n - 0.01))'
+.meas tran wrong_rows_checked param='floor(nsum/0.5n + 0.5)'
 
 * glitch
-.meas tran gmax_full max v(xfull.g15) from=0 to={65*cyc}
-.meas tran glitch_mv_full param='1000*gmax_full'
-.meas tran addresses_full param='floor(nsum_full/8n + 0.5)'
+.meas tran gmax max v(xr.g15) from=0 to={65*cyc}
+.meas tran glitch_mv param='1000*gmax'
+.meas tran addresses param='floor(nsum/8n + 0.5)'
 
 * delays: rows 0 and 15 (cells) in cycles 0 and 26, row 1 (access devices) in cycle 1
-.meas tran er0_full trig v(xfull.en) val={vdd/2} rise=1 targ v(xfull.wl0) val={vdd/2} rise=1
-.meas tran ef0_full trig v(xfull.en) val={vdd/2} fall=1 targ v(xfull.wl0) val={vdd/2} fall=1
-.meas tran er1_full trig v(xfull.en) val={vdd/2} rise=2 targ v(xfull.wl1) val={vdd/2} rise=1
-.meas tran ef1_full trig v(xfull.en) val={vdd/2} fall=2 targ v(xfull.wl1) val={vdd/2} fall=1
-.meas tran er15_full trig v(xfull.en) val={vdd/2} rise=27 targ v(xfull.wl15) val={vdd/2} rise=1
-.meas tran ef15_full trig v(xfull.en) val={vdd/2} fall=27 targ v(xfull.wl15) val={vdd/2} fall=1
-.meas tran en_to_wl_ns_full param='1e9*max(max(er0_full, er1_full), er15_full)'
-.meas tran wl_fall_ns_full param='1e9*max(max(ef0_full, ef1_full), ef15_full)'
-.meas tran delay_count_full param='(er0_full > 0) + (ef0_full > 0) + (er1_full > 0) + (ef1_full > 0) + (er15_full > 0) + (ef15_full > 0)'
-
-* ----------------------------------------------------------------------------
-* Low-voltage range
-* ----------------------------------------------------------------------------
-* selection
-.meas tran wsum_lv integ v(xlv.w15) from=0 to={65*cyc}
-.meas tran nsum_lv integ v(xlv.n15) from=0 to={65*cyc}
-.meas tran wrong_rows_lv param='abs(ceil(wsum_lv/0.5n - 0.01))'
-.meas tran wrong_rows_checked_lv param='floor(nsum_lv/0.5n + 0.5)'
-
-* glitch
-.meas tran gmax_lv max v(xlv.g15) from=0 to={65*cyc}
-.meas tran glitch_mv_lv param='1000*gmax_lv'
-.meas tran addresses_lv param='floor(nsum_lv/8n + 0.5)'
-
-* delays: rows 0 and 15 (cells) in cycles 0 and 26, row 1 (access devices) in cycle 1
-.meas tran er0_lv trig v(xlv.en) val={vdd_lv/2} rise=1 targ v(xlv.wl0) val={vdd_lv/2} rise=1
-.meas tran ef0_lv trig v(xlv.en) val={vdd_lv/2} fall=1 targ v(xlv.wl0) val={vdd_lv/2} fall=1
-.meas tran er1_lv trig v(xlv.en) val={vdd_lv/2} rise=2 targ v(xlv.wl1) val={vdd_lv/2} rise=1
-.meas tran ef1_lv trig v(xlv.en) val={vdd_lv/2} fall=2 targ v(xlv.wl1) val={vdd_lv/2} fall=1
-.meas tran er15_lv trig v(xlv.en) val={vdd_lv/2} rise=27 targ v(xlv.wl15) val={vdd_lv/2} rise=1
-.meas tran ef15_lv trig v(xlv.en) val={vdd_lv/2} fall=27 targ v(xlv.wl15) val={vdd_lv/2} fall=1
-.meas tran en_to_wl_ns_lv param='1e9*max(max(er0_lv, er1_lv), er15_lv)'
-.meas tran wl_fall_ns_lv param='1e9*max(max(ef0_lv, ef1_lv), ef15_lv)'
-.meas tran delay_count_lv param='(er0_lv > 0) + (ef0_lv > 0) + (er1_lv > 0) + (ef1_lv > 0) + (er15_lv > 0) + (ef15_lv > 0)'
+.meas tran er0 trig v(xr.en) val={vs_run/2} rise=1 targ v(xr.wl0) val={vs_run/2} rise=1
+.meas tran ef0 trig v(xr.en) val={vs_run/2} fall=1 targ v(xr.wl0) val={vs_run/2} fall=1
+.meas tran er1 trig v(xr.en) val={vs_run/2} rise=2 targ v(xr.wl1) val={vs_run/2} rise=1
+.meas tran ef1 trig v(xr.en) val={vs_run/2} fall=2 targ v(xr.wl1) val={vs_run/2} fall=1
+.meas tran er15 trig v(xr.en) val={vs_run/2} rise=27 targ v(xr.wl15) val={vs_run/2} rise=1
+.meas tran ef15 trig v(xr.en) val={vs_run/2} fall=27 targ v(xr.wl15) val={vs_run/2} fall=1
+.meas tran en_to_wl_ns param='1e9*max(max(er0, er1), er15)'
+.meas tran wl_fall_ns param='1e9*max(max(ef0, ef1), ef15)'
+.meas tran delay_count param='(er0 > 0) + (ef0 > 0) + (er1 > 0) + (ef1 > 0) + (er15 > 0) + (ef15 > 0)'
 
 .end

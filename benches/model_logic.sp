@@ -1,4 +1,4 @@
-Finro model stages: the logic's CLK to REN and SO to RD, both ranges
+Finro model stages: the logic's CLK to REN and SO to RD, one range a run
 * ----------------------------------------------------------------------------
 * model_logic.sp: logic stage delays of the read path
 * ----------------------------------------------------------------------------
@@ -137,62 +137,50 @@ Xlrd15 rd15 0 0 vdrv vdrv rdl15 sky130_fd_sc_hd__inv_1
 Crd15 rd15 0 10f
 .ends model_logic_range
 
-Xf model_logic_range vs={vdd} per=10n lv=0
-Xl model_logic_range vs={vdd_lv} per=25n lv={vdd_lv}
+* ----------------------------------------------------------------------------
+* The range of this run
+* ----------------------------------------------------------------------------
+* One range a run (logic_lv = 0 or 1, set by the bench): with both in one transient every
+* time point of either range evaluates both copies, which took 1.4 times as long.
+.param run_per = {logic_lv ? 25n : 10n}
+Xr model_logic_range vs={logic_lv ? vdd_lv : vdd} per={run_per} lv={logic_lv ? vdd_lv : 0}
 
-.save v(xf.clk) v(xf.ren) v(xf.vd) v(xl.clk) v(xl.ren) v(xl.vd)
-.save v(xf.so0) v(xf.so1) v(xf.so2) v(xf.so3) v(xf.so4) v(xf.so5) v(xf.so6) v(xf.so7) v(xf.so8) v(xf.so9) v(xf.so10) v(xf.so11) v(xf.so12) v(xf.so13) v(xf.so14) v(xf.so15)
-.save v(xf.rd0) v(xf.rd1) v(xf.rd2) v(xf.rd3) v(xf.rd4) v(xf.rd5) v(xf.rd6) v(xf.rd7) v(xf.rd8) v(xf.rd9) v(xf.rd10) v(xf.rd11) v(xf.rd12) v(xf.rd13) v(xf.rd14) v(xf.rd15)
-.save v(xl.so0) v(xl.so1) v(xl.so2) v(xl.so3) v(xl.so4) v(xl.so5) v(xl.so6) v(xl.so7) v(xl.so8) v(xl.so9) v(xl.so10) v(xl.so11) v(xl.so12) v(xl.so13) v(xl.so14) v(xl.so15)
-.save v(xl.rd0) v(xl.rd1) v(xl.rd2) v(xl.rd3) v(xl.rd4) v(xl.rd5) v(xl.rd6) v(xl.rd7) v(xl.rd8) v(xl.rd9) v(xl.rd10) v(xl.rd11) v(xl.rd12) v(xl.rd13) v(xl.rd14) v(xl.rd15)
+* late in c1 and in c2, and the end of c2's high phase
+.csparam c1_at = {logic_lv ? 37n : 14.5n}
+.csparam c2_at = {logic_lv ? 62n : 24.5n}
+.csparam t_stop = {2.6*run_per}
+
+.save v(xr.clk) v(xr.ren) v(xr.vd)
+.save v(xr.so0) v(xr.so1) v(xr.so2) v(xr.so3) v(xr.so4) v(xr.so5) v(xr.so6) v(xr.so7) v(xr.so8) v(xr.so9) v(xr.so10) v(xr.so11) v(xr.so12) v(xr.so13) v(xr.so14) v(xr.so15)
+.save v(xr.rd0) v(xr.rd1) v(xr.rd2) v(xr.rd3) v(xr.rd4) v(xr.rd5) v(xr.rd6) v(xr.rd7) v(xr.rd8) v(xr.rd9) v(xr.rd10) v(xr.rd11) v(xr.rd12) v(xr.rd13) v(xr.rd14) v(xr.rd15)
 
 .control
-tran 10p 65n 0 50p
+tran 10p $&t_stop 0 50p
 
 * CLK pin to REN in c2
-let half = v(xf.vd)[0]/2
-meas tran clk_ren_f trig v(xf.clk) val=$&half rise=2 targ v(xf.ren) val=$&half rise=2
-let half = v(xl.vd)[0]/2
-meas tran clk_ren_l trig v(xl.clk) val=$&half rise=2 targ v(xl.ren) val=$&half rise=2
+let half = v(xr.vd)[0]/2
+meas tran clk_ren trig v(xr.clk) val=$&half rise=2 targ v(xr.ren) val=$&half rise=2
 
 * SO to RD in c2, slowest bit. A bit counts only where RD reads one late in c1 and zero
 * late in c2, so that both of its crossings exist: a failed measure keeps the last bit's delay.
-let worst_f = 0
-let bits_f = 0
-let worst_l = 0
-let bits_l = 0
+let worst = 0
+let bits = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let half = v(xf.vd)[0]/2
-  meas tran d_f trig v(xf.so$bit) val=$&half rise=1 targ v(xf.rd$bit) val=$&half fall=1
-  meas tran c1_f find v(xf.rd$bit) at=14.5n
-  meas tran c2_f find v(xf.rd$bit) at=24.5n
-  if c1_f gt 1.6*half and c2_f lt 0.4*half
-    let bits_f = bits_f + 1
-    if d_f gt worst_f
-      let worst_f = d_f
-    end
-  end
-  let half = v(xl.vd)[0]/2
-  meas tran d_l trig v(xl.so$bit) val=$&half rise=1 targ v(xl.rd$bit) val=$&half fall=1
-  meas tran c1_l find v(xl.rd$bit) at=37n
-  meas tran c2_l find v(xl.rd$bit) at=62n
-  if c1_l gt 1.6*half and c2_l lt 0.4*half
-    let bits_l = bits_l + 1
-    if d_l gt worst_l
-      let worst_l = d_l
+  meas tran d trig v(xr.so$bit) val=$&half rise=1 targ v(xr.rd$bit) val=$&half fall=1
+  meas tran c1 find v(xr.rd$bit) at=$&c1_at
+  meas tran c2 find v(xr.rd$bit) at=$&c2_at
+  if c1 gt 1.6*half and c2 lt 0.4*half
+    let bits = bits + 1
+    if d gt worst
+      let worst = d
     end
   end
 end
 
-let a = clk_ren_f*1e9
-let b = worst_f*1e9
-let c = clk_ren_l*1e9
-let d = worst_l*1e9
-echo "clk_ren_full_ns = $&a"
-echo "so_rd_full_ns = $&b"
-echo "so_rd_bits_full_n = $&bits_f"
-echo "clk_ren_lv_ns = $&c"
-echo "so_rd_lv_ns = $&d"
-echo "so_rd_bits_lv_n = $&bits_l"
+let a = clk_ren*1e9
+let b = worst*1e9
+echo "clk_ren_ns = $&a"
+echo "so_rd_ns = $&b"
+echo "so_rd_bits_n = $&bits"
 .endc
 .end

@@ -60,10 +60,12 @@ def inline(path, seen):
     return lines
 
 
-def compose(deck, header, netlist):
-    """A bench deck under signoff's models, options and cells: its title, then header and netlist."""
+def compose(deck, header, netlist, params=None):
+    """A bench deck under signoff's models, options and cells: its title, then header and
+    netlist, and the run's own parameters."""
     title, *body = inline(ROOT / deck, set())
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+    own = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *own, *body]) + "\n"
 
 
 def figures(text):
@@ -79,10 +81,10 @@ def figures(text):
     return found
 
 
-def simulate(deck, folder, header, netlist, need):
+def simulate(deck, folder, header, netlist, need, params=None):
     """Runs one deck in its own folder with one thread; returns the figures named in need."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(deck, header, netlist))
+    (folder / "run.sp").write_text(compose(deck, header, netlist, params))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -149,16 +151,15 @@ def measure_stages(root, header, netlist):
                       + ["reads_full", "reads_lv"])
     if column["reads_full"] != 1 or column["reads_lv"] != 1:
         raise BenchError("colread: the column did not read its zero")
-    logic = simulate("benches/model_logic.sp", root / "logic", header, netlist,
-                     [f"{kind}_{name}_{unit}" for kind, unit in (("clk_ren", "ns"), ("so_rd", "ns"), ("so_rd_bits", "n"))
-                      for name in RANGES])
-    for name in RANGES:
-        if logic[f"so_rd_bits_{name}_n"] != BITS:
-            raise BenchError(f"model_logic: {logic[f'so_rd_bits_{name}_n']:g} of {BITS} RD pins fell in the {name} range")
-        stages[f"clk_ren_{name}_ns"] = logic[f"clk_ren_{name}_ns"]
+    for name, lv in (("full", 0), ("lv", 1)):
+        logic = simulate("benches/model_logic.sp", root / f"logic_{name}", header, netlist,
+                         ["clk_ren_ns", "so_rd_ns", "so_rd_bits_n"], {"logic_lv": lv})
+        if logic["so_rd_bits_n"] != BITS:
+            raise BenchError(f"model_logic: {logic['so_rd_bits_n']:g} of {BITS} RD pins fell in the {name} range")
+        stages[f"clk_ren_{name}_ns"] = logic["clk_ren_ns"]
         stages[f"ren_wl_{name}_ns"] = column[f"dec_{name}_ns"]
         stages[f"wl_so_{name}_ns"] = column[f"column_{name}_ns"]
-        stages[f"so_rd_{name}_ns"] = logic[f"so_rd_{name}_ns"]
+        stages[f"so_rd_{name}_ns"] = logic["so_rd_ns"]
     stages["vdd_full_v"] = float(os.environ["SIGNOFF_VDD"])
     stages["vdd_lv_v"] = float(os.environ["SIGNOFF_VDD_LV"])
     return stages, nominal

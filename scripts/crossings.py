@@ -30,10 +30,11 @@ CASES = [
 
 NOT_RUN = []
 
-# Benches that run both ranges in one deck take vdd and vdd_lv together. The others
-# are swept over the bottom of each range on vdd.
+# Benches that read both supplies (both ranges in one deck, or one range a run chosen by
+# the row) take vdd and vdd_lv together. The others are swept over the bottom of each
+# range on vdd.
 BENCHES = {
-    "dec": ("both", r"(wrong_rows|wrong_rows_checked|glitch_mv|addresses|en_to_wl_ns|wl_fall_ns)_(full|lv)"),
+    "dec": ("both", r"wrong_rows|wrong_rows_checked|glitch_mv|addresses|en_to_wl_ns|wl_fall_ns"),
     "wdrv": ("both", r"(d_to_wbl_ns|d_to_wblb_ns|skew_ps|write_ns|wbl_low_mv|write_checks_ok)_(full|lv)"),
     "write": ("each", r"q_start_v|wblb_start_v|flips|valid|margin_mv"),
     "hold": ("both", r"(full|lv)(_quiet|_wbl_falls|_wblb_falls)?_mv|trip_(full|lv)_v|states_(full|lv)"),

@@ -35,6 +35,13 @@ def test_compose_leaves_listed_cells_out(tmp_path, monkeypatch):
     assert text.count(".subckt w a") == 1
 
 
+def test_compose_gives_the_run_its_parameters_after_the_includes(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text("Title line\nX1 a blk\n.end\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    lines = model_bench.compose("deck.sp", "/h.spice", "/n.spice", {"logic_lv": 1}).splitlines()
+    assert lines[:5] == ["Title line", ".include /h.spice", ".include /n.spice", ".param logic_lv=1", "X1 a blk"]
+
+
 def test_compose_missing_include_fails(tmp_path, monkeypatch):
     (tmp_path / "deck.sp").write_text("Title\n.include nowhere.sp\n")
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
@@ -108,8 +115,8 @@ def test_reference_access_missing_vector_fails():
 BLOCKS = {
     "benches/colread.sp": {"dec_full_ns": 0.17, "dec_lv_ns": 0.32, "column_full_ns": 0.23, "column_lv_ns": 0.39,
                            "reads_full": 1, "reads_lv": 1},
-    "benches/model_logic.sp": {"clk_ren_full_ns": 0.46, "clk_ren_lv_ns": 0.82, "so_rd_full_ns": 0.35,
-                               "so_rd_lv_ns": 0.63, "so_rd_bits_full_n": 16, "so_rd_bits_lv_n": 16},
+    "benches/model_logic.sp full": {"clk_ren_ns": 0.46, "so_rd_ns": 0.35, "so_rd_bits_n": 16},
+    "benches/model_logic.sp lv": {"clk_ren_ns": 0.82, "so_rd_ns": 0.63, "so_rd_bits_n": 16},
 }
 
 
@@ -118,7 +125,9 @@ def stub_blocks(monkeypatch, change=None):
     if change:
         change(blocks)
 
-    def simulate(deck, folder, header, netlist, need):
+    def simulate(deck, folder, header, netlist, need, params=None):
+        if params is not None:
+            deck = f"{deck} {('full', 'lv')[params['logic_lv']]}"
         values = blocks[deck]
         missing = [name for name in need if name not in values]
         if missing:
@@ -147,8 +156,8 @@ def test_stages_take_each_block_figure_and_guard_retention(tmp_path, monkeypatch
 
 @pytest.mark.parametrize("change", [
     lambda b: b["benches/colread.sp"].update(reads_lv=0),
-    lambda b: b["benches/model_logic.sp"].update(so_rd_bits_full_n=15),
-    lambda b: b["benches/model_logic.sp"].pop("so_rd_lv_ns"),
+    lambda b: b["benches/model_logic.sp full"].update(so_rd_bits_n=15),
+    lambda b: b["benches/model_logic.sp lv"].pop("so_rd_ns"),
 ], ids=["column_read_wrong", "rd_pin_missing", "figure_missing"])
 def test_stages_from_a_failed_block_run_fail(tmp_path, monkeypatch, change):
     stub_blocks(monkeypatch, change)

@@ -47,31 +47,36 @@ Command:
 signoff sim signoff/finro.toml dec --corner ss --at temp=-40 --samples 0 --out build/crossings/slow_cold/dec -j 2 --at vdd=1.62 --at vdd_lv=1.33
 ```
 
-The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
+The run ss_dec_lv_0_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| dec.wrong_rows_full | 0 |
-| dec.wrong_rows_checked_full | 1040 |
-| dec.glitch_mv_full | 0.2934 |
-| dec.addresses_full | 65 |
-| dec.en_to_wl_ns_full | 0.3701 |
-| dec.wl_fall_ns_full | 0.3198 |
-| dec.wrong_rows_lv | 0 |
-| dec.wrong_rows_checked_lv | 1040 |
-| dec.glitch_mv_lv | 0.1407 |
-| dec.addresses_lv | 65 |
-| dec.en_to_wl_ns_lv | 0.8481 |
-| dec.wl_fall_ns_lv | 0.6053 |
+| dec.wrong_rows | 0 |
+| dec.wrong_rows_checked | 1040 |
+| dec.glitch_mv | 0.3328 |
+| dec.addresses | 65 |
+| dec.en_to_wl_ns | 0.3701 |
+| dec.wl_fall_ns | 0.3198 |
+
+The run ss_dec_lv_1_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
+
+| Figure | Value |
+|---|---|
+| dec.wrong_rows | 0 |
+| dec.wrong_rows_checked | 1040 |
+| dec.glitch_mv | 0.1417 |
+| dec.addresses | 65 |
+| dec.en_to_wl_ns | 0.8366 |
+| dec.wl_fall_ns | 0.727 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_full compared, schematic, every corner | at most 0 | 0 | rows | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_lv compared, schematic, every corner | at most 0 | 0 | rows | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_full addresses, schematic, every corner | at most 100 | 0.29336 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.29336 | 0.29336 | met on the schematic |
-| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_lv addresses, schematic, every corner | at most 100 | 0.14068 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.14068 | 0.14068 | met on the schematic |
+| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ss dec_lv=0 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ss dec_lv=1 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.33277 | mV | ss dec_lv=0 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.33277 | 0.33277 | met on the schematic |
+| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.14172 | mV | ss dec_lv=1 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.14172 | 0.14172 | met on the schematic |
 
 ### 2.2 Bench wdrv
 
@@ -301,31 +306,36 @@ Command:
 signoff sim signoff/finro.toml dec --corner ff --at temp=125 --samples 0 --out build/crossings/fast_hot/dec -j 2 --at vdd=1.62 --at vdd_lv=1.33
 ```
 
-The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
+The run ff_dec_lv_0_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| dec.wrong_rows_full | 0 |
-| dec.wrong_rows_checked_full | 1040 |
-| dec.glitch_mv_full | 0.5642 |
-| dec.addresses_full | 65 |
-| dec.en_to_wl_ns_full | 0.254 |
-| dec.wl_fall_ns_full | 0.2083 |
-| dec.wrong_rows_lv | 0 |
-| dec.wrong_rows_checked_lv | 1040 |
-| dec.glitch_mv_lv | 0.3182 |
-| dec.addresses_lv | 65 |
-| dec.en_to_wl_ns_lv | 0.3669 |
-| dec.wl_fall_ns_lv | 0.2961 |
+| dec.wrong_rows | 0 |
+| dec.wrong_rows_checked | 1040 |
+| dec.glitch_mv | 0.5776 |
+| dec.addresses | 65 |
+| dec.en_to_wl_ns | 0.254 |
+| dec.wl_fall_ns | 0.2083 |
+
+The run ff_dec_lv_1_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
+
+| Figure | Value |
+|---|---|
+| dec.wrong_rows | 0 |
+| dec.wrong_rows_checked | 1040 |
+| dec.glitch_mv | 0.4068 |
+| dec.addresses | 65 |
+| dec.en_to_wl_ns | 0.3691 |
+| dec.wl_fall_ns | 0.3066 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_full compared, schematic, every corner | at most 0 | 0 | rows | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked_lv compared, schematic, every corner | at most 0 | 0 | rows | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_full addresses, schematic, every corner | at most 100 | 0.56419 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.56419 | 0.56419 | met on the schematic |
-| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses_lv addresses, schematic, every corner | at most 100 | 0.31822 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.31822 | 0.31822 | met on the schematic |
+| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ff dec_lv=0 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ff dec_lv=1 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.57765 | mV | ff dec_lv=0 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.57765 | 0.57765 | met on the schematic |
+| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.40675 | mV | ff dec_lv=1 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.40675 | 0.40675 | met on the schematic |
 
 ### 3.2 Bench wdrv
 
