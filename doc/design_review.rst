@@ -43,7 +43,7 @@ made it and says whether it is from the schematic or the extracted column.
      - High
      - The pattern adds fixed-seed words different in every row and every bit column,
        and reads every row of all three passes after all 16 writes of its pass.
-     - Bench macro: 67 cycles a range, coverage asserted by benches/macro_gen.py;
+     - Bench macro: 69 cycles a range, coverage asserted by benches/macro_gen.py;
        bench dec's wrong-row rows over every Hamming-distance-1 address step.
    * - R3
      - At CLK fall, precharge moves SO in the window in which the RD latch closes, so a
@@ -78,8 +78,8 @@ made it and says whether it is from the schematic or the extracted column.
        flow's final netlist (6_final.v) is written as SPICE by scripts/ctrl_spice.py and
        is the logic in every transistor bench; the flow runs in ``make`` before them.
      - mk/flow.mk; every bench of ``signoff run signoff/finro.toml`` on that netlist;
-       the flow bench checks that the 34 kit cells named in the RTL come through it
-       unchanged.
+       the flow bench checks that the eight kit timing cells named in the RTL and the
+       42 latches come through it unchanged (kept_cells 50, kept_changed 0).
    * - R7
      - A skewed inverter can't trip far above VDD/2 at 1.33 V, and one trip value served
        two supplies, misstating the hold figure by about 0.5 V.
@@ -107,9 +107,10 @@ made it and says whether it is from the schematic or the extracted column.
      - Low
      - Both ranges in one macro deck; the transient's largest step chosen by
        measurement; core-minutes kept per bench.
-     - README, section 5: 62 minutes for the whole of CI in a clean clone, over the
-       30-minute aim, of which the macro at ff takes 44; the model's transistor reference
-       is one two-cycle read a range (bench model, at most 3.9 minutes a corner in all).
+     - README, section 5: 54.5 minutes for the whole of CI in a clean clone of commit
+       24a4a13, 4.5 minutes over the 50-minute aim (section 5 below), of which the macro at
+       ff takes 37.2; the model's transistor reference is one two-cycle read a range
+       (bench model, at most 4.2 minutes a corner in all).
    * - R11
      - The access budget left out the CLK pin's edge into about 140 fF and undercounted
        the kit latch.
@@ -123,7 +124,8 @@ made it and says whether it is from the schematic or the extracted column.
      - The flow times both slow 1.6 V corners and ss_n40C_1v28; same-address read and
        write is undefined in the datasheet.
      - Rows flow_setup_slack and flow_hold_slack (bench flow, OpenSTA at
-       ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28 and ff_n40C_1v95, one corner a session);
+       ss_100C_1v60, ss_n40C_1v60, ss_n40C_1v28, ff_n40C_1v95 and ff_n40C_1v56, one
+       corner a session);
        the model returns unknown on a same-address cycle, which the logic bench's
        directed case checks; the pattern generator refuses one.
    * - S1
@@ -220,8 +222,9 @@ made it and says whether it is from the schematic or the extracted column.
      - Medium
      - ``make idd-split`` (one supply a block, schematic or extracted). Write data moved into
        latches and the logic's gates shrank. Three recorded attempts reached 0.416 mA at tt
-       against the project's 0.40 mA row, which stands open.
-     - Row supply_current_margin (pending, Design failures 32, 34 and 35); datasheet table.
+       against the project's 0.40 mA row, which stands open; bench macro gives 0.415 mA.
+     - Row supply_current_margin (pending; its attempts in doc/attempts/, Design failures
+       32, 34 and 35); datasheet table.
    * - V7
      - Bench macro never read a one under more than 11 leaking zeros, and wrote the
        complement of the word read into its column in two cycles only.
@@ -421,3 +424,39 @@ reference read 7% faster than bench macro's worst read (V2) and why the glitch m
 the step (V8). Bench macro, the model's reference read and the supply-current split now
 run at trtol 2 with a 0.5 ns largest step and device bypass (Design failures, 31). The
 other transient benches already step at 20 ps or less.
+
+5. Found while closing the review repairs
+=========================================
+
+Two faults showed in the clean-clone CI run of commit 24a4a13 that no review had named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - K1
+     - The supply-current row named its three attempts as sentences, where signoff reads
+       each as the path of a record, so the row ended in an error, not as an unmet figure,
+       and could not have stood at a release.
+     - Low
+     - One record a file in doc/attempts/, each with its change, run and figure; the row
+       names the three files (Design failures, 36).
+     - Row supply_current_margin (``signoff run signoff/finro.toml``), unmet with its
+       figure and open in signoff/pending.
+   * - K2
+     - CI took 54.5 minutes here against its 50-minute aim. The rows fill seven slots for
+       42.2 minutes, within a minute of their 290 core-minutes over seven, and signoff
+       gives each of the four faults one core, so two faults run five corners one after
+       another for 9 and 10.6 minutes while four cores wait.
+     - Low
+     - None yet: eight slots overran the memory (Design failures, 28), and no sample or
+       corner is cut. The next cuts are the core-minutes of the faults' benches (bench
+       dec's two ranges and the logic-stage deck of bench model_stages each share one
+       transient) and the retention bench's 31 supplies.
+     - README, section 5, from the same run; the CI run of the previous landing took 49
+       minutes.

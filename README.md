@@ -21,7 +21,7 @@ Verilator for long traffic.
    +--------v----v---v----v-------v------v----v-------------------------+   |
    | finro_ctrl (rtl/finro_ctrl.sv, kit cells)                          |   |
    |  clock root -> address/enable latches (open after WEN, REN fall)   |   |
-   |             -> WD flops -> WD_Q      WEN = CLK & WE_L              |   |
+   |             -> WD latches -> WD_Q    WEN = CLK & WE_L              |   |
    |             -> REN = CLK & RE_L      PRE_B = CLK | REN | RDG (+dly)|   |
    |             -> RD latches (gate RDG = CLK & RE_L, D = not SO) -> RD[15:0]
    +--+-------------+-----------------+---------------+-------------^---+   |
@@ -46,78 +46,99 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 ## 2. Results
 
 Every figure below comes from `signoff run signoff/finro.toml` and `signoff run
-signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit 7400b49 on
-2026-12-25 with an empty HOME (section 6 gives the verdicts). "Extracted column" means the
+signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit 24a4a13 on
+2026-12-26 with an empty HOME (section 6 gives the verdicts). "Extracted column" means the
 drawn column's Magic extraction (capacitance only) in all 16 column positions, with the
-decoders and write drivers on their schematics and the logic as the OpenROAD flow's final
-netlist (its kit cells extracted from the kit's layout); "schematic" means the
-hand-written blocks alone. "Worst" is the worst corner or mismatch sample of the run, and
-each row holds at every corner that the specification names for it.
+decoders and write drivers on their schematics, the logic as the OpenROAD flow's final
+netlist (its kit cells extracted from the kit's layout) with its routed wiring, and the
+floorplan's wire estimates on the nets between blocks; "schematic" means the hand-written
+blocks alone. "Worst" is the worst corner or mismatch sample of the run, and each row
+holds at every corner that the specification names for it.
 
 | Row | Limit | Worst | Where | Netlist | Budget |
 |---|---|---|---|---|---|
-| Function, full range, 100 MHz | 0 bits wrong | 0 of 1,040 bits read | every corner | extracted column | |
-| Function, low-voltage range, 40 MHz | 0 bits wrong | 0 of 1,040 bits read | every corner | extracted column | |
-| Read access, full range | at most 4 ns | 2.07 ns (tt 1.30 ns) | ss | extracted column | 2.9 ns |
-| Read access, low-voltage range | at most 10 ns | 4.47 ns (tt 2.28 ns) | ss | extracted column | 7.1 ns |
+| Function, full range, 100 MHz | 0 bits wrong | 0 of 1,072 bits read | every corner | extracted column | |
+| Function, low-voltage range, 40 MHz | 0 bits wrong | 0 of 1,072 bits read | every corner | extracted column | |
+| Read access, full range | at most 4 ns | 1.97 ns (tt 1.21 ns) | ss | extracted column | 2.9 ns |
+| Read access, low-voltage range | at most 10 ns | 4.87 ns (tt 2.19 ns) | ss | extracted column | 7.1 ns |
 | Hold noise margin at 1.33 V, 30 mismatch samples | at least 150 mV | 422 mV | fnsp, sample 18 | schematic cell | 300 mV |
 | Write margin at 1.33 V, -40 and 125 C | at least 250 mV | 428 mV | snfp, -40 C | schematic cell in its column | 400 mV |
-| Read-bitline hold, 1.98 V, both keeper legs, 10 ns | at least 200 mV | 794 mV (trip 1.19 V) | ff, 125 C | extracted column | 400 mV |
-| Read-bitline hold, 1.47 V, one keeper leg, 25 ns | at least 200 mV | 590 mV (trip 0.88 V) | ff, 125 C | extracted column (both configurations) | 300 mV |
-| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.446 mA | tt, 27 C | extracted column | 0.41 mA |
-| Model against extracted read access, full / low-voltage range | within 15% | 2.3 / 4.8% | snfp / tt | model and extracted column | |
-| Logic bench around the model | 0 failed checks | 0 of 101,588 | 101,546 cycles | model (Verilator, cocotb) | |
+| Read-bitline hold, 1.98 V, both keeper legs, 10 ns | at least 200 mV | 792 mV (trip 1.19 V) | ff, 125 C | extracted column | 400 mV |
+| Read-bitline hold, 1.47 V, one keeper leg, 25 ns | at least 200 mV | 587 mV (trip 0.88 V) | ff, 125 C | extracted column (both configurations) | 300 mV |
+| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.415 mA | tt, 27 C | extracted column | 0.41 mA |
+| Model against extracted read access, full / low-voltage range | within 15% | 2.7 / 9.8% | ff / ss | model and extracted column | |
+| Logic bench around the model | 0 failed checks | 0 of 100,932 | 100,891 cycles | model (Verilator, cocotb) | |
 | Reset test, RTL and the flow's netlist | 0 unknown bits | 0 of 1,260 | Icarus | RTL, flow netlist | |
-| Flow: worst setup / hold slack, 5% derate | at least 0 ns | 0.875 / 0.368 ns | ss_n40C_1v60 | routed layout (OpenSTA) | |
+| Flow: worst setup / hold slack, 5% derate | at least 0 ns | 0.820 / 0.396 ns | ss_n40C_1v60 | routed layout (OpenSTA) | |
 | Flow: routing DRC and antenna violations | 0 | 0 / 0 | | routed layout | |
 | Stretch: retention voltage, 30 mismatch samples | at most 0.5 V | 423 mV | ss, sample 1 | schematic cell | 0.3 V |
-| Stretch: per-bit standby leakage at 1.47 V | at most 2 nA | 0.48 nA | ff, 125 C | schematic cell | 1 nA |
+| Stretch: per-bit standby leakage at 1.47 V | at most 2 nA | 0.70 nA | ff, 125 C | schematic cell, drivers holding the opposite word | 1 nA |
 
 The project's own rows, each at every corner unless it says otherwise, are met as follows
-in the same run.
+in the same run, but for the supply current's 0.40 mA at tt, which is open.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Highest unselected wordline, full / low-voltage range | at most 100 mV | 56.5 / 46.7 mV | snfp | extracted column |
-| RD latch gate falling to SO moving, full / low-voltage | at least 150 ps | 713 / 1,587 ps | ff | extracted column |
-| Read-one RBL above the trip point in the macro, full / low-voltage | at least 200 mV | 567 / 443 mV | snfp | extracted column |
-| RBL precharged at the CLK rise, full / low-voltage | at least 95% | 99.998% | snfp / fnsp | extracted column |
+| Highest unselected wordline, full / low-voltage range | at most 100 mV | 70.1 / 47.9 mV | fnsp / snfp | extracted column |
+| RD latch gate falling to SO moving, full / low-voltage | at least 150 ps | 791 / 1,595 ps | ff | extracted column |
+| Read-one RBL above the trip point in the macro, full / low-voltage | at least 200 mV | 575 / 446 mV | snfp | extracted column |
+| RBL precharged at the CLK rise, full / low-voltage | at least 95% | 99.997% | fnsp | extracted column |
 | Cells holding their set state after the start | 256 of 256 | 256 | every corner | extracted column |
-| Column read, RWL to SO, full / low-voltage | at most 0.8 / 2.0 ns | 0.340 / 0.638 ns | ss | extracted column |
-| The same, 30 mismatch samples at ss and snfp | at most 0.8 / 2.0 ns | 0.365 / 0.695 ns | ss | extracted column |
-| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.95 / 4.45 ns | ss | model from block runs |
-| Model's column stage, full / low-voltage | at most 0.8 / 2.0 ns | 0.340 / 0.638 ns | ss | extracted column |
-| Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 726 / 530 mV | samples 30 / 25 | extracted column |
+| Supply current at tt, 20% under the specification's limit | at most 0.40 mA | 0.415 mA (open, three recorded attempts) | tt | extracted column |
+| Column read, RWL to SO, full / low-voltage | at most 0.8 / 2.0 ns | 0.364 / 0.698 ns | ss | extracted column |
+| The same, 30 mismatch samples at ss and snfp | at most 0.8 / 2.0 ns | 0.384 / 0.785 ns | ss, samples 12 / 7 | extracted column |
+| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.95 / 4.40 ns | ss | model from block runs |
+| Model's column stage, full / low-voltage | at most 0.8 / 2.0 ns | 0.364 / 0.698 ns | ss | extracted column |
+| Model's long traffic on the corner's own stage delays and retention | 0 failed checks | 0 of 100,932 | every corner | model from block runs |
+| Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 748 / 528 mV | samples 20 / 13 | extracted column |
 | Write margin, 30 mismatch samples, snfp, -40 and 125 C | at least 250 mV | 381 mV | -40 C, sample 13 | schematic cell in its column |
 | Decoder rows selected wrongly, every one-bit address step, full / low-voltage | 0 | 0 of 1,040 | every corner | schematic |
-| Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 0.86 / 0.46 mV | snfp | schematic |
-| Write bitline low level while sinking the cell's current, full / low-voltage | at most 250 mV | 154 / 104 mV | fnsp | schematic |
+| Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 0.90 / 0.40 mV | snfp | schematic |
+| Write bitline low level while sinking the cell's current, full / low-voltage | at most 250 mV | 154 / 103 mV | fnsp | schematic |
 | Logic on transistors: failed checks, full / low-voltage | 0 | 0 of 40 | every corner | flow netlist, kit cells extracted |
-| Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 241 / 434 ps | ff | flow netlist, kit cells extracted |
-| Logic: RD latch gate falling before PRE_B, full / low-voltage | at least 0 ps | 583 / 1,179 ps | ff | flow netlist, kit cells extracted |
+| Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 248 / 447 ps | ff | flow netlist, kit cells extracted |
+| Logic: RD latch gate falling before PRE_B, full / low-voltage | at least 0 ps | 626 / 1,256 ps | ff | flow netlist, kit cells extracted |
+| Flow: endpoints timed for setup / hold at each of five Liberty corners | at least 126 / 110 | 126 / 110 | every Liberty corner | routed layout (OpenSTA) |
+| Flow: unconstrained endpoints and electrical violations | 0 | 0 / 0 | every Liberty corner | routed layout (OpenSTA) |
 
-The four planted faults are caught: the wordline driver's pull-up at minimum width by the
+The five planted faults are caught: the wordline driver's pull-up at minimum width by the
 model's full-range access row, decoder aliasing by bench dec's wrong-row row, a missing
-contact on RBL in the column's layout script by the column's LVS, and RD latches gated by
-the clock alone by the logic bench. Figures at the crossings of the ranges are in
-doc/crossings.md, and every figure per corner is in the datasheet.
+contact on RBL in the column's layout script by the column's LVS, RD latches gated by the
+clock alone and address and enable latches tied transparent by the logic bench. Figures
+at the crossings of the ranges are in doc/crossings.md, and every figure per corner is in
+the datasheet.
 
 ## 3. Commands
 
 - `make sim`: the main job, the typical whole-macro run in both supply ranges
-  (`signoff sim signoff/finro.toml macro --corner tt`).
+  (`signoff sim signoff/finro.toml macro --corner tt`), on one core.
 - `make check`: the tests, which `.ci/run` calls: pytest, the logic's Icarus testbench,
   and `signoff run` on each configuration in signoff/.
 
+Both install the Python packages that the project imports (requirements.txt) and build
+what they need first. The kit's tools come with the machine and are named by three
+variables: PDK_ROOT, the folder that holds sky130A; FLOW_HOME, OpenROAD-flow-scripts'
+flow folder; and PYTHON_EXE, a Python with the klayout module, which draws the column.
+ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD, Magic and `signoff` must be on the
+PATH. `make sim` took 31 minutes on one core and held 2.8 GB (the same run at tt made alone). `make check` took 54.5
+minutes on 8 cores in the run of section 2, with seven simulations at a time; five
+whole-macro runs of 2.8 GB each beside two model runs, whose reference read holds as
+much, take about 20 GB of the machine's 24 GB.
+
 `make` alone builds everything from source: the logic through the kit's stock OpenROAD
 flow (`make flow`, about a minute on two cores) and its final netlist as SPICE
-(scripts/ctrl_spice.py), the drawn column's GDS (layout/finro_column.py), and the
-generated benches (benches/macro_gen.py, benches/model_read_gen.py). Outside CI, `make
-snm-sweep` records the hold noise margin against supply (doc/snm_sweep.csv and its
-plots, about 8 minutes), `make crossings` runs each block's shortest bench at the
-crossings of the ranges and writes doc/crossings.md, `make area` prints the area table of
-the datasheet, `make logic` runs the logic bench alone, and `make plots` redraws the
-datasheet's waveform and layout pictures from the last sign-off run.
+(scripts/ctrl_spice.py), the drawn column's GDS (layout/finro_column.py), the wire loads
+of the benches (scripts/bench_loads.py) and the generated benches (benches/macro_gen.py,
+benches/model_read_gen.py, benches/standby_gen.py). Outside CI, `make snm-sweep` records
+the hold noise margin against supply (doc/snm_sweep.csv and its plots, about 8 minutes),
+`make crossings` runs each block's shortest bench at the crossings of the ranges and
+writes doc/crossings.md (11 minutes), `make idd-split` splits bench macro's steady cycles
+at tt into one supply a block, `make pins` and `make standby` measure the input
+capacitance and the standby current, `make glitch-fine` reruns the glitch's worst cycles
+at a 0.05 ns step, `make area` prints the area table of the datasheet, `make ci-budget`
+the core-minutes of each bench in the last sign-off run, `make logic` runs the logic bench
+alone, and `make plots` redraws the datasheet's waveform and layout pictures from the last
+sign-off run.
 
 ## 4. Datasheet
 
@@ -129,38 +150,44 @@ each design failure met on the way, with its cause and fix, is in doc/failures.m
 
 ## 5. CI budget
 
-The whole of `.ci/run` (install, the flow, build, pytest, the Icarus testbench and both
-sign-off runs) took 62 minutes of wall time in the clean clone of section 2, with an empty
-HOME, on this machine's 8 cores. That is over the 30 minutes CI aims at and inside its
-120-minute limit. The sign-off runs seven simulations at a time, not eight, because a
-whole-macro run holds 2.9 GB and eight at once overran the machine's 24 GB
-(doc/failures.md, 28). The macro at ff ends 46 minutes into the run: 2,646 s of ngspice
-for the two ranges' 134 cycles on the extracted column, against 1,653 to 1,798 s at the
-other corners. The other benches share the two remaining slots meanwhile, and bench ctrl's
-five runs come last, after the macros. The four planted faults then run, each on a copy of
-the project, at every corner that its row names: 532 s for the three in signoff/finro.toml
-(the model bench at five corners sets it) and 2 s for the column's. The core-minutes of
-each bench in the same run are given below, from each run folder's times.
+The whole of `.ci/run` took 54.5 minutes (3,271 s) of wall time in the clean clone of
+section 2, with an empty HOME, on this machine's 8 cores: 75 s to install and build (the
+flow about 60 s of it), 22 s for the column's configuration, 2,534 s for the rows of
+signoff/finro.toml and 640 s for its planted faults; pytest and the Icarus testbench ran
+beside the sign-off and ended 188 s in. That is 4.5 minutes over the 50 minutes that CI
+aims at, and inside its 120-minute limit. The CI run of the previous landing (commit
+8db892f, the same benches) took 49 minutes (2,947 s).
 
-| Bench | Runs | Core-minutes | Notes |
-|---|---|---|---|
-| macro | 5 corners | 162 | 28 to 44 min a corner |
-| hold | 31 (ff, 125 C, nominal and 30 samples) | 85 | two DC trip sweeps and a 28 ns transient a run |
-| ctrl | 5 corners | 39 | the flow's netlist on transistors, both ranges |
-| model | 5 corners | 17 | retention, colread, logic stages, a two-cycle whole-macro read and the model under Verilator; at most 3.9 min a corner |
-| colread | 5 corners, and 30 samples at ss and snfp | 15 | |
-| retention | 5 corners x 30 samples | 15 | 31 supplies, two sweeps each |
-| dec | 5 corners | 9 | |
-| write | 2 nominal and 60 samples | 4 | |
-| snm | 5 corners x 30 samples | 2 | |
-| logic | 1 | 0.2 | 101,546 cycles of the model, and the reset test on the RTL and the flow's netlist |
-| flow | 1 | under 0.1 | OpenSTA at four Liberty corners on the routed layout |
-| wdrv, leak, column's hold | | under 1 each | |
+The sign-off runs seven simulations at a time, not eight, because a whole-macro run holds
+2.8 GB and eight at once overran the machine's 24 GB (doc/failures.md, 28). Its rows are
+290 core-minutes of simulation, so seven slots need at least 41.4 minutes; the five macro
+runs start first and the rows end after 42.2 minutes, so reordering can't shorten them.
+signoff gives each fault of a configuration an equal share of the cores, seven divided by
+the four faults of signoff/finro.toml, which is one: dec_weak_pullup then runs bench
+model_stages at its five corners one after another (637 s) and dec_aliasing bench dec's
+(546 s), while the logic faults take 29 s each. The core-minutes of each bench in the same
+run follow (`make ci-budget`).
 
-The flow itself runs in the build, before any bench, in about a minute on two cores. The
-transient's largest step was chosen by measurement: runs with 0.3, 0.5, 1.0 and 2.5 ns
-against the 0.2 ns run moved glitch_lv by 20 to 25% and capture_lv by 2 to 10% at tt, and
-access by 3% at ss (schematic, 67 cycles), so the step stays at 0.2 ns.
+| Bench | Runs | Core-minutes | Longest run | Notes |
+|---|---|---|---|---|
+| macro | 5 corners | 174.9 | 37.2 min | 31 to 37 minutes a corner, 2.8 GB each |
+| ctrl | 5 corners | 22.1 | 4.6 min | the flow's netlist on transistors, both ranges, 1.3 GB |
+| retention | 5 corners x 30 samples | 18.5 | 0.2 min | 31 supplies, two sweeps each |
+| colread | 5 corners, and 30 samples at ss and snfp | 18.4 | 0.4 min | |
+| model | 5 corners | 18.3 | 4.2 min | the block runs, the reference read on the whole macro and the model under Verilator |
+| model_stages | 5 corners | 10.7 | 2.3 min | the block runs, the model's access and 100,891 cycles of traffic |
+| dec | 5 corners | 10.0 | 2.8 min | |
+| hold | ff, 125 C, nominal and 30 samples | 8.4 | 0.4 min | two DC trip sweeps and a 28 ns transient a run |
+| write | 2 nominal and 60 samples | 4.9 | 0.1 min | |
+| snm | 5 corners x 30 samples | 2.8 | under 0.1 min | |
+| wdrv, logic, flow, leak | 5, 1, 1 and 1 | under 1 each | | |
+| Total | 491 | 290.1 | | |
+
+Bench macro, the model's reference read and the supply-current split run at a truncation
+error tolerance of 2 with a 0.5 ns largest step and device bypass; against a run at
+reltol 1e-4 and a 0.05 ns step, over the first 250 ns at tt, they read access 0.9% and the
+highest unselected wordline 2.0% apart (doc/design_review.rst, section 4; doc/failures.md,
+31).
 
 ## 6. Sign-off
 
@@ -169,9 +196,12 @@ The project needs `signoff`, the sign-off command installed on this kind of mach
 signoff/finro.limits.toml and signoff/finro_column.limits.toml (copies of the lock, never
 edited), plus the project's own rows in signoff/finro.toml, and plants the project's faults
 in copies of it. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the
-run of section 2 both configurations end SIGNOFF PASS: every row is met at every corner
-that it names, and each of the four planted faults fails the check it is aimed at.
-signoff/pending, which CI prints, lists what is still open; it is empty.
+run of section 2 signoff/finro_column.toml ends SIGNOFF PASS and signoff/finro.toml ends
+SIGNOFF OPEN, so the macro is not signed off: every row of the specification is met at
+every corner that it names and each of the five planted faults fails the check it is
+aimed at, but the project's supply-current row of 0.40 mA at tt is open at 0.415 mA.
+signoff/pending, which CI prints, lists that row with its best figure and its three
+recorded attempts (doc/attempts/).
 
 ## 7. Repository
 

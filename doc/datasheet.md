@@ -273,34 +273,48 @@ return unknown.
 
 Bench model takes the stage delays from block runs at each corner, through signoff's
 models and netlists: CLK to REN and SO to RD from the logic's netlist with its decoder and
-RD loads (benches/model_logic.sp), REN to RWL and RWL to SO from bench colread on the
-extracted column, and the retention voltage from bench retention on the nominal cell. The
-model then runs under Verilator and cocotb, and its access is compared with a two-cycle
-whole-macro read on transistors at the same corner (benches/model_read.sp, extracted
-column): a read of ones, then a read of zeros in a cycle with WE = 0, so that all 16 RD
-pins fall, the slowest kind of read in bench macro. The table gives the clean-clone CI run
-of commit 7400b49 (section 11).
+RD loads, each RD latch fed by its own sense inverter (benches/model_logic.sp), REN to RWL
+and RWL to SO from bench colread on the extracted column, and the retention voltage from
+bench retention on the nominal cell. The model then runs under Verilator and cocotb, and
+its access is compared with a whole-macro read on transistors at the same corner
+(benches/model_read.sp, extracted column). That reference replays bench macro's slowest
+read of each range, cycle 51 of the full range (row 0 after all 16 writes of its pass,
+with WE = 0) and cycle 21 of the low-voltage range (row 4 read while row 3 is written),
+with the cycle before it, the words that the rows hold then and the same inputs at the
+same times in the cycle. The table gives the clean-clone CI run of commit 24a4a13
+(section 11).
 
 | Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | Model | Transistors | Error |
 |---|---|---|---|---|---|---|---|
-| tt, full | 0.464 | 0.166 | 0.227 | 0.354 | 1.212 ns | 1.215 ns | 0.2% |
-| tt, low-voltage | 0.819 | 0.324 | 0.393 | 0.627 | 2.163 ns | 2.271 ns | 4.8% |
-| ss, full | 0.770 | 0.265 | 0.340 | 0.580 | 1.955 ns | 1.970 ns | 0.8% |
-| ss, low-voltage | 1.848 | 0.656 | 0.638 | 1.306 | 4.448 ns | 4.481 ns | 0.8% |
-| ff, full | 0.362 | 0.114 | 0.153 | 0.243 | 0.872 ns | 0.890 ns | 2.0% |
-| ff, low-voltage | 0.615 | 0.237 | 0.272 | 0.448 | 1.573 ns | 1.648 ns | 4.5% |
-| snfp, full | 0.548 | 0.215 | 0.308 | 0.483 | 1.554 ns | 1.591 ns | 2.3% |
-| snfp, low-voltage | 0.841 | 0.343 | 0.482 | 0.737 | 2.403 ns | 2.507 ns | 4.1% |
-| fnsp, full | 0.405 | 0.144 | 0.196 | 0.295 | 1.039 ns | 1.052 ns | 1.2% |
-| fnsp, low-voltage | 0.647 | 0.256 | 0.315 | 0.495 | 1.713 ns | 1.786 ns | 4.1% |
+| tt, full | 0.441 | 0.187 | 0.241 | 0.355 | 1.224 ns | 1.207 ns | 1.4% |
+| tt, low-voltage | 0.786 | 0.358 | 0.421 | 0.588 | 2.153 ns | 2.173 ns | 0.9% |
+| ss, full | 0.747 | 0.297 | 0.364 | 0.546 | 1.955 ns | 1.966 ns | 0.6% |
+| ss, low-voltage | 1.807 | 0.721 | 0.698 | 1.178 | 4.405 ns | 4.885 ns | 9.8% |
+| ff, full | 0.344 | 0.130 | 0.162 | 0.254 | 0.890 ns | 0.867 ns | 2.7% |
+| ff, low-voltage | 0.606 | 0.266 | 0.294 | 0.424 | 1.590 ns | 1.582 ns | 0.5% |
+| snfp, full | 0.514 | 0.237 | 0.323 | 0.473 | 1.546 ns | 1.554 ns | 0.5% |
+| snfp, low-voltage | 0.785 | 0.373 | 0.506 | 0.704 | 2.369 ns | 2.390 ns | 0.9% |
+| fnsp, full | 0.390 | 0.164 | 0.205 | 0.312 | 1.070 ns | 1.055 ns | 1.4% |
+| fnsp, low-voltage | 0.623 | 0.286 | 0.334 | 0.490 | 1.733 ns | 1.732 ns | 0.04% |
 
-Stage delays are in ns. The specification holds the error within 15% at every corner; the
-project's rows hold the model's access to the budgets of 2.9 ns and 7.1 ns and its column
-stage to 0.8 ns and 2.0 ns. The model sums the stages, so it misses what lies between
-them: the slower edges that a stage receives in the whole macro, most in the low-voltage
-range, where it reads up to 4.8% fast. The two-cycle reference reads 7% faster than the
-worst read of bench macro at tt (1.215 ns against 1.301 ns full range), whose slowest bit
-falls after a different history of reads.
+Stage delays are in ns, and the error is the model's distance from the transistors, either
+way. The specification holds it within 15% at every corner; the project's rows hold the
+model's access to the budgets of 2.9 ns and 7.1 ns and its column stage to 0.8 ns and
+2.0 ns. The model sums the stages, so it misses what lies between them: the slower edges
+that a stage receives in the whole macro. That counts most at ss in the low-voltage range,
+where the model reads 9.8% fast.
+
+The reference matches bench macro's worst read in the same run: 1.207 against 1.208 ns
+(0.1%) and 2.173 against 2.193 ns (0.9%) at tt, 1.966 against 1.966 ns (0.0%) and 4.885
+against 4.874 ns (0.2%) at ss, full and low-voltage range, and within 1.2% at the other
+three corners.
+
+Bench model_stages runs the model's long traffic at each corner on the stage delays and
+retention voltage that it measured in the same run: 100,891 random cycles over both
+ranges with a fixed seed, resets, supply dips below retention and inputs that move between
+the hold time and the next setup window, against a Python reference, with 0 failures in
+100,932 checks at every corner (row model_traffic). Its retention threshold is the
+nominal cell's retention voltage plus a 100 mV guard band (section 4).
 
 What the model leaves out: one delay per range for every row, bit and data value; no
 setup or hold checks on its inputs; the precharged value on RD after a rising edge is shown
@@ -313,28 +327,34 @@ The logic (rtl/finro_ctrl.sv) goes through the kit's stock OpenROAD flow (OpenRO
 scripts, platform sky130hd) by one make rule in mk/flow.mk, in about a minute on two
 cores, and its final netlist is the logic in every transistor bench. The flow repairs at
 ss_n40C_1v60 and ff_n40C_1v95 with a 10 ns clock, and bench flow times the routed layout
-in OpenSTA with the flow's extracted parasitics (OpenRCX, one nominal RC corner) at each
-Liberty corner, one corner a session, with a 5% derate. The port budgets of
+in OpenSTA with the flow's extracted parasitics (OpenRCX, one nominal RC corner) at five
+Liberty corners, one corner a session, with a 5% derate: both ranges at a slow and a fast
+corner, and the full range at the slow corner hot as well. The port budgets of
 flow/finro_ctrl.sdc come from the transistor benches (datasheet setup and hold, the
 decoders' settling, SO from the whole macro's access at ss, the capture margin at ff). The
 eight kit timing cells that the RTL names (clock root, enable gates, interlocks and delay
-cell) are kept as drawn, and no clock tree is built: the RTL's clkbuf_8 drives the clock
-net.
+cell) and the nets between them are kept as drawn, and no clock tree is built: the RTL's
+clkbuf_2 at the root drives the five gates of the clock net.
 
 | Liberty corner | Period | Worst setup slack | Worst hold slack |
 |---|---|---|---|
-| ss_100C_1v60 | 10 ns | 0.932 ns | 0.478 ns |
-| ss_n40C_1v60 | 10 ns | 0.875 ns | 0.368 ns |
-| ss_n40C_1v28 | 25 ns | 1.273 ns | 0.707 ns |
-| ff_n40C_1v95 | 10 ns | 1.054 ns | 0.494 ns |
+| ss_100C_1v60 | 10 ns | 0.836 ns | 0.514 ns |
+| ss_n40C_1v60 | 10 ns | 0.820 ns | 0.396 ns |
+| ss_n40C_1v28 | 25 ns | 1.501 ns | 0.631 ns |
+| ff_n40C_1v95 | 10 ns | 0.992 ns | 0.487 ns |
+| ff_n40C_1v56 | 25 ns | 2.466 ns | 0.741 ns |
 
-The routed layout has no routing DRC violation and no antenna violation, and its netlist
-has 67 cells (the one added is a buf_8 on RST_N's 42 loads).
+At each corner 126 endpoints are timed for setup and 110 for hold, none is unconstrained,
+and no slew, capacitance or fanout limit is broken; the rows on these counts fail if a
+clock or a port constraint is lost. The routed layout has no routing DRC violation and no
+antenna violation, and its netlist holds the 66 cells of synthesis: the flow added none.
 
-Bench logic runs the model under Verilator with cocotb for 101,546 cycles over both ranges
-with a fixed seed, against a Python reference memory, with resets in mid-traffic, supply
-dips below retention and a directed same-address case that expects unknown. It checks RD
-on every cycle, including cycles with RE = 0: 0 failures in 101,588 checks. Its reset test
+Bench logic runs the model under Verilator with cocotb for 100,891 cycles over both ranges
+with a fixed seed, on the stage delays of a fixed budget file
+(tests/cases/logic/stages_budget.json), against a Python reference memory, with resets in
+mid-traffic, supply dips below retention, inputs that move twice between the hold time and
+the next setup window, and a directed same-address case that expects unknown. It checks RD
+on every cycle, including cycles with RE = 0: 0 failures in 100,932 checks. Its reset test
 in Icarus (tests/rtl/tb_reset.sv) checks every output bit of the logic for an unknown value
 after reset and through cycles with CLK running, on the RTL and on the flow's final netlist
 with the kit's Verilog models: 0 unknown of 1,260 bits.
@@ -389,22 +409,24 @@ The IP is judged by `signoff run` on two configurations: signoff/finro.toml (kin
 every row of the specification and the project's own rows, on the whole macro with the
 extracted column and on the blocks, at the five corners and with fixed-seed mismatch) and
 signoff/finro_column.toml (kind analog: the drawn column's DRC, LVS, extraction and its
-read-bitline hold). In the clean-clone CI run of commit 7400b49 (`.ci/run` with an empty
-HOME, 62 minutes on 8 cores) both end SIGNOFF PASS. The four planted faults are each caught
-by the check they aim at.
+read-bitline hold). In the clean-clone CI run of commit 24a4a13 (`.ci/run` with an empty
+HOME, 54.5 minutes on 8 cores) finro_column ends SIGNOFF PASS and finro ends SIGNOFF OPEN:
+every row of the specification is met at every corner that it names, and one project row
+is open, the supply current's 0.40 mA at tt (0.415 mA, section 4), which stands in
+signoff/pending after three recorded attempts (doc/attempts/). The five planted faults are
+each caught by the check they aim at.
 
 | Fault (tests/faults/) | Slip | Caught by |
 |---|---|---|
-| dec_weak_pullup | wordline driver pull-up at 0.42 um in place of 4 um | row model_access_full: 2.98 ns at ss against 2.9 ns, every read still complete |
+| dec_weak_pullup | wordline driver pull-up at 0.42 um in place of 4 um | row model_access_full: 3.40 ns at ss against 2.9 ns |
 | dec_aliasing | a predecode gate on A2 in place of A1 | row dec_wrong_rows_full: 16 wrong rows at every corner |
+| logic_rd_gate | RD latches gated by the clock alone | row logic_bench: 39,628 failed checks |
+| logic_latch_open | address and enable latches tied transparent | row logic_bench: 99,444 failed checks |
 | rbl_mcon_missing | the contact from each cell's RBL pad to its track left out of the layout script | the column's LVS |
-| logic_rd_gate | RD latches gated by the clock alone | row logic_bench: 39,478 failed checks |
 
-The figures in the last column come from each faulted copy's own runs, made before the
-fault was listed (the first at all five corners); the faults check of the CI run confirmed
-each catch.
+The figures in the last column come from the faults check of the same CI run, which runs
+each faulted copy at every corner of its row.
 
-Nothing of the specification is open: signoff/pending lists no row, part or fault. What
-the sign-off does not cover is said where it applies: the model's omissions (section 7),
-the flow's single RC corner (section 8), and a supply current above 0.5 mA at fnsp, where
-the specification sets no limit (section 4).
+What the sign-off does not cover is said where it applies: the model's omissions (section
+7), the flow's single RC corner (section 8), and the supply current at the corners other
+than tt, up to 0.480 mA at fnsp, where the specification sets no limit (section 4).

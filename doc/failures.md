@@ -355,3 +355,30 @@ script's output and mended in layout/finro_column.py.
   yet drawn: the rest is in the drawn column (the keeper's 1 um gates on each SO) and in
   the write drivers' pull-ups, which the write-margin rows rest on. The 0.40 mA project row
   stands open in the pending list with 0.416 mA; the specification's 0.5 mA row holds.
+
+## 36. Sign-off: the supply-current row's attempts as sentences
+- Seen: in the clean-clone CI run of commit 24a4a13, signoff's spec check gave the row
+  supply_current_margin the status error, "out_of_reach of supply_current_margin: there
+  is no file attempt 1: ...", so the row was judged by no figure; the pending row kept the
+  verdict at OPEN.
+- Cause: out_of_reach takes the paths of three attempt records, each a file of its own,
+  and the configuration gave three sentences.
+- Fix: doc/attempts/supply_current_1.md to _3.md, one record an attempt with its change,
+  its run and its figure, named by the row.
+
+## 37. CI: two faults on one core each, and both ranges in one transient
+- Seen: the clean-clone CI run of commit 24a4a13 took 54.5 minutes against the 50 that CI
+  aims at. The rows of signoff/finro.toml ended 42.2 minutes in and its faults 10.7
+  minutes later: signoff gave each of the four faults one core (seven over four), so
+  dec_weak_pullup ran bench model_stages at five corners one after another (637 s) and
+  dec_aliasing bench dec's (546 s), while four cores waited.
+- Cause: bench dec and the model's logic-stage deck simulated the two ranges as two copies
+  in one transient, so every time point of either range evaluated both. The logic-stage
+  deck at tt took 77.5 s, against 21.7 s and 32.5 s for its two ranges alone, with the
+  same figures to 2 fs.
+- Fix: one range a run. Bench dec's rows choose the range (dec_lv), so the aliasing fault
+  runs the full range alone, and benches model_stages and model run the logic-stage deck
+  once a range. Bench dec at tt took 45 s of one core for its two runs, against 81 s.
+  Bench ctrl split the same way stopped with 'timestep too small' at 77 ns in the
+  low-voltage run alone (at the SO driver's source), so it keeps both ranges in one
+  transient.
