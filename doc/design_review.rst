@@ -107,10 +107,10 @@ made it and says whether it is from the schematic or the extracted column.
      - Low
      - Both ranges in one macro deck; the transient's largest step chosen by
        measurement; core-minutes kept per bench.
-     - README, section 5: 54.5 minutes for the whole of CI in a clean clone of commit
-       24a4a13, 4.5 minutes over the 50-minute aim (section 5 below), of which the macro at
-       ff takes 37.2; the model's transistor reference is one two-cycle read a range
-       (bench model, at most 4.2 minutes a corner in all).
+     - README, section 5: 48.2 minutes for the whole of CI in a clean clone of commit
+       0ae9371, inside the 50-minute aim (54.5 minutes before the cuts of K2), of which
+       the longest macro run takes 35.3; the model's transistor reference is one two-cycle
+       read a range (bench model, at most 3.3 minutes a corner in all).
    * - R11
      - The access budget left out the CLK pin's edge into about 140 fF and undercounted
        the kit latch.
@@ -449,14 +449,15 @@ Two faults showed in the clean-clone CI run of commit 24a4a13 that no review had
      - Row supply_current_margin (``signoff run signoff/finro.toml``), unmet with its
        figure and open in signoff/pending.
    * - K2
-     - CI took 54.5 minutes here against its 50-minute aim. The rows fill seven slots for
+     - CI took 54.5 minutes here against its 50-minute aim. The rows filled seven slots for
        42.2 minutes, within a minute of their 290 core-minutes over seven, and signoff
-       gives each of the four faults one core, so two faults run five corners one after
-       another for 9 and 10.6 minutes while four cores wait.
+       gives each of the four faults one core, so two faults ran five corners one after
+       another for 9 and 10.6 minutes while four cores waited.
      - Low
-     - None yet: eight slots overran the memory (Design failures, 28), and no sample or
-       corner is cut. The next cuts are the core-minutes of the faults' benches (bench
-       dec's two ranges and the logic-stage deck of bench model_stages each share one
-       transient) and the retention bench's 31 supplies.
-     - README, section 5, from the same run; the CI run of the previous landing took 49
-       minutes.
+     - Bench dec and the logic-stage deck of benches model_stages and model simulated both
+       ranges as two copies in one transient; each now runs one range a run, and the
+       aliasing fault runs the full range alone (Design failures, 37). No sample or corner
+       was cut, and eight slots still overrun the memory (Design failures, 28). Bench ctrl,
+       split the same way, stopped in its low-voltage run and keeps both ranges.
+     - README, section 5: 48.2 minutes in the clean-clone CI run of commit 0ae9371, the
+       rows 38.1 minutes and the faults 8.6.

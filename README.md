@@ -46,7 +46,7 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 ## 2. Results
 
 Every figure below comes from `signoff run signoff/finro.toml` and `signoff run
-signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit 24a4a13 on
+signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit 0ae9371 on
 2026-12-26 with an empty HOME (section 6 gives the verdicts). "Extracted column" means the
 drawn column's Magic extraction (capacitance only) in all 16 column positions, with the
 decoders and write drivers on their schematics, the logic as the OpenROAD flow's final
@@ -93,7 +93,7 @@ in the same run, but for the supply current's 0.40 mA at tt, which is open.
 | Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 748 / 528 mV | samples 20 / 13 | extracted column |
 | Write margin, 30 mismatch samples, snfp, -40 and 125 C | at least 250 mV | 381 mV | -40 C, sample 13 | schematic cell in its column |
 | Decoder rows selected wrongly, every one-bit address step, full / low-voltage | 0 | 0 of 1,040 | every corner | schematic |
-| Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 0.90 / 0.40 mV | snfp | schematic |
+| Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 0.90 / 0.51 mV | snfp | schematic |
 | Write bitline low level while sinking the cell's current, full / low-voltage | at most 250 mV | 154 / 103 mV | fnsp | schematic |
 | Logic on transistors: failed checks, full / low-voltage | 0 | 0 of 40 | every corner | flow netlist, kit cells extracted |
 | Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 248 / 447 ps | ff | flow netlist, kit cells extracted |
@@ -120,10 +120,11 @@ what they need first. The kit's tools come with the machine and are named by thr
 variables: PDK_ROOT, the folder that holds sky130A; FLOW_HOME, OpenROAD-flow-scripts'
 flow folder; and PYTHON_EXE, a Python with the klayout module, which draws the column.
 ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD, Magic and `signoff` must be on the
-PATH. `make sim` took 31 minutes on one core and held 2.8 GB (the same run at tt made alone). `make check` took 54.5
-minutes on 8 cores in the run of section 2, with seven simulations at a time; five
-whole-macro runs of 2.8 GB each beside two model runs, whose reference read holds as
-much, take about 20 GB of the machine's 24 GB.
+PATH. `make sim` runs bench macro at tt on one core: 31 minutes and 2.8 GB, when that
+bench and corner ran by themselves. `make check` took 48.2 minutes on 8 cores in the run
+of section 2, with seven simulations at a time; five whole-macro runs of 2.8 GB each beside
+two model runs, whose reference read holds as much, take about 20 GB of the machine's
+24 GB.
 
 `make` alone builds everything from source: the logic through the kit's stock OpenROAD
 flow (`make flow`, about a minute on two cores) and its final netlist as SPICE
@@ -150,38 +151,46 @@ each design failure met on the way, with its cause and fix, is in doc/failures.m
 
 ## 5. CI budget
 
-The whole of `.ci/run` took 54.5 minutes (3,271 s) of wall time in the clean clone of
-section 2, with an empty HOME, on this machine's 8 cores: 75 s to install and build (the
-flow about 60 s of it), 22 s for the column's configuration, 2,534 s for the rows of
-signoff/finro.toml and 640 s for its planted faults; pytest and the Icarus testbench ran
-beside the sign-off and ended 188 s in. That is 4.5 minutes over the 50 minutes that CI
-aims at, and inside its 120-minute limit. The CI run of the previous landing (commit
-8db892f, the same benches) took 49 minutes (2,947 s).
+The whole of `.ci/run` took 48.2 minutes (2,891 s) of wall time in the clean clone of
+section 2, with an empty HOME, on this machine's 8 cores: 67 s to install and build (the
+flow about 60 s of it), 21 s for the column's configuration, 2,283 s for the rows of
+signoff/finro.toml and 519 s for its planted faults; pytest and the Icarus testbench ran
+beside the sign-off and ended 193 s in. That is inside the 50 minutes that CI aims at.
+The run before it, of commit 24a4a13, took 54.5 minutes, and its cuts are below.
 
 The sign-off runs seven simulations at a time, not eight, because a whole-macro run holds
 2.8 GB and eight at once overran the machine's 24 GB (doc/failures.md, 28). Its rows are
-290 core-minutes of simulation, so seven slots need at least 41.4 minutes; the five macro
-runs start first and the rows end after 42.2 minutes, so reordering can't shorten them.
-signoff gives each fault of a configuration an equal share of the cores, seven divided by
-the four faults of signoff/finro.toml, which is one: dec_weak_pullup then runs bench
-model_stages at its five corners one after another (637 s) and dec_aliasing bench dec's
-(546 s), while the logic faults take 29 s each. The core-minutes of each bench in the same
-run follow (`make ci-budget`).
+265 core-minutes of simulation, so seven slots need at least 37.8 minutes; the five macro
+runs start first, the longest ends after 35.3 minutes and the rows after 38.1, so
+reordering can't shorten them. signoff gives each fault of a configuration an equal share
+of the cores, seven divided by the four faults of signoff/finro.toml, which is one: the
+faults then take as long as the slowest of them, dec_weak_pullup, which runs bench
+model_stages at its five corners one after another (518 s); dec_aliasing runs bench dec's
+full range at five corners (129 s) and the logic faults take 21 and 23 s.
+
+Two benches simulated both ranges as two copies in one transient, so that every time point
+of either range evaluated both: bench dec, and the logic-stage deck of benches model_stages
+and model. Both now run one range a run (doc/failures.md, 37). Against the run of 24a4a13
+this took bench dec from 10.0 to 4.4 core-minutes, model_stages from 10.7 to 7.8 and model
+from 18.3 to 15.5, and the faults from 640 to 519 s; no figure of bench model or
+model_stages moved by more than 2 fs. Bench ctrl, split the same way, stopped in its
+low-voltage run, so it keeps both ranges. The core-minutes of each bench in the run of
+section 2 follow (`make ci-budget`).
 
 | Bench | Runs | Core-minutes | Longest run | Notes |
 |---|---|---|---|---|
-| macro | 5 corners | 174.9 | 37.2 min | 31 to 37 minutes a corner, 2.8 GB each |
-| ctrl | 5 corners | 22.1 | 4.6 min | the flow's netlist on transistors, both ranges, 1.3 GB |
-| retention | 5 corners x 30 samples | 18.5 | 0.2 min | 31 supplies, two sweeps each |
-| colread | 5 corners, and 30 samples at ss and snfp | 18.4 | 0.4 min | |
-| model | 5 corners | 18.3 | 4.2 min | the block runs, the reference read on the whole macro and the model under Verilator |
-| model_stages | 5 corners | 10.7 | 2.3 min | the block runs, the model's access and 100,891 cycles of traffic |
-| dec | 5 corners | 10.0 | 2.8 min | |
-| hold | ff, 125 C, nominal and 30 samples | 8.4 | 0.4 min | two DC trip sweeps and a 28 ns transient a run |
-| write | 2 nominal and 60 samples | 4.9 | 0.1 min | |
-| snm | 5 corners x 30 samples | 2.8 | under 0.1 min | |
+| macro | 5 corners | 164.8 | 35.3 min | 30 to 35 minutes a corner, 2.8 GB each |
+| ctrl | 5 corners | 19.7 | 4.3 min | the flow's netlist on transistors, both ranges in one transient, 1.3 GB |
+| retention | 5 corners x 30 samples | 19.3 | 0.2 min | 31 supplies, two sweeps each |
+| colread | 5 corners, and 30 samples at ss and snfp | 17.9 | 0.4 min | |
+| model | 5 corners | 15.5 | 3.3 min | the block runs, the reference read on the whole macro and the model under Verilator |
+| model_stages | 5 corners | 7.8 | 1.6 min | the block runs, the model's access and 100,891 cycles of traffic |
+| hold | ff, 125 C, nominal and 30 samples | 7.1 | 0.3 min | two DC trip sweeps and a 28 ns transient a run |
+| dec | 5 corners x 2 ranges | 4.4 | 0.7 min | |
+| write | 2 nominal and 60 samples | 4.0 | 0.1 min | |
+| snm | 5 corners x 30 samples | 3.1 | under 0.1 min | |
 | wdrv, logic, flow, leak | 5, 1, 1 and 1 | under 1 each | | |
-| Total | 491 | 290.1 | | |
+| Total | 496 | 264.6 | | |
 
 Bench macro, the model's reference read and the supply-current split run at a truncation
 error tolerance of 2 with a 0.5 ns largest step and device bypass; against a run at

@@ -281,7 +281,7 @@ its access is compared with a whole-macro read on transistors at the same corner
 read of each range, cycle 51 of the full range (row 0 after all 16 writes of its pass,
 with WE = 0) and cycle 21 of the low-voltage range (row 4 read while row 3 is written),
 with the cycle before it, the words that the rows hold then and the same inputs at the
-same times in the cycle. The table gives the clean-clone CI run of commit 24a4a13
+same times in the cycle. The table gives the clean-clone CI run of commit 0ae9371
 (section 11).
 
 | Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | Model | Transistors | Error |
@@ -409,8 +409,8 @@ The IP is judged by `signoff run` on two configurations: signoff/finro.toml (kin
 every row of the specification and the project's own rows, on the whole macro with the
 extracted column and on the blocks, at the five corners and with fixed-seed mismatch) and
 signoff/finro_column.toml (kind analog: the drawn column's DRC, LVS, extraction and its
-read-bitline hold). In the clean-clone CI run of commit 24a4a13 (`.ci/run` with an empty
-HOME, 54.5 minutes on 8 cores) finro_column ends SIGNOFF PASS and finro ends SIGNOFF OPEN:
+read-bitline hold). In the clean-clone CI run of commit 0ae9371 (`.ci/run` with an empty
+HOME, 48.2 minutes on 8 cores) finro_column ends SIGNOFF PASS and finro ends SIGNOFF OPEN:
 every row of the specification is met at every corner that it names, and one project row
 is open, the supply current's 0.40 mA at tt (0.415 mA, section 4), which stands in
 signoff/pending after three recorded attempts (doc/attempts/). The five planted faults are

@@ -381,4 +381,5 @@ script's output and mended in layout/finro_column.py.
   once a range. Bench dec at tt took 45 s of one core for its two runs, against 81 s.
   Bench ctrl split the same way stopped with 'timestep too small' at 77 ns in the
   low-voltage run alone (at the SO driver's source), so it keeps both ranges in one
-  transient.
+  transient. The clean-clone CI run of commit 0ae9371 took 48.2 minutes: the rows 38.1
+  minutes and the faults 8.6 (dec_weak_pullup 518 s, dec_aliasing 129 s).
