@@ -170,10 +170,11 @@ full range at five corners (129 s) and the logic faults take 21 and 23 s.
 
 Two benches simulated both ranges as two copies in one transient, so that every time point
 of either range evaluated both: bench dec, and the logic-stage deck of benches model_stages
-and model. Both now run one range a run (doc/failures.md, 37). Against the run of 24a4a13
-this took bench dec from 10.0 to 4.4 core-minutes, model_stages from 10.7 to 7.8 and model
-from 18.3 to 15.5, and the faults from 640 to 519 s; no figure of bench model or
-model_stages moved by more than 2 fs. Bench ctrl, split the same way, stopped in its
+and model. Both now run one range a run (doc/failures.md, 37). Between the run of 24a4a13
+and that of section 2, bench dec went from 10.0 to 4.4 core-minutes, model_stages from 10.7
+to 7.8 and model from 18.3 to 15.5, and the faults from 640 to 519 s; bench macro, which
+did not change, went from 174.9 to 164.8, so about 6% of each drop is the machine's load
+from run to run. No figure of bench model or model_stages moved by more than 2 fs. Bench ctrl, split the same way, stopped in its
 low-voltage run, so it keeps both ranges. The core-minutes of each bench in the run of
 section 2 follow (`make ci-budget`).
 

@@ -378,7 +378,8 @@ script's output and mended in layout/finro_column.py.
   same figures to 2 fs.
 - Fix: one range a run. Bench dec's rows choose the range (dec_lv), so the aliasing fault
   runs the full range alone, and benches model_stages and model run the logic-stage deck
-  once a range. Bench dec at tt took 45 s of one core for its two runs, against 81 s.
+  once a range. Bench dec took 4.4 core-minutes over its five corners in the next CI run,
+  against 10.0 in the run of 24a4a13.
   Bench ctrl split the same way stopped with 'timestep too small' at 77 ns in the
   low-voltage run alone (at the SO driver's source), so it keeps both ranges in one
   transient. The clean-clone CI run of commit 0ae9371 took 48.2 minutes: the rows 38.1
