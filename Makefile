@@ -47,20 +47,24 @@ sim: deps all
 pytest: deps all
 	$(PYTHON) -m pytest -q tests
 
-# One memory budget for every configuration: they run one after another, the short column
-# first, each with SIGNOFF_JOBS simulations at a time. A whole-macro run holds 2.9 GB, so
-# seven at once take 20 GB of the machine's 24 GB, and eight overran it.
-SIGNOFF_JOBS ?= 7
-SIGNOFF_ORDER := $(filter %_column.toml,$(RUNS)) $(filter-out %_column.toml,$(RUNS))
+# One memory budget for every configuration. The whole-macro runs of finro.toml hold about
+# 3 GB each and take SIGNOFF_JOBS cores; the block configurations (column, decoders, write
+# driver) run beside them on one more core, one after another, each holding under 1 GB.
+# Six macro-sized runs and a block run take about 20 GB of the machine's 24 GB.
+SIGNOFF_JOBS ?= 6
+BLOCK_RUNS := $(filter-out signoff/finro.toml,$(RUNS))
 signoff: all
-	@mkdir -p build/logs; status=0; \
-	for config in $(SIGNOFF_ORDER); do \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; \
+	(status=0; for config in $(BLOCK_RUNS); do \
+	  echo "== signoff run $$config"; signoff run -j 1 $$config || status=1; \
+	done; echo $$status > build/logs/blocks.status) > build/logs/blocks.log 2>&1 & \
+	echo "== signoff run signoff/finro.toml"; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/finro.toml; status=$$?; wait; \
+	cat build/logs/blocks.log; \
+	[ "$$(cat build/logs/blocks.status)" = 0 ] || status=1; exit $$status
 
-# pytest and the Icarus testbench take one core beside the sign-off's seven; their log is
-# printed when the sign-off ends.
+# pytest and the Icarus testbench take the eighth core; their log is printed when the
+# sign-off ends.
 check: deps all
 	@mkdir -p build/logs; \
 	($(MAKE) --no-print-directory pytest ctrl-icarus > build/logs/tests.log 2>&1; echo $$? > build/logs/tests.status) & \
@@ -71,10 +75,12 @@ check: deps all
 clean:
 	rm -rf build
 
-# Area of the column, the bit cell and the macro, RBL's coupling to the write bitlines and
-# the logic's die; reads the column's last sign-off run and the flow.
+# Area of the drawn blocks, the bit cell and the macro, RBL's coupling to the write
+# bitlines and the logic's die; reads the last sign-off runs of the column, the decoders
+# and the write driver, and the flow.
 area: build/gds/finro_column.gds build/finro_ctrl_mapped.v
-	$(PYTHON) scripts/area.py build/signoff/finro_column/report.json build/finro_ctrl_stat.txt $<
+	$(PYTHON) scripts/area.py build/signoff/finro_column/report.json build/signoff/finro_dec/report.json \
+	  build/signoff/finro_wdrv/report.json build/finro_ctrl_stat.txt $<
 	$(PYTHON) scripts/layout_figures.py build/signoff/finro_column/netlists/finro_column.spice \
 	  build/flow/results/sky130hd/finro_ctrl/base/6_final.def
 

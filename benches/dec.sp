@@ -79,7 +79,7 @@ XBa3 sa3 0 0 vdrv vdrv a3 sky130_fd_sc_hd__buf_2
 XBen sen 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 
 XD a0 a1 a2 a3 en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdut 0 finro_dec
++ vdut 0 finro_decw
 
 * expected row, from the unit address
 Baddr addr 0 v = (v(UA0) > 0.5) + 2*(v(UA1) > 0.5) + 4*(v(UA2) > 0.5) + 8*(v(UA3) > 0.5)

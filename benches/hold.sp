@@ -47,9 +47,9 @@ Vudat   udat   0 pwl(0 0 6n 0 6.1n 1 9n 1 9.1n 0)
 Eclkf   sclkf  0 uclk 0 {vdd}
 XBclkf  sclkf  0 0 vdrvf vdrvf clkf sky130_fd_sc_hd__buf_2
 XGpref  clkf 0 0 0 vdrvf vdrvf prebf sky130_fd_sc_hd__or2_2
-XGenf   clkf vdrvf 0 0 vdrvf vdrvf enf sky130_fd_sc_hd__and2_2
+XGenf   clkf vdrvf 0 0 vdrvf vdrvf enf sky130_fd_sc_hd__and2_4
 XDf 0 0 0 0 enf rwlf0 rwlf1 rwlf2 rwlf3 rwlf4 rwlf5 rwlf6 rwlf7 rwlf8 rwlf9 rwlf10
-+ rwlf11 rwlf12 rwlf13 rwlf14 rwlf15 vdrvf 0 finro_dec
++ rwlf11 rwlf12 rwlf13 rwlf14 rwlf15 vdrvf 0 finro_decr
 XRf     rwlf0  0 hold_rwl_rest
 XPf     prebf  vdrvf 0 hold_preb_rest
 
@@ -80,9 +80,9 @@ RFf     vff    rblf 0.01
 Eclkl   sclkl  0 uclk 0 {vdd_lv}
 XBclkl  sclkl  0 0 vdrvl vdrvl clkl sky130_fd_sc_hd__buf_2
 XGprel  clkl 0 0 0 vdrvl vdrvl prebl sky130_fd_sc_hd__or2_2
-XGenl   clkl vdrvl 0 0 vdrvl vdrvl enl sky130_fd_sc_hd__and2_2
+XGenl   clkl vdrvl 0 0 vdrvl vdrvl enl sky130_fd_sc_hd__and2_4
 XDl 0 0 0 0 enl rwll0 rwll1 rwll2 rwll3 rwll4 rwll5 rwll6 rwll7 rwll8 rwll9 rwll10
-+ rwll11 rwll12 rwll13 rwll14 rwll15 vdrvl 0 finro_dec
++ rwll11 rwll12 rwll13 rwll14 rwll15 vdrvl 0 finro_decr
 XRl     rwll0  0 hold_rwl_rest
 XPl     prebl  vdrvl 0 hold_preb_rest
 

@@ -81,9 +81,9 @@ Xdut clk rst_n 0 0 0 0 0
 
 * decoders on the enables and the latched addresses
 Xrdec ra_l0 ra_l1 ra_l2 ra_l3 ren rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10
-+ rwl11 rwl12 rwl13 rwl14 rwl15 vd 0 finro_dec
++ rwl11 rwl12 rwl13 rwl14 rwl15 vd 0 finro_decr
 Xwdec wa_l0 wa_l1 wa_l2 wa_l3 wen wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10
-+ wwl11 wwl12 wwl13 wwl14 wwl15 vd 0 finro_dec
++ wwl11 wwl12 wwl13 wwl14 wwl15 vd 0 finro_decw
 * PRE_B: the 16 columns' drawn PRE_B, 1.1 fF a column, beside the precharge gates above
 Cpre pre_b 0 17.6f
 * RD pins: wire, a kit inverter and 10 fF each

@@ -5,8 +5,11 @@
 * Junctions: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um; the read stack's
 * shared middle diffusion counts half on each side.
 * In the drawn column the Q-side pair (XPD1, XPG1) sits 1.52 um from the N-well edge,
-* behind the read stack, and the QB-side pair (XPD2, XPG2) 0.34 um from it. No device here
-* is given the well-proximity parameters, so no run includes the skew that this may cause.
+* behind the read stack, and the QB-side pair (XPD2, XPG2) 0.34 um from it. The kit's
+* nfet_01v8 and pfet_01v8 models (BSIM4, level 54) set no wpemod and none of the
+* well-proximity parameters (web, wec, kvth0we, k2we, ku0we), and their wrapper
+* subcircuits pass no sca, scb or scc, so a run with the distances given would be
+* identical to one without: the skew is not modelled in this kit.
 .subckt finro_cell WBL WBLB WWL RWL RBL Q QB VDD VSS
 
 * store

@@ -1,15 +1,17 @@
 * ----------------------------------------------------------------------------
-* finro_dec: static 4:16 row decoder with enable
+* finro_dec: static 4:16 row decoders with enable, write port and read port
 * ----------------------------------------------------------------------------
-* One design serves both ports, sized for the write port: EN is WEN there, with 32
-* access gates and 10 fF of wire on each row (about 37 fF), and REN on the read port,
-* with 16 read gates and 10 fF. With EN low every NAND3 output is held high by its EN
-* PMOS, so no wordline can rise while the addresses move. EN is the NAND3 input nearest
-* the output: with the row selected the stack below it is already discharged, so EN
-* rising only has to pull down the NAND3 output.
+* Two cells share one row design: finro_decw drives the write wordlines, finro_decr the
+* read wordlines. Their layouts differ (each wordline leaves at its own port's height in
+* the column), so each has its own name. The rows are sized for the write port: 32 access
+* gates and their wire on each row (about 37 fF); the read port's 16 gates ride on the same
+* driver. With EN low every NAND3 output is held high by its EN PMOS, so no wordline can
+* rise while the addresses move. EN is the NAND3 input nearest the output: with the row
+* selected the stack below it is already discharged, so EN rising only has to pull down
+* the NAND3 output.
 * Junctions: single-finger figures on every device, ad=as=0.29*w um2, pd=ps=2*(w+0.29) um.
 * On the inner nodes of series stacks they overstate the shared diffusion slightly.
-* Pin loads at 1.8 V typical: A0..A3 about 7 fF each, EN about 31 fF.
+* Pin loads at 1.8 V typical: A0..A3 about 7 fF each, EN about 3 fF (its own driver).
 
 * address inverter
 * Drives two NOR2 inputs, about 5 fF. PMOS twice the NMOS for a balanced edge.
@@ -30,28 +32,32 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.8
 .ends finro_dec_nor2
 
 * row NAND3
-* Drives the wordline driver, about 12 fF. Three series NMOS at 1.5 um each pull the
-* output down, the wordline-rising edge, about as fast as a 0.5 um NMOS. The parallel
-* PMOS at 0.84 um restore it when EN falls, the wordline-falling edge.
+* Drives the wordline driver, about 22 fF. Three series NMOS at 2.8 um each pull the
+* output down, the wordline-rising edge. The parallel PMOS at 1.5 um restore it when
+* EN falls, the wordline-falling edge, against the driver's 12 um of gate: at 0.84 um the
+* wordline fell 0.70 ns after EN at 1.62 V slow -40 C, inside the time in which the
+* write-data latches reopen after WEN falls.
 .subckt finro_dec_nand3 EN PL PH Y VDD VSS
-XPE Y EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPL Y PL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPH Y PH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNE Y EN M1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNL M1 PL M2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNH M2 PH VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPE Y EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPL Y PL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPH Y PH VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNE Y EN M1 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XNL M1 PL M2 VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XNH M2 PH VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 .ends finro_dec_nand3
 
 * wordline driver
-* Write row: 32 access gates of 0.84 um (27 fF) and 10 fF of wire. PMOS 4 um raises it
-* in 0.13 ns (10-90%) at 1.8 V typical and 0.36 ns at 1.33 V slow -40 C. NMOS 4 um holds
+* Write row: 32 access gates of 0.84 um (27 fF) and 10 fF of wire. PMOS 8 um: with 4 um
+* and the enable driver ahead of the row, EN to wordline took 0.47 ns at 1.62 V slow
+* -40 C against its 0.35 ns budget. NMOS 6 um holds
 * an unselected wordline at VSS against the wordlines drawn beside it in the 16 columns.
 * The two write wordlines of a mirrored row pair (rows 2k and 2k+1) couple about 15.5 fF
 * into each other, and each row's read and write wordlines couple 11 fF. With a 2 um
-* NMOS the glitch reached 94 mV at tt.
+* NMOS the glitch reached 94 mV at tt; with 4 um under the 8 um PMOS's faster edge it
+* reached 123 mV at 1.98 V fast 125 C.
 .subckt finro_dec_wldrv A WL VDD VSS
-XP WL A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN WL A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP WL A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN WL A VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends finro_dec_wldrv
 
 * one row
@@ -60,7 +66,19 @@ XG EN PL PH WLB VDD VSS finro_dec_nand3
 XD WLB WL VDD VSS finro_dec_wldrv
 .ends finro_dec_row
 
-.subckt finro_dec A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
+* enable driver
+* The 16 NAND3 EN inputs (0.84 um PMOS and 2.8 um NMOS each, about 50 fF) and the spine
+* along the rows. Both stages lean towards EN rising, the wordline-rising edge, but keep
+* enough of the other device for the wordline to fall within 0.5 ns of EN at 1.62 V slow
+* -40 C. Its input, about 6 fF, is all that the logic's enable gate drives.
+.subckt finro_dec_en EN ENI VDD VSS
+XPA ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XPB ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends finro_dec_en
+
+.subckt finro_dec_body A0 A1 A2 A3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS
 * complement address lines
 XI0 A0 A0B VDD VSS finro_dec_ainv
@@ -94,4 +112,20 @@ XR12 EN PL0 PH3 WL12 VDD VSS finro_dec_row
 XR13 EN PL1 PH3 WL13 VDD VSS finro_dec_row
 XR14 EN PL2 PH3 WL14 VDD VSS finro_dec_row
 XR15 EN PL3 PH3 WL15 VDD VSS finro_dec_row
-.ends finro_dec
+.ends finro_dec_body
+
+* write port
+.subckt finro_decw A0 A1 A2 A3 EN WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10
++ WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS
+XE EN ENI VDD VSS finro_dec_en
+XB A0 A1 A2 A3 ENI WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10
++ WWL11 WWL12 WWL13 WWL14 WWL15 VDD VSS finro_dec_body
+.ends finro_decw
+
+* read port
+.subckt finro_decr A0 A1 A2 A3 EN RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10
++ RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS
+XE EN ENI VDD VSS finro_dec_en
+XB A0 A1 A2 A3 ENI RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10
++ RWL11 RWL12 RWL13 RWL14 RWL15 VDD VSS finro_dec_body
+.ends finro_decr

@@ -13,8 +13,9 @@ Each row is a fault that a review showed with a concrete case. R1 to R12 come fr
 first review of the plan, S1 and S2 from the second review of the plan, and C1 to C5 from
 the review of the drawn column, the model bench, the faults and the CI budget, each before
 the circuit that it concerns was built. V1 to V13 come from the review of the finished
-brief, and P1 to P5 from the review of the plan for the drawn macro, whose fixes come with
-that macro where the row says so. Severity is High where the fault would ship a part that
+brief, P1 to P5 from the review of the plan for the drawn macro, and F1 to F5 from the
+review of the drawn blocks and the assembly, whose fixes come with that macro where the
+row says so. Severity is High where the fault would ship a part that
 fails its specification, Medium where a row would pass for the wrong reason, and Low where
 only a figure or the CI time is at stake. A figure in the last column names the run that
 made it and says whether it is from the schematic or the extracted column.
@@ -271,8 +272,11 @@ made it and says whether it is from the schematic or the extracted column.
      - The cell's two pull-down pairs sit 1.52 and 0.34 um from the N-well, a
        well-proximity skew that no model here simulates.
      - Low
-     - Stated in the cell's notes; no run includes it.
-     - None (the bit cell's notes).
+     - Stated in the cell's notes: the kit's nfet_01v8 and pfet_01v8 models set no wpemod
+       and no well-proximity parameter, and their wrappers pass no sca, scb or scc, so a
+       hold or write run with the distances given would equal one without. No run was made.
+     - The kit's model files for nfet_01v8 and pfet_01v8, every corner section, read for
+       those parameters (the bit cell's notes).
    * - P1
      - Flat net names of an extracted macro break the post scripts and the model's read.
      - High
@@ -287,8 +291,12 @@ made it and says whether it is from the schematic or the extracted column.
    * - P3
      - The decoder can't sit on a uniform 1.55 um pitch.
      - High
-     - Comes with the drawn decoder.
-     - Open until the decoder is drawn.
+     - layout/finro_dec.py imports the column's row table (row_table() in
+       layout/finro_column.py): rows, tap rows and each port's wordline heights. Two layouts,
+       finro_decw and finro_decr, each wordline leaving at its own port's height.
+     - DRC and LVS of both decoders (``signoff run signoff/finro_dec.toml``); the kit's
+       KLayout deck and Magic's rules, zero errors, on the column with both decoders
+       abutted (a scratch GDS, not in CI); benches dec and macro on the extraction.
    * - P4
      - The logic's metals and the LV and PRE_B routes.
      - Medium
@@ -297,7 +305,47 @@ made it and says whether it is from the schematic or the extracted column.
    * - P5
      - CI memory and time across configurations.
      - Medium
-     - The configurations run one after another within one budget of seven simulations.
+     - One budget across configurations: finro.toml runs six simulations at once, and the
+       block configurations (column, decoders, write driver) run beside it on a seventh
+       core, one after another; pytest and the Icarus testbench take the eighth.
+     - README's CI budget; the clean-clone CI log.
+   * - F1
+     - CLK to the selected wordline over its budget (1.07 / 2.66 ns at ss), and a decoder
+       row cut from what is left could not pass.
+     - High
+     - Each decoder has its own enable driver, so the logic's enable gate (now and2_4)
+       drives one input of about 6 fF; bench dec_en drives EN through the logic's own
+       clock root and enable gate. Three attempts (doc/attempts/clk_to_wl_1-3.md, Design
+       failures 38 and 39) leave the full range open: the path has eight gate stages.
+     - Rows clk_to_wl_full and clk_to_wl_lv (bench macro, every corner), row
+       dec_en_to_wl_full and dec_en_to_wl_lv (``signoff run signoff/finro_dec.toml``);
+       the full-range rows stand open in signoff/pending with their figures.
+   * - F2
+     - The decoder's planted faults stop being seen once it is drawn.
+     - High
+     - Both replanted as slips in layout/finro_dec.py, built by ``make -B layout``: a
+       row's predecode contact on the wrong line, and the wordline pull-up drawn with one
+       finger. The second moves the model's full-range access only from 1.76 to 2.02 ns at
+       ss, inside its 2.9 ns row, so it stands as a listed miss (the decoders' LVS catches
+       it).
+     - Faults dec_aliasing and dec_weak_pullup (``signoff run signoff/finro.toml``);
+       signoff/pending.
+   * - F3
+     - The column's top edge can't take SO and WD_Q, and the grid can't reach its VDD.
+     - Medium
+     - Comes with the logic's strip and the assembled macro. The write driver's D pin sits
+       on met3 at the WBLB track's x at its far edge, and the WD_Q estimate runs over the
+       WBLB track.
+     - Open until the macro is assembled.
+   * - F4
+     - LV has no port on the logic.
+     - Medium
+     - Comes with the assembled macro.
+     - Open until the macro is assembled.
+   * - F5
+     - The 50-minute CI aim and the serial chain of configurations.
+     - Medium
+     - As P5: the block configurations run beside finro.toml inside one memory budget.
      - README's CI budget; the clean-clone CI log.
 
 2. Write-bitline coupling into the read bitline

@@ -11,6 +11,11 @@ from .wave import WaveError, average, crossings, read_raw, value_at, window
 
 NS = 1e-9
 
+# A wiggle on the input can recross the output only while the slow ramp is within the
+# wiggle's height (under 1 mV) of the trip level. Crossings within 2 mV, and within the
+# time the ramp takes to rise 2 mV, are one trip, and their midpoint is within 1 mV of each.
+TRIP_SPREAD = 2e-3
+
 
 def _supply(waves, time):
     return value_at(waves["time"], waves["v(vdd)"], time)
@@ -26,12 +31,32 @@ def trip_point(waves, r):
     """RBL level at which the spare sense inverter's output falls through half the supply."""
     t = waves["time"]
     start, stop = r["rises"][0] * NS, r["rises"][-1] * NS
-    vdd = _supply(waves, (start + stop) / 2)
-    so = _need(waves, "v(trip_so)")
-    cross = crossings(t, so, vdd / 2, -1, start, stop)
-    if len(cross) != 1:
-        raise WaveError(f"the trip instrument's output crosses half the supply {len(cross)} times, not once")
-    return value_at(t, _need(waves, "v(trip_in)"), cross[0])
+    half = _supply(waves, (start + stop) / 2) / 2
+    so, level = _need(waves, "v(trip_so)"), _need(waves, "v(trip_in)")
+    if value_at(t, so, start) <= half:
+        raise WaveError("the trip instrument's output starts below half the supply")
+    falls = crossings(t, so, half, -1, start, stop)
+    if not len(falls):
+        raise WaveError("the trip instrument's output never falls through half the supply")
+
+    # one trip, or a wiggle's recrossings around it
+    slope = (value_at(t, level, falls[0]) - value_at(t, level, start)) / (falls[0] - start)
+    if slope <= 0:
+        raise WaveError("the trip instrument's input does not ramp up before its output falls")
+    stretch = TRIP_SPREAD / slope
+    if falls[-1] - falls[0] >= stretch:
+        raise WaveError(f"the trip instrument's output falls through half the supply {len(falls)} times over "
+                        f"{(falls[-1] - falls[0]) / NS:.3g} ns, not within the {stretch / NS:.3g} ns in which "
+                        f"its input ramps {1000 * TRIP_SPREAD:g} mV")
+    cross = crossings(t, so, half, 0, falls[0], min(falls[0] + stretch, stop))
+    if len(cross) % 2 == 0:
+        raise WaveError(f"the trip instrument's output ends above half the supply after {len(cross)} crossings "
+                        f"within {stretch / NS:.3g} ns")
+    levels = [value_at(t, level, time) for time in cross]
+    if max(levels) - min(levels) > TRIP_SPREAD:
+        raise WaveError(f"the trip instrument's input levels at its {len(cross)} crossings span "
+                        f"{1000 * (max(levels) - min(levels)):.3g} mV, more than {1000 * TRIP_SPREAD:g} mV")
+    return (levels[0] + levels[-1]) / 2
 
 
 def _lone_marks(name, k, c, mask):
@@ -94,6 +119,48 @@ def glitch_figures(waves, plan):
     return out
 
 
+def _rise_time(t, v, vdd, start, stop):
+    """10-90% time of the first rise to 90% of the supply between start and stop, or None."""
+    high = crossings(t, v, 0.9 * vdd, +1, start, stop)
+    low = crossings(t, v, 0.1 * vdd, +1, start, high[0]) if len(high) else []
+    return high[0] - low[-1] if len(low) else None
+
+
+def _wordline_rises(waves, name, r, phases):
+    """Each cycle's CLK to selected wordline delays and enable rise times, by port and
+    enable; phases holds each cycle's CLK rise and fall at the pin."""
+    t = waves["time"]
+    delays, rises = {"wwl": [], "rwl": []}, {"wen": [], "ren": []}
+    for k, (c, (t_clk, t_fall)) in enumerate(zip(r["cycles"], phases)):
+        vdd = _supply(waves, t_clk)
+        for port, enable, on, row in (("wwl", "wen", c["we"], c["wa"]), ("rwl", "ren", c["re"], c["ra"])):
+            if not on:
+                continue
+            wordline = crossings(t, _need(waves, f"v(xm.{port}{row})"), vdd / 2, +1, t_clk, t_fall)
+            if len(wordline) != 1:
+                raise WaveError(f"{name} cycle {k}: the {'write' if port == 'wwl' else 'read'} port's selected "
+                                f"wordline {port.upper()}{row} rises {len(wordline)} times while CLK is high, not once")
+            delays[port].append(wordline[0] - t_clk)
+
+            # search from a quarter period before CLK rises, when the last cycle's enable is low
+            start = t_clk - r["period"] * NS / 4
+            rise_time = _rise_time(t, _need(waves, f"v(xm.{enable})"), vdd, start, t_fall)
+            if rise_time is None:
+                raise WaveError(f"{name} cycle {k}: {enable.upper()} does not rise from 10% to 90% of the supply "
+                                f"while CLK is high")
+            rises[enable].append(rise_time)
+    return delays, rises
+
+
+def _wordline_figures(name, delays, rises):
+    """CLK to the selected wordlines of each port, and each enable's slowest rise."""
+    out = {f"clk_{port}_{name}_ns": max(times) / NS for port, times in delays.items()}
+    out |= {f"clk_wl_{name}_ns": max(out.values()), f"clk_wl_{name}_checked": sum(map(len, delays.values()))}
+    for enable, times in rises.items():
+        out |= {f"{enable}_rise_{name}_ps": max(times) / 1e-12, f"{enable}_rise_{name}_checked": len(times)}
+    return out
+
+
 def figures(waves, plan):
     t = _need(waves, "time")
     bits, rows = plan["bits"], plan["rows"]
@@ -105,6 +172,7 @@ def figures(waves, plan):
         trip = trip_point(waves, r)
         errors = checked = 0
         access, glitch, capture, margin, precharge = [], [], [], [], []
+        phases = []
         kinds = {"equal": ([], []), "oppose": ([], [])}
         lone = {"one_under_zeros": ([], [], [0]), "zero_under_ones": ([], [], [0])}
         for k, (c, rise_ns) in enumerate(zip(r["cycles"], r["rises"])):
@@ -119,6 +187,7 @@ def figures(waves, plan):
             # precharge reached at the rising edge, after the first cycle
             if k:
                 precharge += [value_at(t, _need(waves, f"v(xm.rbl{bit})"), t_clk) / vdd for bit in range(bits)]
+            phases.append((t_clk, t_fall))
             if not c["re"]:
                 continue
             kind = None
@@ -161,16 +230,19 @@ def figures(waves, plan):
                 moved = crossings(t, so, start - 0.1 * vdd if start > half else start + 0.1 * vdd, 0, t_fall, t_next)
                 if len(moved):
                     capture.append(moved[0] - gate[0])
-        if not checked or not access or not capture or not margin or not precharge:
+        delays, rises = _wordline_rises(waves, name, r, phases)
+        if not checked or not access or not capture or not margin or not precharge or not all(delays.values()):
             raise WaveError(f"{name}: nothing was compared (reads {checked}, access {len(access)}, "
-                            f"capture {len(capture)}, read ones {len(margin)}, precharges {len(precharge)})")
+                            f"capture {len(capture)}, read ones {len(margin)}, precharges {len(precharge)}, "
+                            f"write wordlines {len(delays['wwl'])}, read wordlines {len(delays['rwl'])})")
         out |= {f"errors_{name}": errors, f"checked_{name}": checked,
                 f"access_{name}_ns": max(access) / NS, f"access_{name}_checked": len(access),
                 **_glitch_figures(name, glitch),
                 f"capture_{name}_ps": min(capture) / 1e-12, f"capture_{name}_checked": len(capture),
                 f"trip_{name}_v": trip,
                 f"rbl_margin_{name}_mv": 1000 * min(margin), f"rbl_margin_{name}_checked": len(margin),
-                f"precharge_{name}_pct": 100 * min(precharge), f"precharge_{name}_checked": len(precharge)}
+                f"precharge_{name}_pct": 100 * min(precharge), f"precharge_{name}_checked": len(precharge),
+                **_wordline_figures(name, delays, rises)}
         for kind, (times, margins) in kinds.items():
             if not margins:
                 raise WaveError(f"{name}: no read one with write data {kind} to the word read")

@@ -501,6 +501,48 @@ def draw_periphery(layout, x):
 
 
 # ============================================================================
+# Row table, for the blocks that abut the column
+# ============================================================================
+def row_table():
+    """The column's rows in its own um: the blocks beside and below it import this.
+
+    rows: (origin, sign) of each cell, its VSS row at origin and its body towards sign.
+    wwl, rwl: the centre of each row's met2 wordline. vss: the met2 VSS rails (cell
+    rows and tap rows). taps: the tap rows (y1, y2) of their tap strips. top: the
+    periphery's base. bottom: the column's lower edge.
+    """
+    x, y = Across(), Along()
+    rows, taps = [], [(-TAP_Y - TAP_H / 2, -TAP_Y + TAP_H / 2)]
+    base = 0.0
+    for k in range(CELLS):
+        if k == TAP_AFTER + 1:
+            taps.append((base + TAP_Y - TAP_H / 2, base + TAP_Y + TAP_H / 2))
+            base += TAP_ROW
+        if k % 2 == 0:
+            rows.append((base, 1))
+        else:
+            rows.append((base + 2 * y.height, -1))
+            base += 2 * y.height
+    taps.append((base + TAP_Y - TAP_H / 2, base + TAP_Y + TAP_H / 2))
+    vss = sorted({round(o, 3) for o, _ in rows} | {round((a + b) / 2, 3) for a, b in taps})
+    return {
+        "rows": rows,
+        "wwl": [snap(o + s * y.wwl_centre) for o, s in rows],
+        "rwl": [snap(o + s * y.rwl) for o, s in rows],
+        "vss": vss,
+        "taps": taps,
+        "rail": PAD,
+        "height": y.height,
+        "tap_row": TAP_ROW,
+        "top": base,
+        "bottom": -TAP_Y - 0.2,
+        "width": x.width,
+        "tracks": dict(x.tracks),
+        "nwell": x.nwell,
+    }
+
+
+# ============================================================================
 # Column
 # ============================================================================
 def build(path):
@@ -514,19 +556,13 @@ def build(path):
     periphery, p, marks = draw_periphery(layout, x)
 
     # cells in mirrored pairs, the tap row splitting pair 3 from pair 4
-    rows = []
-    base = 0.0
-    for k in range(CELLS):
-        if k == TAP_AFTER + 1:
-            top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0, base)))
-            base += TAP_ROW
-        if k % 2 == 0:
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, base)))
-            rows.append((base, 1))
-        else:
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, base + 2 * y.height))))
-            rows.append((base + 2 * y.height, -1))
-            base += 2 * y.height
+    table = row_table()
+    rows, base = table["rows"], table["top"]
+    for origin, sign in rows:
+        flip = db.DTrans(0, origin) if sign > 0 else db.DTrans(db.DTrans.M0, db.DVector(0, origin))
+        top.insert(db.DCellInstArray(cell.cell_index(), flip))
+    middle_tap = table["taps"][1]
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(0, middle_tap[0] - (TAP_Y - TAP_H / 2))))
     top.insert(db.DCellInstArray(tap_end.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(0, 0))))
     top.insert(db.DCellInstArray(tap_end.cell_index(), db.DTrans(0, base)))
     top.insert(db.DCellInstArray(periphery.cell_index(), db.DTrans(0, base)))

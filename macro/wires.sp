@@ -18,6 +18,11 @@ Cwblb WBLB VSS 8f
 Cwl WL VSS 40f
 .ends finro_wload_wwl
 
+* read wordline across 16 columns
+.subckt finro_wload_rwl WL VSS
+Cwl WL VSS 25.6f
+.ends finro_wload_rwl
+
 * read wordline across the other 15 columns
 .subckt finro_wload_rwl_rest WL VSS
 Cwl WL VSS 24f

@@ -43,9 +43,11 @@ module finro_ctrl (
     // (about 25 fF with their wire).
     sky130_fd_sc_hd__clkbuf_2 u_clk_root (.A(CLK), .X(clk_r));
 
-    // Decoder enables: a decoder EN input plus wire, about 10 fF each. Size 2.
-    sky130_fd_sc_hd__and2_2 u_wen (.A(clk_r), .B(WE_L), .X(WEN));
-    sky130_fd_sc_hd__and2_2 u_ren (.A(clk_r), .B(RE_L), .X(REN));
+    // Decoder enables: the decoder's enable driver, the interlocks and wire, about 10 fF
+    // each. Size 4: with size 2 CLK to the write wordline took 0.86 ns at 1.62 V slow
+    // -40 C and 1.90 ns at 1.33 V, against 0.8 and 2.0 ns.
+    sky130_fd_sc_hd__and2_4 u_wen (.A(clk_r), .B(WE_L), .X(WEN));
+    sky130_fd_sc_hd__and2_4 u_ren (.A(clk_r), .B(RE_L), .X(REN));
 
     // RD latch gate: 16 latch gate inputs and their wire, about 45 fF. Own gate, size 2, so
     // that REN's load stays that of the decoder.

@@ -2,9 +2,8 @@
 # ----------------------------------------------------------------------------
 # area.py: area of the column, the bit cell and the macro
 # ----------------------------------------------------------------------------
-# The column's area is signoff's figure from a run of signoff/finro_column.toml. Blocks not
-# drawn count their transistor area: gate plus source and drain diffusion (w l + ad + as),
-# with no spacing or wiring, so their share is a lower bound.
+# The drawn blocks' areas are signoff's figures from runs of their own configurations
+# (finro_column, finro_dec, finro_wdrv); the logic counts its synthesised cell area.
 import json
 import re
 import sys
@@ -15,40 +14,13 @@ BITS = 256
 CELL_ROWS = 16
 
 
-def subcircuits(path):
-    """{name: [(kind, words)]} of a SPICE file; kind is 'mos' or 'inst'."""
-    found, current = {}, None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = found.setdefault(words[1], [])
-        elif head == ".ends":
-            current = None
-        elif current is not None and head.startswith("x"):
-            params = [w for w in words if "=" in w]
-            model = [w for w in words if "=" not in w][-1]
-            current.append(("mos" if model.startswith("sky130_fd_pr__") else "inst", model, params))
-    return found
-
-
-def transistor_area(circuits, name):
-    """Sum of w l + ad + as over every device of a subcircuit, in um2."""
-    total = 0.0
-    for kind, model, params in circuits[name]:
-        if kind == "inst":
-            if model not in circuits:
-                raise SystemExit(f"area.py: {name} instantiates {model}, which no file given defines")
-            total += transistor_area(circuits, model)
-            continue
-        value = dict(p.split("=", 1) for p in params)
-        try:
-            total += float(value["w"]) * float(value["l"]) + float(value["ad"]) + float(value["as"])
-        except KeyError as missing:
-            raise SystemExit(f"area.py: a device of {name} has no {missing}") from None
-    return total
+def drawn_area(report, cell):
+    """signoff's CELL.area_um2 from a configuration's report.json."""
+    figures = json.loads(Path(report).read_text())["figures"]
+    key = f"{cell}.area_um2"
+    if key not in figures:
+        raise SystemExit(f"area.py: {report} has no {key}")
+    return figures[key]
 
 
 def cell_pitch(gds):
@@ -80,28 +52,22 @@ def logic_area(stat):
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: area.py COLUMN_REPORT_JSON LOGIC_STAT COLUMN_GDS", file=sys.stderr)
+    if len(argv) != 6:
+        print("usage: area.py COLUMN_REPORT DEC_REPORT WDRV_REPORT LOGIC_STAT COLUMN_GDS", file=sys.stderr)
         return 2
-    figures = json.loads(Path(argv[1]).read_text())["figures"]
-    if "finro_column.area_um2" not in figures:
-        raise SystemExit(f"area.py: {argv[1]} has no finro_column.area_um2")
-    column = figures["finro_column.area_um2"]
-    across, along = cell_pitch(argv[3])
+    column = drawn_area(argv[1], "finro_column")
+    decoders = drawn_area(argv[2], "finro_decw") + drawn_area(argv[2], "finro_decr")
+    drivers = COLUMNS * drawn_area(argv[3], "finro_wdrv")
+    across, along = cell_pitch(argv[5])
     cell = across * along
-    circuits = {}
-    for path in ("cells/finro_dec.sp", "cells/finro_wdrv.sp"):
-        circuits |= subcircuits(path)
-    decoders = 2 * transistor_area(circuits, "finro_dec")
-    drivers = COLUMNS * transistor_area(circuits, "finro_wdrv")
-    logic = logic_area(argv[2])
+    logic = logic_area(argv[4])
     macro = COLUMNS * column + decoders + drivers + logic
     rows = [
         ("bit cell", cell, f"drawn pitch, {across:.2f} x {along:.3f} um"),
         ("read column", column, "drawn, signoff's finro_column.area_um2"),
         ("16 columns", COLUMNS * column, "drawn columns side by side"),
-        ("two row decoders", decoders, "transistor area, lower bound"),
-        ("16 write drivers", drivers, "transistor area, lower bound"),
+        ("two row decoders", decoders, "drawn, signoff's finro_decw and finro_decr area_um2"),
+        ("16 write drivers", drivers, "drawn, 16 x signoff's finro_wdrv.area_um2"),
         ("logic", logic, "synthesised cell area (Yosys, sky130_fd_sc_hd)"),
         ("macro estimate", macro, "sum of the rows above"),
     ]

@@ -42,10 +42,9 @@ COLUMN_HEIGHT = 30.87            # along the column, sense end on top
 SO_DEPTH = 1.32                  # SO's met1 below the column's top edge
 PRE_B_DEPTH = 1.40               # PRE_B's met2 line below the top edge
 LV_DEPTH = 0.55                  # LV's met2 line below the top edge
-ROW0_DEPTH = 28.66               # wordline 0 below the top edge
 LOGIC_HEIGHT = 36.0              # the logic at 30% utilization (60.7 um square) over the 102.4 um array
-WDRV_INPUT = 2.0                 # write driver's input below the array
-PREDECODE_RUN = 10.0             # an address line across the predecode: an inverter, two NOR2
+WDRV_INPUT = 4.85                # the drawn write driver's height: D at its far edge
+PREDECODE_RUN = 10.0             # an address or enable line into a decoder's top: its first gates
 
 # Nets between blocks that the drawn column does not carry: the logic's port (bus bits
 # as {b}), metal, layer below, length and route. Each length starts at the logic's edge
@@ -54,11 +53,11 @@ WIRES = [
     ("SO{b}", "met1", "li", SO_DEPTH + 1.0,
      "column b's sense output up into the logic strip"),
     ("WD_Q{b}", "met3", "met1", COLUMN_HEIGHT + WDRV_INPUT,
-     "down over column b's VDD track to its write driver"),
-    ("WEN", "met1", "li", ROW0_DEPTH,
-     "down the write decoder's enable spine to row 0"),
-    ("REN", "met1", "li", ROW0_DEPTH,
-     "down the read decoder's enable spine to row 0"),
+     "down over column b's WBLB track to its write driver's far edge"),
+    ("WEN", "met2", "met1", PREDECODE_RUN,
+     "into the write decoder's enable driver at its top"),
+    ("REN", "met2", "met1", PREDECODE_RUN,
+     "into the read decoder's enable driver at its top"),
     ("WA_L{a}", "met2", "met1", PREDECODE_RUN,
      "into the write decoder's predecode at its top"),
     ("RA_L{a}", "met2", "met1", PREDECODE_RUN,

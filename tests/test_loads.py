@@ -95,7 +95,8 @@ def test_macro_loads_reach_pins_ports_and_inner_nets():
     assert "Cs_CLK CLK VSS" in subckt and "Cp_RD7 RD7 VSS 5.0000f" in subckt
     assert got[("xm.wen", "Cs_WEN")] == pytest.approx(spef["WEN"], abs=1e-4)
     assert got[("xm.xctrl.lg_n", "Cs_xctrl_lg_n")] == pytest.approx(spef["lg_n"], abs=1e-4)
-    assert got[("xm.wd_q5", "Cw_WD_Q5")] == pytest.approx(0.12 * 32.87, abs=1e-3)
+    assert got[("xm.wd_q5", "Cw_WD_Q5")] == pytest.approx(0.12 * (30.87 + 4.85), abs=1e-3)
+    assert got[("xm.wen", "Cw_WEN")] == pytest.approx(0.1528 * 10.0, abs=1e-3)
     assert got[("LV", "Cw_LV")] == pytest.approx(0.1656 * 36.55, abs=1e-2)
     assert totals["spef"] == pytest.approx(sum(spef.values()))
     assert totals["pins"] == pytest.approx(45 * 5.0)

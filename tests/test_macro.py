@@ -73,9 +73,14 @@ def waves(glitches=(0.12, 0.05), dips=(0.8, 0.9)):
     # SO0 stays low; SO1 was high in cycle 0 and falls from 6.5 ns (10% point at 6.54 ns).
     w["v(xm.so0)"] = np.zeros_like(t)
     w["v(xm.so1)"] = ramp(t, [(0, 0), (1.5, 0), (1.6, 1), (6.5, 1), (6.9, 0), (12.5, 0), (12.6, 1), (16.7, 1), (17.1, 0), (21, 0)])
-    # Wordlines: row 0 written and row 1 read each cycle; the others glitch.
-    w["v(xm.wwl0)"] = ramp(t, [(0, 0), (1.3, 0), (1.4, 1), (6.3, 1), (6.4, 0), (11.3, 0), (11.4, 1), (16.3, 1), (16.4, 0), (21, 0)])
-    w["v(xm.rwl1)"] = w["v(xm.wwl0)"]
+    # Enables: WEN rises 1.1-1.3 ns (160 ps 10-90%) and 11.1-11.35 ns (200 ps); REN rises
+    # 1.1-1.35 ns (200 ps) and 11.1-11.2 ns (80 ps); both fall 0.1 ns after CLK.
+    w["v(xm.wen)"] = ramp(t, [(0, 0), (1.1, 0), (1.3, 1), (6.1, 1), (6.2, 0), (11.1, 0), (11.35, 1), (16.1, 1), (16.2, 0), (21, 0)])
+    w["v(xm.ren)"] = ramp(t, [(0, 0), (1.1, 0), (1.35, 1), (6.1, 1), (6.2, 0), (11.1, 0), (11.2, 1), (16.1, 1), (16.2, 0), (21, 0)])
+    # Wordlines: row 0 written and row 1 read each cycle; the others glitch. WWL0 reaches
+    # 0.5 V 0.35 ns and 0.6 ns after CLK, RWL1 0.5 ns and 0.35 ns after.
+    w["v(xm.wwl0)"] = ramp(t, [(0, 0), (1.3, 0), (1.4, 1), (6.3, 1), (6.4, 0), (11.5, 0), (11.7, 1), (16.3, 1), (16.4, 0), (21, 0)])
+    w["v(xm.rwl1)"] = ramp(t, [(0, 0), (1.4, 0), (1.6, 1), (6.3, 1), (6.4, 0), (11.3, 0), (11.4, 1), (16.3, 1), (16.4, 0), (21, 0)])
     w["v(xm.wwl1)"] = ramp(t, [(0, 0), (6.3, 0), (6.4, glitches[0]), (6.5, 0), (16.3, 0), (16.4, glitches[1]), (16.5, 0), (21, 0)])
     w["v(xm.rwl0)"] = np.zeros_like(t)
     return w
@@ -170,10 +175,115 @@ def test_trip_instrument_that_never_trips_fails():
         macro.figures(w, plan([0b01, 0b10]))
 
 
+# Trip instrument
+
+def slow_trip(w, wiggle, lag_ns=0.01):
+    """A 2 mV/ns ramp through 0.6 V at 6 ns with wiggle (ns, volts) points added, into an
+    inverter of gain 14 tripping at 0.6 V whose output lags its input by lag_ns."""
+    t = w["time"]
+    w["v(trip_in)"] = 0.59 + 2e-3 * np.clip(t / NS - 1, 0, 10) + ramp(t, [(0, 0), *wiggle, (21, 0)])
+    lagged = np.interp(t - lag_ns * NS, t, w["v(trip_in)"])
+    w["v(trip_so)"] = np.clip(0.5 - 14 * (lagged - 0.6), 0, 1)
+    return w
+
+
+def test_trip_through_a_wiggle():
+    # a 0.7 mV dip 10-50 ps after the ramp passes 0.6 V: down, up, down within 0.1 ns
+    w = slow_trip(waves(), [(6.01, 0), (6.03, -0.7e-3), (6.05, 0)])
+    r = plan([0b01, 0b10])["ranges"]["full"]
+    cross = wave.crossings(w["time"], w["v(trip_so)"], 0.5, 0, 1 * NS, 11 * NS)
+    assert len(cross) == 3 and cross[-1] - cross[0] < 0.1 * NS
+    assert macro.trip_point(w, r) == pytest.approx(0.6, abs=1e-3)
+    assert macro.figures(w, plan([0b01, 0b10]))["trip_full_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_trip_without_wiggle_unchanged():
+    w = slow_trip(waves(), [], lag_ns=0)
+    assert macro.trip_point(w, plan([0b01, 0b10])["ranges"]["full"]) == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("level, match", [(1.0, "never falls"), (0.0, "starts below")])
+def test_trip_that_never_crosses_fails(level, match):
+    w = waves()
+    w["v(trip_so)"] = np.full_like(w["time"], level)
+    with pytest.raises(wave.WaveError, match=match):
+        macro.trip_point(w, plan([0b01, 0b10])["ranges"]["full"])
+
+
+def test_trip_falling_twice_far_apart_fails():
+    # the input steps 4 mV down through 0.6 V at 6.5 ns and ramps back through it at 8 ns
+    w = slow_trip(waves(), [(6.5, 0), (6.6, -4e-3), (21, -4e-3)])
+    with pytest.raises(wave.WaveError, match="falls through half the supply 2 times over 2"):
+        macro.trip_point(w, plan([0b01, 0b10])["ranges"]["full"])
+
+
+@pytest.mark.parametrize("output, match", [
+    # falls, then rises 50 ps later and stays above
+    ([(0, 1), (5.98, 1), (6.02, 0.4), (6.04, 0.4), (6.08, 1), (21, 1)], "ends above half the supply after 2"),
+    # falls, rises and falls within 0.1 ns while the input steps up 5 mV
+    ([(0, 1), (6.0, 1), (6.02, 0.4), (6.04, 0.6), (6.06, 0), (21, 0)], "span 5"),
+])
+def test_trip_output_that_is_no_wiggle_fails(output, match):
+    w = slow_trip(waves(), [(6.03, 0), (6.035, 5e-3), (21, 5e-3)])
+    w["v(trip_so)"] = ramp(w["time"], output)
+    with pytest.raises(wave.WaveError, match=match):
+        macro.trip_point(w, plan([0b01, 0b10])["ranges"]["full"])
+
+
 def test_no_opposing_read_fails():
     p = plan([0b01, 0b01])
     with pytest.raises(wave.WaveError):
         macro.figures(waves(), p)
+
+
+# CLK to the selected wordlines and the enable edges
+
+def test_wordline_delays_and_enable_rises():
+    got = macro.figures(waves(), plan([0b01, 0b10]))
+    assert got["clk_wwl_full_ns"] == pytest.approx(0.6, abs=0.005)       # cycle 1
+    assert got["clk_rwl_full_ns"] == pytest.approx(0.5, abs=0.005)       # cycle 0
+    assert got["clk_wl_full_ns"] == pytest.approx(0.6, abs=0.005)
+    assert got["clk_wl_full_checked"] == 4
+    assert got["wen_rise_full_ps"] == pytest.approx(200, abs=2)         # cycle 1
+    assert got["ren_rise_full_ps"] == pytest.approx(200, abs=2)         # cycle 0
+    assert got["wen_rise_full_checked"] == 2 and got["ren_rise_full_checked"] == 2
+
+
+def test_wordline_rises_of_enabled_ports_only():
+    w, r = waves(), plan([0b01, 0b10])["ranges"]["full"]
+    r["cycles"][1]["we"] = 0
+    w["v(xm.wwl0)"] = np.where(w["time"] > 10 * NS, 0, w["v(xm.wwl0)"])
+    w["v(xm.wen)"] = np.where(w["time"] > 10 * NS, 0, w["v(xm.wen)"])
+    delays, rises = macro._wordline_rises(w, "full", r, [(1 * NS, 6 * NS), (11 * NS, 16 * NS)])
+    assert delays["wwl"] == [pytest.approx(0.35 * NS, abs=5e-12)] and len(delays["rwl"]) == 2
+    assert rises["wen"] == [pytest.approx(160e-12, abs=2e-12)] and len(rises["ren"]) == 2
+
+
+@pytest.mark.parametrize("vector, match", [
+    ("v(xm.wwl0)", "full cycle 0: the write port's selected wordline WWL0 rises 0 times"),
+    ("v(xm.rwl1)", "full cycle 0: the read port's selected wordline RWL1 rises 0 times"),
+    ("v(xm.wen)", "full cycle 0: WEN does not rise"),
+    ("v(xm.ren)", "full cycle 0: REN does not rise"),
+])
+def test_missing_wordline_or_enable_rise_fails(vector, match):
+    w = waves()
+    w[vector] = np.zeros_like(w["time"])
+    with pytest.raises(wave.WaveError, match=match):
+        macro.figures(w, plan([0b01, 0b10]))
+
+
+def test_wordline_rising_twice_fails():
+    w = waves()
+    w["v(xm.rwl1)"] = ramp(w["time"], [(0, 0), (1.4, 0), (1.6, 1), (2.0, 1), (2.1, 0), (2.5, 0), (2.6, 1), (21, 1)])
+    with pytest.raises(wave.WaveError, match="cycle 0: the read port's selected wordline RWL1 rises 2 times"):
+        macro.figures(w, plan([0b01, 0b10]))
+
+
+def test_enables_missing_from_raw_fail():
+    w = waves()
+    del w["v(xm.ren)"]
+    with pytest.raises(wave.WaveError, match="v\\(xm.ren\\)"):
+        macro.figures(w, plan([0b01, 0b10]))
 
 
 def test_worst_glitch_in_either_order():

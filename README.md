@@ -7,8 +7,9 @@ supply ranges selected by the static pin LV: the full range, 1.62 to 1.98 V at 1
 (LV = 0), and the low-voltage range, 1.33 to 1.47 V at 40 MHz (LV = 1), each from -40 to
 125 C. The core is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8: 8T cells with a
 decoupled read stack, static row decoders, inverter write drivers, and a read column whose
-precharge has a two-leg keeper that LV halves, sensed by a skewed inverter. The read column
-is drawn, and its extracted netlist stands in all 16 column positions of every macro run.
+precharge has a two-leg keeper that LV halves, sensed by a skewed inverter. The read
+column, both row decoders and the write driver are drawn, and their extracted netlists
+stand in every macro run.
 The logic around the core is synthesisable SystemVerilog, taken through the kit's stock
 OpenROAD flow, and a real-number SystemVerilog model of the whole macro runs under
 Verilator for long traffic.
@@ -27,8 +28,8 @@ Verilator for long traffic.
    +--+-------------+-----------------+---------------+-------------^---+   |
       | WA_L,WEN    | RA_L,REN        | WD_Q[b]       | PRE_B       | SO[b] |
  +----v-----+  +----v-----+     +-----v------+        |             |       |
- |finro_dec |  |finro_dec |     | finro_wdrv | x16    |             |       |
- | write    |  | read     |     | WBL, WBLB  |        |             |       |
+ |finro_decw|  |finro_decr|     | finro_wdrv | x16    |             |       |
+ | (drawn)  |  | (drawn)  |     | (drawn)    |        |             |       |
  +----+-----+  +----+-----+     +-----+------+        |             |       |
       | WWL[15:0]   | RWL[15:0]       |               |             |       |
  +----v-------------v-----------------v---------------v-------------+---+   |

@@ -13,8 +13,8 @@ cell: a 6T store with weak pull-ups and a decoupled two-transistor read stack. A
 discharges a single-ended read bitline (RBL) against a keeper, and a skewed inverter
 senses it. The keeper has two legs: both hold RBL against the leakage of 15 unselected
 cells at the top of the full range, and LV switches one off in the low-voltage range,
-where the read stack is weakest. The read column is drawn, and its extracted netlist
-stands in all 16 column positions of every whole-macro run. The logic around the core is
+where the read stack is weakest. The read column, the two row decoders and the write
+driver are drawn, and their extracted netlists stand in every whole-macro run. The logic around the core is
 synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow, whose final
 netlist is the one simulated.
 
@@ -32,8 +32,8 @@ The block diagram below shows the blocks and the nets between them.
    +--+-------------+-----------------+---------------+-------------^---+   |
       | WA_L,WEN    | RA_L,REN        | WD_Q[b]       | PRE_B       | SO[b] |
  +----v-----+  +----v-----+     +-----v------+        |             |       |
- |finro_dec |  |finro_dec |     | finro_wdrv | x16    |             |       |
- | write    |  | read     |     | WBL, WBLB  |        |             |       |
+ |finro_decw|  |finro_decr|     | finro_wdrv | x16    |             |       |
+ | (drawn)  |  | (drawn)  |     | (drawn)    |        |             |       |
  +----+-----+  +----+-----+     +-----+------+        |             |       |
       | WWL[15:0]   | RWL[15:0]       |               |             |       |
  +----v-------------v-----------------v---------------v-------------+---+   |
@@ -239,26 +239,55 @@ printed by `make area`). The wordlines, PRE_B and LV run on met2 across the full
 16 columns abut side by side. Its own sign-off (`signoff run signoff/finro_column.toml`)
 finds it DRC clean, with an LVS match of 134 devices and 40 ports and 94.5 fF of extracted
 wiring. In the drawn cell the Q-side pull-down and access pair sits 1.52 um from the N-well
-edge and the QB-side pair 0.34 um; no run here includes a well-proximity effect.
+edge and the QB-side pair 0.34 um. The kit's nfet_01v8 and pfet_01v8 models carry no
+well-proximity parameters, so no simulation here can show a skew from it.
 
 ![Drawn read column](column_layout.png)
 
-The areas below come from `make area`.
+The two row decoders are drawn by layout/finro_dec.py, which imports the column's row
+table, so each row sits at the column's own heights, with the tap row between rows 7 and 8
+and the column's tap rows continued. Each wordline leaves its driver on met2 at the height
+of its own port's track in the column, so the write decoder (finro_decw, abutting the
+column's left edge) and the read decoder (finro_decr, abutting its right edge) are two
+layouts. The gates run across the rows and each device is a vertical strip of diffusion
+through all 16 rows. The predecode lines and the buffered enable run on met1 down the rows,
+and the address inverters, predecoders and the enable driver sit above row 15, with A0-A3
+and EN as pins on the top edge. The write driver, layout/finro_wdrv.py, fills one column's
+6.40 um pitch under the column. WBL, WBLB, VSS and VDD leave its top edge on met1 at the
+column's track positions, and D enters on met3 at its far edge, under the WBLB track.
+Each block has its own sign-off (signoff/finro_dec.toml, signoff/finro_wdrv.toml): DRC
+clean and LVS matched, with its extraction standing in every bench of signoff/finro.toml.
 
-| Part | Area | From |
+| Write decoder | Read decoder | Write driver |
 |---|---|---|
-| Bit cell | 9.9 um2 | drawn pitch, 6.40 x 1.55 um |
-| Read column | 197.6 um2 | drawn (signoff's finro_column.area_um2) |
-| 16 columns | 3,161 um2 | drawn columns side by side |
-| Two row decoders | 413 um2 | transistor area, lower bound |
-| 16 write drivers | 136 um2 | transistor area, lower bound |
-| Logic | 836 um2 | cell area of the synthesised logic (sky130_fd_sc_hd) |
-| Macro estimate | 4,546 um2 | sum of the rows above |
+| ![Write decoder](decw_layout.png) | ![Read decoder](decr_layout.png) | ![Write driver](wdrv_layout.png) |
 
-The estimate gives 56,300 bits per mm2 for the macro, and the 16 drawn columns alone
-81,000. Transistor area is gate plus source and drain diffusion, with no spacing or wiring,
-so the decoders' and drivers' share is a lower bound. The flow places the logic's cells in
-a 43.0 um square die at 55% utilisation.
+The areas below come from `make area`, which reads signoff's area figure of each drawn
+block.
+
+| Part | Outline | Area | From |
+|---|---|---|---|
+| Bit cell | 6.40 x 1.55 um | 9.9 um2 | drawn pitch |
+| Read column | 6.40 x 30.87 um | 197.6 um2 | drawn (finro_column.area_um2) |
+| 16 columns | 102.4 x 30.87 um | 3,161 um2 | drawn columns side by side |
+| Write decoder | 20.80 x 42.77 um | 889.6 um2 | drawn (finro_decw.area_um2) |
+| Read decoder | 20.80 x 42.77 um | 889.6 um2 | drawn (finro_decr.area_um2) |
+| 16 write drivers | 102.4 x 4.85 um | 496.6 um2 | 16 x drawn (finro_wdrv.area_um2, 31.0 um2) |
+| Logic | | 836 um2 | cell area of the synthesised logic (sky130_fd_sc_hd) |
+| Macro estimate | | 6,273 um2 | sum of the rows above |
+
+The estimate gives 40,800 bits per mm2 for the macro, and the 16 drawn columns alone
+81,000. The decoders take 28% of it. Each stands 11.9 um above the column, because its
+predecoders, address inverters and enable driver sit in stacked bands above row 15, each
+with its wells kept clear of the rows' wells. The flow places the logic's cells in a 43.0
+um square die at 55% utilisation.
+
+The nets between blocks that no layout carries yet are estimates in the benches' load
+files (benches/loads/, generated by scripts/bench_loads.py): SO[b] (2.3 um of met1 up into
+the logic), WD_Q[b] (35.7 um of met3 down over column b's WBLB track to its write
+driver's D), PRE_B's trunk (1.4 um of met1), LV (36.6 um of met3 from the pin), the
+address lines and the enables from the logic into each decoder's top (10 um of met2 each),
+and a 5 fF wire on each macro pin.
 
 ## 7. Model
 

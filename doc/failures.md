@@ -384,3 +384,36 @@ script's output and mended in layout/finro_column.py.
   low-voltage run alone (at the SO driver's source), so it keeps both ranges in one
   transient. The clean-clone CI run of commit 0ae9371 took 48.2 minutes: the rows 38.1
   minutes and the faults 8.6 (dec_weak_pullup 518 s, dec_aliasing 129 s).
+
+## 38. Decoder: EN to wordline over its budget once the enable driver was added
+- Seen: with an enable driver of 1 / 0.5 um then 4 / 2 um ahead of the rows (so that the
+  logic's enable gate drives one small input), bench dec's EN to the write wordline was
+  0.474 ns at ss in the full range and 0.983 ns in the low-voltage range, against 0.35 and
+  0.9 ns (schematic, `signoff sim` of bench dec at ss).
+- Cause: two more stages on the path, each sized for balanced edges, ahead of a row that
+  was sized for an EN edge straight from the logic.
+- Fix: every stage skewed towards the wordline-rising edge and the row made stronger: the
+  enable driver 1 / 1.6 um then 8 / 2.4 um, the NAND3's series NMOS 2.8 um, the wordline
+  driver's PMOS 8 um. Bench dec_en (EN from the logic's own clock root and enable gate)
+  then gave 0.350 / 0.670 ns at ss on the schematic. The wordline's fall, which the skew
+  slows, went from 0.49 to 0.61 ns at ss in the full range (bench dec, schematic).
+  CLK at the pin to the write wordline, with a 6 um wordline PMOS and the logic's and2_2,
+  was 0.876 / 1.90 ns against 0.8 / 2.0 ns. The enable gates became and2_4 (0.862 /
+  1.79 ns), and with the sizes above it was 0.817 / 1.71 ns (bench dec_en at ss,
+  schematic decoders).
+
+## 39. Decoder: a slow wordline fall and a hot glitch after the skew
+- Seen: with the decoder of note 38, bench dec gave the wordline's fall 0.57 ns after EN
+  at tt and 0.70 ns at ss in the full range (schematic 0.49 ns at ss before the enable
+  driver), and bench macro's glitch cycles at the fast corner at 125 C in the full range
+  (`make glitch-fine GLITCH_CORNER=ff GLITCH_AT=temp=125`, extracted decoders, 0.05 ns
+  step) gave 122.9 mV on write wordline 0 in cycle 67, over the 100 mV row.
+- Cause: the skew left the falling path with a 1 um PMOS into the second enable stage, a
+  2.4 um NMOS on the enable spine and a 0.84 um NAND3 PMOS into the driver's 12 um of gate.
+  The write-data latches reopen about 0.6 ns after WEN falls, so the fall raced the write
+  bitlines. The 8 um pull-up's faster edge couples more into the neighbouring wordline,
+  and the 4 um pull-down held it less firmly at 125 C.
+- Fix: enable driver 2 / 1.6 um then 8 / 4 um, NAND3 PMOS 1.5 um, wordline pull-down 6 um.
+  The fall is 0.47 ns at ss on the schematic decoder and 0.56 ns on the extracted one
+  (bench dec), and the hot glitch 76.9 mV on the extracted decoders (same run as above). EN to the write wordline went from 0.396 to 0.456 ns at
+  ss (bench dec_en, extracted), so the CLK-to-wordline rows stay open (doc/attempts/).
