@@ -47,11 +47,12 @@ sim: deps all
 pytest: deps all
 	$(PYTHON) -m pytest -q tests
 
-# One memory budget for every configuration. The whole-macro runs of finro.toml hold about
-# 3 GB each and take SIGNOFF_JOBS cores; the block configurations (column, decoders, write
-# driver) run beside them on one more core, one after another, each holding under 1 GB.
-# Six macro-sized runs and a block run take about 20 GB of the machine's 24 GB.
-SIGNOFF_JOBS ?= 6
+# One memory budget for every configuration. finro.toml runs SIGNOFF_JOBS simulations at
+# once: its five whole-macro runs (3.1 GB each) and the model's reference read (2.8 GB)
+# start first. The block configurations (column, decoders, write driver) run beside them
+# on one more core, one after another, each holding under 1 GB. Together about 21 GB of
+# the machine's 24 GB; a ninth simulation of the macro's size overruns it.
+SIGNOFF_JOBS ?= 7
 BLOCK_RUNS := $(filter-out signoff/finro.toml,$(RUNS))
 signoff: all
 	@mkdir -p build/logs; \

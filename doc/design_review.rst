@@ -305,9 +305,9 @@ made it and says whether it is from the schematic or the extracted column.
    * - P5
      - CI memory and time across configurations.
      - Medium
-     - One budget across configurations: finro.toml runs six simulations at once, and the
-       block configurations (column, decoders, write driver) run beside it on a seventh
-       core, one after another; pytest and the Icarus testbench take the eighth.
+     - One budget across configurations: finro.toml runs seven simulations at once, and
+       the block configurations (column, decoders, write driver) run beside it on an
+       eighth core, one after another, with pytest and the Icarus testbench.
      - README's CI budget; the clean-clone CI log.
    * - F1
      - CLK to the selected wordline over its budget (1.07 / 2.66 ns at ss), and a decoder
@@ -509,3 +509,52 @@ Two faults showed in the clean-clone CI run of commit 24a4a13 that no review had
        split the same way, stopped in its low-voltage run and keeps both ranges.
      - README, section 5: 48.2 minutes in the clean-clone CI run of commit 0ae9371, the
        rows 38.1 minutes and the faults 8.6.
+
+6. Found while drawing the decoders and the write driver
+========================================================
+
+Four faults showed while the decoders and the write driver were drawn and their
+extraction was simulated, that no review had named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - With the enable driver skewed towards the rising edge, the selected wordline fell
+       0.70 ns after EN at ss (schematic), while the write-data latches reopen about
+       0.6 ns after WEN falls, so the write bitlines could move under a raised wordline.
+     - High
+     - The falling path restored: enable driver 2 / 1.6 um then 8 / 4 um, NAND3 PMOS
+       1.5 um (Design failures, 39). The fall is 0.56 ns at ss on the extracted decoder.
+     - Bench dec's wl_fall_ns; bench macro's function rows at every corner.
+   * - D2
+     - An unselected write wordline reached 122.9 mV at the fast corner at 125 C in the
+       full range (bench macro's glitch cycles at a 0.05 ns step, extracted decoders),
+       over the 100 mV row: the 8 um pull-up's edge couples harder into the pair's other
+       wordline, and the 4 um pull-down holds less at 125 C.
+     - High
+     - Wordline pull-down 6 um: 76.9 mV in the same run (Design failures, 39).
+     - ``make glitch-fine GLITCH_CORNER=ff GLITCH_AT=temp=125``, outside CI, recorded
+       here and in the datasheet's section 4; the glitch rows hold at every CI corner.
+   * - D3
+     - The decoder's pull-up drawn with one finger of four moves the model's full-range
+       access only from 1.76 to 2.02 ns at ss, inside its 2.9 ns row, so the planted
+       fault aimed at that row is not caught; the drawn decoder left the row 1.1 ns.
+     - Medium
+     - None in the design: the fault stays as a listed miss in signoff/pending. The
+       decoders' LVS refuses the slip (a 2 um PMOS against 8 um).
+     - Fault dec_weak_pullup (``signoff run signoff/finro.toml``); signoff/pending.
+   * - D4
+     - With and2_4 enable gates the flow inserted a buf_12 on RST_N, a kit cell that the
+       command benches model_stages and model did not list, so their logic-stage deck
+       stopped with an unknown subcircuit.
+     - Medium
+     - buf_12 listed for extraction and in both benches' cells.
+     - Benches model_stages and model at every corner; pytest's test that every kit cell
+       in use is extracted.

@@ -147,8 +147,9 @@ def document(config, records, invocation):
         "The corners of the specification pair slow transistors with cold and fast ones with "
         "the top of each supply range. The crossings below pair them the other way, within "
         "what the ranges allow, and each block's shortest bench is run once at each of them "
-        "outside CI, with the column extracted from its layout and the other blocks on their "
-        "schematics. Every figure is nominal, without mismatch samples. "
+        "outside CI, with the column, the row decoders and the write driver extracted from "
+        "their layouts and the bit cell's own benches on its schematic. Every figure is "
+        "nominal, without mismatch samples. "
         "A block that stops working or misses a row at a crossing is listed in the "
         "findings, and the design is not changed here to mend it.",
         "",

@@ -119,7 +119,8 @@ the datasheet.
 Both install the Python packages that the project imports (requirements.txt) and build
 what they need first. The kit's tools come with the machine and are named by three
 variables: PDK_ROOT, the folder that holds sky130A; FLOW_HOME, OpenROAD-flow-scripts'
-flow folder; and PYTHON_EXE, a Python with the klayout module, which draws the column.
+flow folder; and PYTHON_EXE, a Python with the klayout module, which draws the column,
+the decoders and the write driver.
 ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD, Magic and `signoff` must be on the
 PATH. `make sim` runs bench macro at tt on one core: 31 minutes and 2.8 GB, when that
 bench and corner ran by themselves. `make check` took 48.2 minutes on 8 cores in the run
@@ -129,7 +130,8 @@ two model runs, whose reference read holds as much, take about 20 GB of the mach
 
 `make` alone builds everything from source: the logic through the kit's stock OpenROAD
 flow (`make flow`, about a minute on two cores) and its final netlist as SPICE
-(scripts/ctrl_spice.py), the drawn column's GDS (layout/finro_column.py), the wire loads
+(scripts/ctrl_spice.py), the drawn blocks' GDS (layout/finro_column.py, finro_dec.py and
+finro_wdrv.py), the wire loads
 of the benches (scripts/bench_loads.py) and the generated benches (benches/macro_gen.py,
 benches/model_read_gen.py, benches/standby_gen.py). Outside CI, `make snm-sweep` records
 the hold noise margin against supply (doc/snm_sweep.csv and its plots, about 8 minutes),
@@ -137,7 +139,9 @@ the hold noise margin against supply (doc/snm_sweep.csv and its plots, about 8 m
 writes doc/crossings.md (11 minutes), `make idd-split` splits bench macro's steady cycles
 at tt into one supply a block, `make pins` and `make standby` measure the input
 capacitance and the standby current, `make glitch-fine` reruns the glitch's worst cycles
-at a 0.05 ns step, `make area` prints the area table of the datasheet, `make ci-budget`
+at a 0.05 ns step (GLITCH_CORNER and GLITCH_AT choose the corner and temperature),
+`make area` prints the area table of the datasheet, `make block-pngs` redraws the
+decoders' and the write driver's pictures, `make ci-budget`
 the core-minutes of each bench in the last sign-off run, `make logic` runs the logic bench
 alone, and `make plots` redraws the datasheet's waveform and layout pictures from the last
 sign-off run.
@@ -221,7 +225,7 @@ The folders hold the following.
 | Path | Contents |
 |---|---|
 | cells/ | the blocks, one hand-written SPICE subcircuit a file |
-| layout/ | the column's layout script and its picture script |
+| layout/ | the layout scripts of the column, the row decoders and the write driver, and their picture scripts |
 | macro/ | the top (wiring only) and the wire-load estimates of undrawn blocks |
 | rtl/ | the logic, finro_ctrl.sv |
 | flow/ | the OpenROAD configuration, SDC and hooks of the logic's flow |

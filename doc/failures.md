@@ -417,3 +417,17 @@ script's output and mended in layout/finro_column.py.
   The fall is 0.47 ns at ss on the schematic decoder and 0.56 ns on the extracted one
   (bench dec), and the hot glitch 76.9 mV on the extracted decoders (same run as above). EN to the write wordline went from 0.396 to 0.456 ns at
   ss (bench dec_en, extracted), so the CLK-to-wordline rows stay open (doc/attempts/).
+
+## 40. Supply current and the hot glitch moved with the drawn decoders
+- Seen: in the first clean-clone CI run with both decoders and the write drivers drawn
+  (commit fa5c28f), bench macro's supply current at tt was 0.481 mA against 0.415 mA in the
+  run of commit 0ae9371 (+16%), and the highest unselected wordline at fnsp in the full
+  range 78.0 mV against 70.1 mV (+11%).
+- Cause: each decoder's enable driver now switches its own 12 um second stage and an
+  enable spine of 16 NAND3 inputs (1.5 um PMOS, 2.8 um NMOS) and 16.5 fF of drawn wire,
+  about 135 fF a decoder, every cycle: at 1.8 V and 100 MHz that is about 24 uA a decoder.
+  The selected row's larger driver and the and2_4 enable gates add the rest. The glitch
+  follows the 8 um pull-up's faster edge into the mirrored row's wordline.
+- Fix: none in this issue. The specification's 0.5 mA row still holds at tt (0.481 mA),
+  and the project's 0.40 mA row stays open. The glitch stays under its 100 mV row, 76.9 mV
+  at the fast corner at 125 C (note 39).
