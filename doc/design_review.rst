@@ -513,7 +513,7 @@ Two faults showed in the clean-clone CI run of commit 24a4a13 that no review had
 6. Found while drawing the decoders and the write driver
 ========================================================
 
-Four faults showed while the decoders and the write driver were drawn and their
+Five faults showed while the decoders and the write driver were drawn and their
 extraction was simulated, that no review had named.
 
 .. list-table::
@@ -558,3 +558,12 @@ extraction was simulated, that no review had named.
      - buf_12 listed for extraction and in both benches' cells.
      - Benches model_stages and model at every corner; pytest's test that every kit cell
        in use is extracted.
+   * - D5
+     - With REN driving only the decoder's small enable input, the read wordline rises
+       0.14 ns after PRE_B's 50% point at ss in the low-voltage range, so the cell
+       discharges RBL against a precharge still partly on. The model, whose column stage
+       times PRE_B apart, reads 24.4% fast there, over the specification's 15%.
+     - High
+     - Not made in this issue: PRE_B must rise well ahead of the read wordline (Design
+       failures, 41).
+     - Row model_lv (``signoff run signoff/finro.toml``), open in signoff/pending.

@@ -273,8 +273,8 @@ block.
 | Write decoder | 20.80 x 42.77 um | 889.6 um2 | drawn (finro_decw.area_um2) |
 | Read decoder | 20.80 x 42.77 um | 889.6 um2 | drawn (finro_decr.area_um2) |
 | 16 write drivers | 102.4 x 4.85 um | 496.6 um2 | 16 x drawn (finro_wdrv.area_um2, 31.0 um2) |
-| Logic | | 836 um2 | cell area of the synthesised logic (sky130_fd_sc_hd) |
-| Macro estimate | | 6,273 um2 | sum of the rows above |
+| Logic | | 838 um2 | cell area of the synthesised logic (sky130_fd_sc_hd) |
+| Macro estimate | | 6,275 um2 | sum of the rows above |
 
 The estimate gives 40,800 bits per mm2 for the macro, and the 16 drawn columns alone
 81,000. The decoders take 28% of it. Each stands 11.9 um above the column, because its
