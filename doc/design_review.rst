@@ -346,7 +346,10 @@ made it and says whether it is from the schematic or the extracted column.
      - The 50-minute CI aim and the serial chain of configurations.
      - Medium
      - As P5: the block configurations run beside finro.toml inside one memory budget.
-     - README's CI budget; the clean-clone CI log.
+       The aim is not met: the clean-clone CI run of commit 7444bbe took 58.5 minutes,
+       bound by 334 core-minutes of rows over seven slots, bench macro's share grown by a
+       fourfold count of rejected time points whose place in the deck was not found.
+     - README, section 5; the clean-clone CI log.
 
 2. Write-bitline coupling into the read bitline
 ===============================================

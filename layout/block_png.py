@@ -23,21 +23,25 @@ def ruler(view, x1, y1, x2, y2, text, align):
     view.insert_annotation(mark)
 
 
-def render(gds, png, width, height):
+def open_view(gds, shown=SHOWN):
+    """A white view of a GDS with only the given drawing layers visible."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-
-    # drawing layers only
     layer = view.begin_layers()
     while not layer.at_end():
         props = layer.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+        props.visible = (props.source_layer, props.source_datatype) in shown
         view.set_layer_properties(layer, props)
         layer.next()
+    return view
+
+
+def render(gds, png, width, height):
+    view = open_view(gds)
 
     # outline across and along
     view.max_hier()

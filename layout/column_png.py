@@ -11,36 +11,14 @@ import klayout.lay as lay
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import finro_column  # noqa: E402
+from block_png import open_view, ruler  # noqa: E402
 
 WIDTH, HEIGHT = 560, 1500
 SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)]
 
 
-def ruler(view, x1, y1, x2, y2, text, align):
-    mark = lay.Annotation()
-    mark.p1, mark.p2 = db.DPoint(x1, y1), db.DPoint(x2, y2)
-    mark.style = lay.Annotation.StyleArrowBoth
-    mark.outline = lay.Annotation.OutlineDiag
-    mark.fmt = text
-    mark.main_xalign = align
-    view.insert_annotation(mark)
-
-
 def render(gds, png):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-
-    # drawing layers only
-    layer = view.begin_layers()
-    while not layer.at_end():
-        props = layer.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
-        view.set_layer_properties(layer, props)
-        layer.next()
+    view = open_view(gds, SHOWN)
 
     # pitch across and along, on the lowest pair of cells
     across, along = finro_column.Across(), finro_column.Along()

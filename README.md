@@ -46,68 +46,75 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/finro.toml` and `signoff run
-signoff/finro_column.toml` as `.ci/run` makes them, in a clean clone of commit 0ae9371 on
-2026-12-26 with an empty HOME (section 6 gives the verdicts). "Extracted column" means the
-drawn column's Magic extraction (capacitance only) in all 16 column positions, with the
-decoders and write drivers on their schematics, the logic as the OpenROAD flow's final
-netlist (its kit cells extracted from the kit's layout) with its routed wiring, and the
-floorplan's wire estimates on the nets between blocks; "schematic" means the hand-written
-blocks alone. "Worst" is the worst corner or mismatch sample of the run, and each row
-holds at every corner that the specification names for it.
+Every figure below comes from `signoff run` on the four configurations in signoff/ as
+`.ci/run` makes them, in a clean clone of commit 7444bbe on 2026-12-26 with an empty HOME
+(section 6 gives the verdicts). "Extracted" means the drawn column's, decoders' and write
+drivers' Magic extractions (capacitance only) in every position of the macro, with the
+logic as the OpenROAD flow's final netlist (its kit cells extracted from the kit's layout)
+with its routed wiring, and the floorplan's wire estimates on the nets between blocks that
+no layout carries yet; "schematic" means the hand-written blocks alone. "Worst" is the
+worst corner or mismatch sample of the run, and each row holds at every corner that the
+specification names for it unless it says otherwise.
 
 | Row | Limit | Worst | Where | Netlist | Budget |
 |---|---|---|---|---|---|
-| Function, full range, 100 MHz | 0 bits wrong | 0 of 1,072 bits read | every corner | extracted column | |
-| Function, low-voltage range, 40 MHz | 0 bits wrong | 0 of 1,072 bits read | every corner | extracted column | |
-| Read access, full range | at most 4 ns | 1.97 ns (tt 1.21 ns) | ss | extracted column | 2.9 ns |
-| Read access, low-voltage range | at most 10 ns | 4.87 ns (tt 2.19 ns) | ss | extracted column | 7.1 ns |
+| Function, full range, 100 MHz | 0 bits wrong | 0 of 1,072 bits read | every corner | extracted | |
+| Function, low-voltage range, 40 MHz | 0 bits wrong | 0 of 1,072 bits read | every corner | extracted | |
+| Read access, full range | at most 4 ns | 1.86 ns (tt 1.14 ns) | ss | extracted | 2.9 ns |
+| Read access, low-voltage range | at most 10 ns | 4.98 ns (tt 2.01 ns) | ss | extracted | 7.1 ns |
 | Hold noise margin at 1.33 V, 30 mismatch samples | at least 150 mV | 422 mV | fnsp, sample 18 | schematic cell | 300 mV |
 | Write margin at 1.33 V, -40 and 125 C | at least 250 mV | 428 mV | snfp, -40 C | schematic cell in its column | 400 mV |
 | Read-bitline hold, 1.98 V, both keeper legs, 10 ns | at least 200 mV | 792 mV (trip 1.19 V) | ff, 125 C | extracted column | 400 mV |
 | Read-bitline hold, 1.47 V, one keeper leg, 25 ns | at least 200 mV | 587 mV (trip 0.88 V) | ff, 125 C | extracted column (both configurations) | 300 mV |
-| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.415 mA | tt, 27 C | extracted column | 0.41 mA |
-| Model against extracted read access, full / low-voltage range | within 15% | 2.7 / 9.8% | ff / ss | model and extracted column | |
+| Supply current, 1.8 V, 100 MHz, one read and one write a cycle | at most 0.5 mA | 0.481 mA | tt, 27 C | extracted | 0.41 mA |
+| Model against extracted read access, full / low-voltage range | within 15% | 3.7 / 24.4% (low-voltage missed, open) | ss / ss | model and extracted | |
 | Logic bench around the model | 0 failed checks | 0 of 100,932 | 100,891 cycles | model (Verilator, cocotb) | |
 | Reset test, RTL and the flow's netlist | 0 unknown bits | 0 of 1,260 | Icarus | RTL, flow netlist | |
-| Flow: worst setup / hold slack, 5% derate | at least 0 ns | 0.820 / 0.396 ns | ss_n40C_1v60 | routed layout (OpenSTA) | |
+| Flow: worst setup / hold slack, 5% derate | at least 0 ns | 0.688 / 0.342 ns | ss_n40C_1v60 | routed layout (OpenSTA) | |
 | Flow: routing DRC and antenna violations | 0 | 0 / 0 | | routed layout | |
 | Stretch: retention voltage, 30 mismatch samples | at most 0.5 V | 423 mV | ss, sample 1 | schematic cell | 0.3 V |
 | Stretch: per-bit standby leakage at 1.47 V | at most 2 nA | 0.70 nA | ff, 125 C | schematic cell, drivers holding the opposite word | 1 nA |
 
 The project's own rows, each at every corner unless it says otherwise, are met as follows
-in the same run, but for the supply current's 0.40 mA at tt, which is open.
+in the same run, but for those marked open, which stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Highest unselected wordline, full / low-voltage range | at most 100 mV | 70.1 / 47.9 mV | fnsp / snfp | extracted column |
-| RD latch gate falling to SO moving, full / low-voltage | at least 150 ps | 791 / 1,595 ps | ff | extracted column |
-| Read-one RBL above the trip point in the macro, full / low-voltage | at least 200 mV | 575 / 446 mV | snfp | extracted column |
-| RBL precharged at the CLK rise, full / low-voltage | at least 95% | 99.997% | fnsp | extracted column |
-| Cells holding their set state after the start | 256 of 256 | 256 | every corner | extracted column |
-| Supply current at tt, 20% under the specification's limit | at most 0.40 mA | 0.415 mA (open, three recorded attempts) | tt | extracted column |
-| Column read, RWL to SO, full / low-voltage | at most 0.8 / 2.0 ns | 0.364 / 0.698 ns | ss | extracted column |
-| The same, 30 mismatch samples at ss and snfp | at most 0.8 / 2.0 ns | 0.384 / 0.785 ns | ss, samples 12 / 7 | extracted column |
-| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.95 / 4.40 ns | ss | model from block runs |
-| Model's column stage, full / low-voltage | at most 0.8 / 2.0 ns | 0.364 / 0.698 ns | ss | extracted column |
+| CLK to the selected wordline, both ports, full / low-voltage | at most 0.8 / 2.0 ns | 0.935 / 2.080 ns (open, three recorded attempts) | ss | extracted |
+| Decoders: EN to the selected wordline on the logic's drive, full / low-voltage | at most 0.35 / 0.9 ns | 0.456 (open, three recorded attempts) / 0.888 ns | ss | extracted decoders (finro_dec.toml) |
+| Write driver: low write bitline through the drawn column, full / low-voltage | at most 250 mV | 172 / 112 mV | fnsp | extracted driver and column (finro_wdrv.toml) |
+| Write driver: row 15's state before, between and after two writes | 3 of 3 | 3 | every corner | extracted driver and column (finro_wdrv.toml) |
+| Highest unselected wordline, full / low-voltage range | at most 100 mV | 78.0 / 58.1 mV | fnsp / snfp | extracted |
+| RD latch gate falling to SO moving, full / low-voltage | at least 150 ps | 778 / 1,554 ps | ff | extracted |
+| Read-one RBL above the trip point in the macro, full / low-voltage | at least 200 mV | 577 / 446 mV | snfp | extracted |
+| RBL precharged at the CLK rise, full / low-voltage | at least 95% | 99.996% | ss | extracted |
+| Cells holding their set state after the start | 256 of 256 | 256 | every corner | extracted |
+| Supply current at tt, 20% under the specification's limit | at most 0.40 mA | 0.481 mA (open, three recorded attempts) | tt | extracted |
+| Column read, RWL to SO, full / low-voltage | at most 0.8 / 2.0 ns | 0.329 / 0.609 ns | ss | extracted column and read decoder |
+| The same, 30 mismatch samples at ss and snfp | at most 0.8 / 2.0 ns | 0.345 / 0.653 ns | ss, samples 8 / 6 | extracted column and read decoder |
+| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.76 / 3.75 ns | ss | model from block runs |
+| Model's column stage, full / low-voltage | at most 0.8 / 2.0 ns | 0.329 / 0.609 ns | ss | extracted column |
 | Model's long traffic on the corner's own stage delays and retention | 0 failed checks | 0 of 100,932 | every corner | model from block runs |
-| Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 748 / 528 mV | samples 20 / 13 | extracted column |
+| Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 757 / 537 mV | samples 13 / 5 | extracted column |
 | Write margin, 30 mismatch samples, snfp, -40 and 125 C | at least 250 mV | 381 mV | -40 C, sample 13 | schematic cell in its column |
-| Decoder rows selected wrongly, every one-bit address step, full / low-voltage | 0 | 0 of 1,040 | every corner | schematic |
-| Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 0.90 / 0.51 mV | snfp | schematic |
-| Write bitline low level while sinking the cell's current, full / low-voltage | at most 250 mV | 154 / 103 mV | fnsp | schematic |
+| Decoder rows selected wrongly, every one-bit address step, full / low-voltage | 0 | 0 of 1,040 | every corner | extracted write decoder |
+| Decoder's highest unselected wordline, full / low-voltage | at most 100 mV | 1.41 / 1.15 mV | snfp | extracted write decoder |
+| Write bitline low level while sinking the cell's current, full / low-voltage | at most 250 mV | 158 / 106 mV | fnsp | extracted driver, schematic cells |
 | Logic on transistors: failed checks, full / low-voltage | 0 | 0 of 40 | every corner | flow netlist, kit cells extracted |
-| Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 248 / 447 ps | ff | flow netlist, kit cells extracted |
-| Logic: RD latch gate falling before PRE_B, full / low-voltage | at least 0 ps | 626 / 1,256 ps | ff | flow netlist, kit cells extracted |
+| Logic: CLK rise to REN rise, full / low-voltage | at least 0 ps | 227 / 415 ps | ff | flow netlist, kit cells extracted |
+| Logic: RD latch gate falling before PRE_B, full / low-voltage | at least 0 ps | 618 / 1,239 ps | ff | flow netlist, kit cells extracted |
 | Flow: endpoints timed for setup / hold at each of five Liberty corners | at least 126 / 110 | 126 / 110 | every Liberty corner | routed layout (OpenSTA) |
 | Flow: unconstrained endpoints and electrical violations | 0 | 0 / 0 | every Liberty corner | routed layout (OpenSTA) |
 
-The five planted faults are caught: the wordline driver's pull-up at minimum width by the
-model's full-range access row, decoder aliasing by bench dec's wrong-row row, a missing
-contact on RBL in the column's layout script by the column's LVS, RD latches gated by the
-clock alone and address and enable latches tied transparent by the logic bench. Figures
-at the crossings of the ranges are in doc/crossings.md, and every figure per corner is in
-the datasheet.
+Four of the five planted faults are caught: a row's predecode contact on the wrong line
+in the decoders' layout script by bench dec's wrong-row row (9 rows at every corner), a
+missing contact on RBL in the column's layout script by the column's LVS, RD latches gated
+by the clock alone and address and enable latches tied transparent by the logic bench.
+The decoder's pull-up drawn with one finger of four moves the model's full-range access
+only to 2.02 ns at ss against its 2.9 ns row, so it stands in signoff/pending as a miss.
+Figures at the crossings of the ranges are in doc/crossings.md (run before
+the decoders and the write driver were drawn), and every figure per corner is in the
+datasheet.
 
 ## 3. Commands
 
@@ -122,11 +129,12 @@ variables: PDK_ROOT, the folder that holds sky130A; FLOW_HOME, OpenROAD-flow-scr
 flow folder; and PYTHON_EXE, a Python with the klayout module, which draws the column,
 the decoders and the write driver.
 ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD, Magic and `signoff` must be on the
-PATH. `make sim` runs bench macro at tt on one core: 31 minutes and 2.8 GB, when that
-bench and corner ran by themselves. `make check` took 48.2 minutes on 8 cores in the run
-of section 2, with seven simulations at a time; five whole-macro runs of 2.8 GB each beside
-two model runs, whose reference read holds as much, take about 20 GB of the machine's
-24 GB.
+PATH. `make sim` runs bench macro at tt on one core: 40 minutes of transient (2,398 s in
+the run of section 2) and 3.1 GB. `make check` took 58.5 minutes on 8 cores in the run of
+section 2, with seven simulations of signoff/finro.toml at a time and the block
+configurations beside them on an eighth core; five whole-macro runs of 3.0 to 3.1 GB each
+beside the model's reference read, which holds about 2.8 GB, take about 21 GB of the
+machine's 24 GB.
 
 `make` alone builds everything from source: the logic through the kit's stock OpenROAD
 flow (`make flow`, about a minute on two cores) and its final netlist as SPICE
@@ -156,47 +164,48 @@ each design failure met on the way, with its cause and fix, is in doc/failures.m
 
 ## 5. CI budget
 
-The whole of `.ci/run` took 48.2 minutes (2,891 s) of wall time in the clean clone of
-section 2, with an empty HOME, on this machine's 8 cores: 67 s to install and build (the
-flow about 60 s of it), 21 s for the column's configuration, 2,283 s for the rows of
-signoff/finro.toml and 519 s for its planted faults; pytest and the Icarus testbench ran
-beside the sign-off and ended 193 s in. That is inside the 50 minutes that CI aims at.
-The run before it, of commit 24a4a13, took 54.5 minutes, and its cuts are below.
+The whole of `.ci/run` took 58.5 minutes (3,508 s) of wall time in the clean clone of
+section 2, with an empty HOME, on this machine's 8 cores: about 90 s to install and build,
+2,886 s for the rows of signoff/finro.toml and 542 s for its planted faults. The block
+configurations (finro_column, finro_dec, finro_wdrv) ran beside them on one core and ended
+about 6 minutes in, and pytest and the Icarus testbench ran beside the sign-off too. That
+is 8.5 minutes over the 50 that CI aims at, and the aim is not met.
 
-The sign-off runs seven simulations at a time, not eight, because a whole-macro run holds
-2.8 GB and eight at once overran the machine's 24 GB (doc/failures.md, 28). Its rows are
-265 core-minutes of simulation, so seven slots need at least 37.8 minutes; the five macro
-runs start first, the longest ends after 35.3 minutes and the rows after 38.1, so
-reordering can't shorten them. signoff gives each fault of a configuration an equal share
-of the cores, seven divided by the four faults of signoff/finro.toml, which is one: the
-faults then take as long as the slowest of them, dec_weak_pullup, which runs bench
-model_stages at its five corners one after another (518 s); dec_aliasing runs bench dec's
-full range at five corners (129 s) and the logic faults take 21 and 23 s.
-
-Two benches simulated both ranges as two copies in one transient, so that every time point
-of either range evaluated both: bench dec, and the logic-stage deck of benches model_stages
-and model. Both now run one range a run (doc/failures.md, 37). Between the run of 24a4a13
-and that of section 2, bench dec went from 10.0 to 4.4 core-minutes, model_stages from 10.7
-to 7.8 and model from 18.3 to 15.5, and the faults from 640 to 519 s; bench macro, which
-did not change, went from 174.9 to 164.8, so about 6% of each drop is the machine's load
-from run to run. No figure of bench model or model_stages moved by more than 2 fs. Bench ctrl, split the same way, stopped in its
-low-voltage run, so it keeps both ranges. The core-minutes of each bench in the run of
-section 2 follow (`make ci-budget`).
+The rows are 334 core-minutes of simulation, so seven slots need at least 47.7 minutes,
+and they ended after 48.1: the run is bound by the work, not by its order. The work grew
+from 265 core-minutes in the run of commit 0ae9371. Bench macro went from 164.8 to 203.5
+core-minutes (36 to 44 minutes a corner): with the decoders and write drivers extracted
+its matrix has 21,815 equations against 21,235, and the whole deck takes about 19,000 to
+22,000 accepted and 5,000 to 6,500 rejected time points against 16,199 and 1,283 (ss, the
+run of the finished brief). Eleven cycles of bench macro alone, run from their set states
+at tt, took 10% longer than before the decoders were drawn, with the same number of time
+points, so the extra rejected points lie in the parts of the deck that such short decks
+leave out (the start, the range change and the longer stretches); they were not found in
+this issue. The benches that simulate the extracted decoders grew with them: colread from
+17.9 to 24.4 core-minutes, model from 15.5 to 20.2, hold from 7.1 to 12.3, dec from 4.4 to
+7.8. The faults take as long as dec_weak_pullup, which runs bench model_stages at its five
+corners on one core (542 s). The core-minutes of each bench in the run of section 2 follow
+(`make ci-budget`).
 
 | Bench | Runs | Core-minutes | Longest run | Notes |
 |---|---|---|---|---|
-| macro | 5 corners | 164.8 | 35.3 min | 30 to 35 minutes a corner, 2.8 GB each |
-| ctrl | 5 corners | 19.7 | 4.3 min | the flow's netlist on transistors, both ranges in one transient, 1.3 GB |
-| retention | 5 corners x 30 samples | 19.3 | 0.2 min | 31 supplies, two sweeps each |
-| colread | 5 corners, and 30 samples at ss and snfp | 17.9 | 0.4 min | |
-| model | 5 corners | 15.5 | 3.3 min | the block runs, the reference read on the whole macro and the model under Verilator |
-| model_stages | 5 corners | 7.8 | 1.6 min | the block runs, the model's access and 100,891 cycles of traffic |
-| hold | ff, 125 C, nominal and 30 samples | 7.1 | 0.3 min | two DC trip sweeps and a 28 ns transient a run |
-| dec | 5 corners x 2 ranges | 4.4 | 0.7 min | |
-| write | 2 nominal and 60 samples | 4.0 | 0.1 min | |
-| snm | 5 corners x 30 samples | 3.1 | under 0.1 min | |
-| wdrv, logic, flow, leak | 5, 1, 1 and 1 | under 1 each | | |
-| Total | 496 | 264.6 | | |
+| macro | 5 corners | 203.5 | 43.9 min | 36 to 44 minutes a corner, 3.0 GB each |
+| colread | 5 corners, and 30 samples at ss and snfp | 24.4 | 0.4 min | |
+| ctrl | 5 corners | 22.3 | 4.5 min | the flow's netlist on transistors, both ranges in one transient, 1.4 GB |
+| model | 5 corners | 20.2 | 4.9 min | the block runs, the reference read on the whole macro and the model under Verilator |
+| retention | 5 corners x 30 samples | 20.1 | 0.2 min | 31 supplies, two sweeps each |
+| hold | ff, 125 C, nominal and 30 samples | 12.3 | 0.9 min | two DC trip sweeps and a 28 ns transient a run |
+| model_stages | 5 corners | 11.0 | 2.3 min | the block runs, the model's access and 100,891 cycles of traffic |
+| dec | 5 corners x 2 ranges | 7.8 | 1.0 min | |
+| write | 2 nominal and 60 samples | 5.4 | 0.1 min | |
+| snm | 5 corners x 30 samples | 4.3 | under 0.1 min | |
+| wdrv, logic, flow, leak | 5, 1, 1 and 1 | under 3 each | | |
+| Total | 496 | 334.1 | | |
+
+Measured first, while the decoders were still being sized, a whole-macro run at ff with
+both blocks extracted took 4,276 s of CPU (71 minutes of wall time, with four other runs
+sharing the machine) and held 3.13 GB at its peak (`/usr/bin/time`); in CI the final
+design's ff run took 2,613 s of transient and 3.0 GB.
 
 Bench macro, the model's reference read and the supply-current split run at a truncation
 error tolerance of 2 with a 0.5 ns largest step and device bypass; against a run at
@@ -209,14 +218,17 @@ highest unselected wordline 2.0% apart (doc/design_review.rst, section 4; doc/fa
 The project needs `signoff`, the sign-off command installed on this kind of machine
 (`signoff help`). It judges the rows of the specification, locked in
 signoff/finro.limits.toml and signoff/finro_column.limits.toml (copies of the lock, never
-edited), plus the project's own rows in signoff/finro.toml, and plants the project's faults
-in copies of it. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the
-run of section 2 signoff/finro_column.toml ends SIGNOFF PASS and signoff/finro.toml ends
-SIGNOFF OPEN, so the macro is not signed off: every row of the specification is met at
-every corner that it names and each of the five planted faults fails the check it is
-aimed at, but the project's supply-current row of 0.40 mA at tt is open at 0.415 mA.
-signoff/pending, which CI prints, lists that row with its best figure and its three
-recorded attempts (doc/attempts/).
+edited), plus the project's own rows in signoff/finro.toml and in the limits files of the
+decoders and the write driver, and plants the project's faults in copies of it. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. In the run of section 2
+signoff/finro_column.toml and signoff/finro_wdrv.toml end SIGNOFF PASS, and
+signoff/finro_dec.toml and signoff/finro.toml end SIGNOFF OPEN, so the macro is not signed
+off. Open are the decoders' full-range EN-to-wordline row and the macro's CLK-to-wordline
+rows (three recorded attempts each, doc/attempts/clk_to_wl_1-3.md), the supply current's
+0.40 mA project row (doc/attempts/supply_current_1-3.md), the specification's model
+agreement in the low-voltage range at ss (not yet attempted, doc/failures.md, 41) and the
+planted fault dec_weak_pullup, which its row does not catch. signoff/pending, which CI
+prints, lists each with its figure and reason.
 
 ## 7. Repository
 

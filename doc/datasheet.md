@@ -94,14 +94,21 @@ the logic's final netlist, its routed wiring and the wire estimates between bloc
 output hold the least of 32 transitions a range in bench ctrl (the logic's netlist on
 transistors with the same loads), both from the clean-clone CI run of section 11.
 
-| Corner | Access, full | Access, low-voltage | Output hold, full | Output hold, low-voltage |
-|---|---|---|---|---|
-| tt, 1.80 / 1.40 V, 27 C | 1.21 ns | 2.19 ns | 0.91 ns | 1.74 ns |
-| ss, 1.62 / 1.33 V, -40 C | 1.97 ns | 4.87 ns | 1.70 ns | 4.49 ns |
-| ff, 1.98 / 1.47 V, -40 C | 0.87 ns | 1.60 ns | 0.66 ns | 1.24 ns |
-| snfp, 1.62 / 1.33 V, 125 C | 1.55 ns | 2.42 ns | 1.06 ns | 1.66 ns |
-| fnsp, 1.98 / 1.47 V, 125 C | 1.06 ns | 1.74 ns | 0.82 ns | 1.45 ns |
-| Limit | 4 ns | 10 ns | | |
+| Corner | Access, full | Access, low-voltage | Output hold, full | Output hold, low-voltage | CLK to wordline, full | CLK to wordline, low-voltage |
+|---|---|---|---|---|---|---|
+| tt, 1.80 / 1.40 V, 27 C | 1.14 ns | 2.01 ns | 0.93 ns | 1.77 ns | 0.60 ns | 1.07 ns |
+| ss, 1.62 / 1.33 V, -40 C | 1.86 ns | 4.98 ns | 1.73 ns | 4.58 ns | 0.94 ns | 2.08 ns |
+| ff, 1.98 / 1.47 V, -40 C | 0.81 ns | 1.46 ns | 0.67 ns | 1.27 ns | 0.45 ns | 0.80 ns |
+| snfp, 1.62 / 1.33 V, 125 C | 1.49 ns | 2.32 ns | 1.08 ns | 1.69 ns | 0.75 ns | 1.13 ns |
+| fnsp, 1.98 / 1.47 V, 125 C | 1.01 ns | 1.65 ns | 0.83 ns | 1.48 ns | 0.55 ns | 0.89 ns |
+| Limit or budget | 4 ns | 10 ns | | | 0.8 ns | 2.0 ns |
+
+CLK to wordline is the time from CLK rising through VDD/2 at the pin to the selected
+wordline's 50% point, the larger of both ports over bench macro's 117 write and read
+wordline rises a range. Its 0.8 / 2.0 ns budget is a project row, open at ss (section 11).
+The decoders' own share, EN at the decoder's pin to the wordline with EN driven by the
+logic's clock root and enable gate (bench dec_en, extracted decoders), is 0.33 / 0.51 ns at
+tt and 0.46 / 0.89 ns at ss against its 0.35 / 0.9 ns budget.
 
 Every corner reads all 1,072 bits of each range correctly. A range is 69 cycles: three
 full passes of writes, each row read after all 16 writes of its pass, cycles with WE = 0
@@ -118,22 +125,26 @@ The figures below are from the clean-clone CI run of section 11 unless a make ta
 named. Each says which netlist made it.
 
 Supply current is the average into the macro's VDD over ten steady cycles of one read and
-one write a cycle on a checkerboard (bench macro, extracted column, with the logic's routed
-wiring and the wire estimates between blocks). The specification limits the full range at
+one write a cycle on a checkerboard (bench macro, extracted column, decoders and write
+drivers, with the logic's routed wiring and the wire estimates between blocks). The
+decoders' enable drivers, which switch their enable spines every cycle, raised it from
+0.415 mA at tt before they were added (Design failures, 40). The specification limits the full range at
 tt, 1.8 V, 27 C, to 0.5 mA; the project's own row asks for 0.40 mA there and is open
 (section 11).
 
 | Corner | Full range, 100 MHz | Low-voltage range, 40 MHz |
 |---|---|---|
-| tt, 1.80 / 1.40 V, 27 C | 0.415 mA | 0.126 mA |
-| ss, 1.62 / 1.33 V, -40 C | 0.364 mA | 0.117 mA |
-| ff, 1.98 / 1.47 V, -40 C | 0.452 mA | 0.129 mA |
-| snfp, 1.62 / 1.33 V, 125 C | 0.404 mA | 0.133 mA |
-| fnsp, 1.98 / 1.47 V, 125 C | 0.480 mA | 0.135 mA |
+| tt, 1.80 / 1.40 V, 27 C | 0.481 mA | 0.146 mA |
+| ss, 1.62 / 1.33 V, -40 C | 0.421 mA | 0.136 mA |
+| ff, 1.98 / 1.47 V, -40 C | 0.522 mA | 0.151 mA |
+| snfp, 1.62 / 1.33 V, 125 C | 0.472 mA | 0.159 mA |
+| fnsp, 1.98 / 1.47 V, 125 C | 0.555 mA | 0.157 mA |
 
 `make idd-split` runs the same steady cycles at tt on a copy of the macro netlist with one
 supply for each block (the product keeps its one VDD pin). The table gives each block's
-share, with the read column extracted and on its schematic.
+share, with the read column extracted and on its schematic, from the run made before the
+decoders and the write drivers were drawn; it has not been rerun since, so the decoders'
+enable drivers are not in it.
 
 | Block, mA at tt | Extracted, full | Extracted, low-voltage | Schematic, full | Schematic, low-voltage |
 |---|---|---|---|---|
@@ -196,6 +207,12 @@ The sense trip point in the macro, the read-bitline level at which SO crosses ha
 supply, is measured by a spare sense inverter in each macro run: 0.95 / 0.73 V at tt,
 0.80 / 0.69 V at ss, 1.01 / 0.72 V at ff, 1.04 / 0.88 V at snfp and 1.07 / 0.76 V at fnsp
 (full / low-voltage range).
+
+The highest unselected wordline is 78.0 mV at worst over the five corners (fnsp, full
+range) against the 100 mV row. At the fast corner at 125 C in the full range, a crossing
+that CI does not run, bench macro's worst glitch cycles (67 and 68) rerun at a 0.05 ns
+step give 76.9 mV (`make glitch-fine GLITCH_CORNER=ff GLITCH_AT=temp=125`, extracted
+decoders and column).
 
 ## 5. Noise margin against supply
 
@@ -310,32 +327,35 @@ its access is compared with a whole-macro read on transistors at the same corner
 read of each range, cycle 51 of the full range (row 0 after all 16 writes of its pass,
 with WE = 0) and cycle 21 of the low-voltage range (row 4 read while row 3 is written),
 with the cycle before it, the words that the rows hold then and the same inputs at the
-same times in the cycle. The table gives the clean-clone CI run of commit 0ae9371
+same times in the cycle. The table gives the clean-clone CI run of commit 7444bbe
 (section 11).
 
 | Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | Model | Transistors | Error |
 |---|---|---|---|---|---|---|---|
-| tt, full | 0.441 | 0.187 | 0.241 | 0.355 | 1.224 ns | 1.207 ns | 1.4% |
-| tt, low-voltage | 0.786 | 0.358 | 0.421 | 0.588 | 2.153 ns | 2.173 ns | 0.9% |
-| ss, full | 0.747 | 0.297 | 0.364 | 0.546 | 1.955 ns | 1.966 ns | 0.6% |
-| ss, low-voltage | 1.807 | 0.721 | 0.698 | 1.178 | 4.405 ns | 4.885 ns | 9.8% |
-| ff, full | 0.344 | 0.130 | 0.162 | 0.254 | 0.890 ns | 0.867 ns | 2.7% |
-| ff, low-voltage | 0.606 | 0.266 | 0.294 | 0.424 | 1.590 ns | 1.582 ns | 0.5% |
-| snfp, full | 0.514 | 0.237 | 0.323 | 0.473 | 1.546 ns | 1.554 ns | 0.5% |
-| snfp, low-voltage | 0.785 | 0.373 | 0.506 | 0.704 | 2.369 ns | 2.390 ns | 0.9% |
-| fnsp, full | 0.390 | 0.164 | 0.205 | 0.312 | 1.070 ns | 1.055 ns | 1.4% |
-| fnsp, low-voltage | 0.623 | 0.286 | 0.334 | 0.490 | 1.733 ns | 1.732 ns | 0.04% |
+| tt, full | 0.314 | 0.266 | 0.221 | 0.359 | 1.159 ns | 1.137 ns | 1.9% |
+| tt, low-voltage | 0.556 | 0.453 | 0.379 | 0.584 | 1.972 ns | 1.993 ns | 1.1% |
+| ss, full | 0.502 | 0.387 | 0.329 | 0.539 | 1.756 ns | 1.824 ns | 3.7% |
+| ss, low-voltage | 1.163 | 0.772 | 0.609 | 1.205 | 3.748 ns | 4.958 ns | 24.4% |
+| ff, full | 0.231 | 0.199 | 0.149 | 0.253 | 0.832 ns | 0.804 ns | 3.5% |
+| ff, low-voltage | 0.410 | 0.354 | 0.262 | 0.422 | 1.447 ns | 1.451 ns | 0.2% |
+| snfp, full | 0.390 | 0.325 | 0.300 | 0.470 | 1.485 ns | 1.479 ns | 0.4% |
+| snfp, low-voltage | 0.605 | 0.479 | 0.469 | 0.700 | 2.253 ns | 2.296 ns | 1.9% |
+| fnsp, full | 0.277 | 0.245 | 0.191 | 0.310 | 1.023 ns | 1.008 ns | 1.4% |
+| fnsp, low-voltage | 0.447 | 0.392 | 0.305 | 0.488 | 1.633 ns | 1.624 ns | 0.5% |
 
 Stage delays are in ns, and the error is the model's distance from the transistors, either
 way. The specification holds it within 15% at every corner; the project's rows hold the
 model's access to the budgets of 2.9 ns and 7.1 ns and its column stage to 0.8 ns and
-2.0 ns. The model sums the stages, so it misses what lies between them: the slower edges
-that a stage receives in the whole macro. That counts most at ss in the low-voltage range,
-where the model reads 9.8% fast.
+2.0 ns. The model sums the stages, so it misses what lies between them. At ss in the
+low-voltage range it reads 24.4% fast, over the specification's 15%: REN now drives only
+the decoder's small enable input, so the read wordline rises about 0.14 ns after PRE_B's
+50% point and the cell discharges RBL against a precharge that is still partly on, which
+the column stage, timed apart from PRE_B, does not see (Design failures, 41). That row is
+open in signoff/pending.
 
-The reference matches bench macro's worst read in the same run: 1.207 against 1.208 ns
-(0.1%) and 2.173 against 2.193 ns (0.9%) at tt, 1.966 against 1.966 ns (0.0%) and 4.885
-against 4.874 ns (0.2%) at ss, full and low-voltage range, and within 1.2% at the other
+The reference matches bench macro's worst read in the same run: 1.137 against 1.137 ns
+(0.0%) and 1.993 against 2.011 ns (0.9%) at tt, 1.824 against 1.865 ns (2.2%) and 4.958
+against 4.976 ns (0.4%) at ss, full and low-voltage range, and within 1.4% at the other
 three corners.
 
 Bench model_stages runs the model's long traffic at each corner on the stage delays and
@@ -361,22 +381,23 @@ Liberty corners, one corner a session, with a 5% derate: both ranges at a slow a
 corner, and the full range at the slow corner hot as well. The port budgets of
 flow/finro_ctrl.sdc come from the transistor benches (datasheet setup and hold, the
 decoders' settling, SO from the whole macro's access at ss, the capture margin at ff). The
-eight kit timing cells that the RTL names (clock root, enable gates, interlocks and delay
-cell) and the nets between them are kept as drawn, and no clock tree is built: the RTL's
+eight kit timing cells that the RTL names (clock root, enable gates of size 4,
+interlocks and delay cell) and the nets between them are kept as drawn, and no clock tree is built: the RTL's
 clkbuf_2 at the root drives the five gates of the clock net.
 
 | Liberty corner | Period | Worst setup slack | Worst hold slack |
 |---|---|---|---|
-| ss_100C_1v60 | 10 ns | 0.836 ns | 0.514 ns |
-| ss_n40C_1v60 | 10 ns | 0.820 ns | 0.396 ns |
-| ss_n40C_1v28 | 25 ns | 1.501 ns | 0.631 ns |
-| ff_n40C_1v95 | 10 ns | 0.992 ns | 0.487 ns |
-| ff_n40C_1v56 | 25 ns | 2.466 ns | 0.741 ns |
+| ss_100C_1v60 | 10 ns | 0.753 ns | 0.474 ns |
+| ss_n40C_1v60 | 10 ns | 0.688 ns | 0.342 ns |
+| ss_n40C_1v28 | 25 ns | 1.121 ns | 0.453 ns |
+| ff_n40C_1v95 | 10 ns | 0.944 ns | 0.499 ns |
+| ff_n40C_1v56 | 25 ns | 2.389 ns | 0.761 ns |
 
 At each corner 126 endpoints are timed for setup and 110 for hold, none is unconstrained,
 and no slew, capacitance or fanout limit is broken; the rows on these counts fail if a
 clock or a port constraint is lost. The routed layout has no routing DRC violation and no
-antenna violation, and its netlist holds the 66 cells of synthesis: the flow added none.
+antenna violation, and its netlist holds 67 cells: the 66 of synthesis and one buf_12 that
+the flow's repair put on RST_N, which drives 42 latch resets.
 
 Bench logic runs the model under Verilator with cocotb for 100,891 cycles over both ranges
 with a fixed seed, on the stage delays of a fixed budget file
@@ -436,21 +457,33 @@ supply rails. No stability or start-up analysis applies.
 
 ## 11. Sign-off
 
-The IP is judged by `signoff run` on two configurations: signoff/finro.toml (kind models:
+The IP is judged by `signoff run` on four configurations: signoff/finro.toml (kind models:
 every row of the specification and the project's own rows, on the whole macro with the
-extracted column and on the blocks, at the five corners and with fixed-seed mismatch) and
-signoff/finro_column.toml (kind analog: the drawn column's DRC, LVS, extraction and its
-read-bitline hold). In the clean-clone CI run of commit 0ae9371 (`.ci/run` with an empty
-HOME, 48.2 minutes on 8 cores) finro_column ends SIGNOFF PASS and finro ends SIGNOFF OPEN:
-every row of the specification is met at every corner that it names, and one project row
-is open, the supply current's 0.40 mA at tt (0.415 mA, section 4), which stands in
-signoff/pending after three recorded attempts (doc/attempts/). The five planted faults are
-each caught by the check they aim at.
+extracted column, decoders and write drivers and on the blocks, at the five corners and
+with fixed-seed mismatch), and one of kind analog for each drawn block:
+signoff/finro_column.toml (the column's DRC, LVS, extraction and its read-bitline hold),
+signoff/finro_dec.toml (both decoders' DRC, LVS, extraction and EN to the selected
+wordline on the extraction alone) and signoff/finro_wdrv.toml (the driver's DRC, LVS,
+extraction and its low write bitline through the drawn column). In the clean-clone CI run
+of commit 7444bbe (`.ci/run` with an empty HOME, 58.5 minutes on 8 cores) finro_column
+and finro_wdrv end SIGNOFF PASS, and finro_dec and finro end
+SIGNOFF OPEN on the rows listed in signoff/pending:
+
+- EN to the selected wordline in the full range, 0.456 ns at ss against 0.35 ns, and CLK
+  to the selected wordline, 0.935 / 2.080 ns at ss against 0.8 / 2.0 ns, each
+  after three recorded attempts (doc/attempts/clk_to_wl_1-3.md);
+- the supply current's 0.40 mA project row at tt, 0.481 mA, after three recorded attempts
+  (doc/attempts/supply_current_1-3.md); the specification's 0.5 mA holds;
+- the specification's model agreement in the low-voltage range at ss, where the model
+  reads 24.4% fast (section 7), not yet attempted;
+- the planted fault dec_weak_pullup, which its row does not catch.
+
+Every other row of the specification is met at every corner that it names.
 
 | Fault (tests/faults/) | Slip | Caught by |
 |---|---|---|
-| dec_weak_pullup | wordline driver pull-up at 0.42 um in place of 4 um | row model_access_full: 3.40 ns at ss against 2.9 ns |
-| dec_aliasing | a predecode gate on A2 in place of A1 | row dec_wrong_rows_full: 16 wrong rows at every corner |
+| dec_weak_pullup | the decoder's wordline pull-up drawn with one finger a row in place of four (layout/finro_dec.py) | not caught by row model_access_full (2.02 ns at ss against 2.9 ns); the decoders' LVS refuses it |
+| dec_aliasing | row 2's predecode contact drawn on PL0 in place of PL2 (layout/finro_dec.py) | row dec_wrong_rows_full: 9 wrong rows at every corner |
 | logic_rd_gate | RD latches gated by the clock alone | row logic_bench: 39,628 failed checks |
 | logic_latch_open | address and enable latches tied transparent | row logic_bench: 99,444 failed checks |
 | rbl_mcon_missing | the contact from each cell's RBL pad to its track left out of the layout script | the column's LVS |
@@ -460,4 +493,4 @@ each faulted copy at every corner of its row.
 
 What the sign-off does not cover is said where it applies: the model's omissions (section
 7), the flow's single RC corner (section 8), and the supply current at the corners other
-than tt, up to 0.480 mA at fnsp, where the specification sets no limit (section 4).
+than tt, up to 0.555 mA at fnsp, where the specification sets no limit (section 4).
