@@ -562,11 +562,11 @@ extraction was simulated, that no review had named.
      - Benches model_stages and model at every corner; pytest's test that every kit cell
        in use is extracted.
    * - D5
-     - With REN driving only the decoder's small enable input, the read wordline rises
-       0.14 ns after PRE_B's 50% point at ss in the low-voltage range, so the cell
-       discharges RBL against a precharge still partly on. The model, whose column stage
-       times PRE_B apart, reads 24.4% fast there, over the specification's 15%.
+     - The model reads 24.4% fast at ss in the low-voltage range, over the specification's
+       15%: with REN driving only the decoder's small enable input, CLK to the read
+       wordline fell by about 0.6 ns while the whole read grew by 0.1 ns, so the part from
+       the wordline to RD grew by about 0.7 ns in the macro and not in the stage benches.
      - High
-     - Not made in this issue: PRE_B must rise well ahead of the read wordline (Design
-       failures, 41).
+     - Not found yet. A faster PRE_B gate, tried on a scratch copy, moved the error only
+       to 23.5% (Design failures, 41).
      - Row model_lv (``signoff run signoff/finro.toml``), open in signoff/pending.

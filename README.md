@@ -226,7 +226,7 @@ signoff/finro_dec.toml and signoff/finro.toml end SIGNOFF OPEN, so the macro is 
 off. Open are the decoders' full-range EN-to-wordline row and the macro's CLK-to-wordline
 rows (three recorded attempts each, doc/attempts/clk_to_wl_1-3.md), the supply current's
 0.40 mA project row (doc/attempts/supply_current_1-3.md), the specification's model
-agreement in the low-voltage range at ss (not yet attempted, doc/failures.md, 41) and the
+agreement in the low-voltage range at ss (cause not found, doc/failures.md, 41) and the
 planted fault dec_weak_pullup, which its row does not catch. signoff/pending, which CI
 prints, lists each with its figure and reason.
 

@@ -347,11 +347,11 @@ Stage delays are in ns, and the error is the model's distance from the transisto
 way. The specification holds it within 15% at every corner; the project's rows hold the
 model's access to the budgets of 2.9 ns and 7.1 ns and its column stage to 0.8 ns and
 2.0 ns. The model sums the stages, so it misses what lies between them. At ss in the
-low-voltage range it reads 24.4% fast, over the specification's 15%: REN now drives only
-the decoder's small enable input, so the read wordline rises about 0.14 ns after PRE_B's
-50% point and the cell discharges RBL against a precharge that is still partly on, which
-the column stage, timed apart from PRE_B, does not see (Design failures, 41). That row is
-open in signoff/pending.
+low-voltage range it reads 24.4% fast, over the specification's 15%. There CLK to the read
+wordline fell by about 0.6 ns when REN came to drive only the decoder's small enable
+input, while the whole transistor read grew by 0.1 ns, so the part from the wordline to RD
+grew by about 0.7 ns in the macro, which the stage benches do not show. Its cause is not
+found yet (Design failures, 41), and the row is open in signoff/pending.
 
 The reference matches bench macro's worst read in the same run: 1.137 against 1.137 ns
 (0.0%) and 1.993 against 2.011 ns (0.9%) at tt, 1.824 against 1.865 ns (2.2%) and 4.958
@@ -475,7 +475,7 @@ SIGNOFF OPEN on the rows listed in signoff/pending:
 - the supply current's 0.40 mA project row at tt, 0.481 mA, after three recorded attempts
   (doc/attempts/supply_current_1-3.md); the specification's 0.5 mA holds;
 - the specification's model agreement in the low-voltage range at ss, where the model
-  reads 24.4% fast (section 7), not yet attempted;
+  reads 24.4% fast (section 7), its cause not found yet;
 - the planted fault dec_weak_pullup, which its row does not catch.
 
 Every other row of the specification is met at every corner that it names.

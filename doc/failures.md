@@ -432,18 +432,16 @@ script's output and mended in layout/finro_column.py.
   and the project's 0.40 mA row stays open. The glitch stays under its 100 mV row, 76.9 mV
   at the fast corner at 125 C (note 39).
 
-## 41. Model: the read wordline now overlaps the precharge's turn-off
-- Seen: in the first clean-clone CI run with the decoders drawn (commit fa5c28f), bench
-  model read 3.748 ns at ss in the low-voltage range against 4.958 ns on transistors, 24.4%
-  fast, over the specification's 15%. Its stages: CLK to REN 1.163 ns (1.807 before),
-  REN to RWL 0.772, RWL to SO 0.609, SO to RD 1.205 ns.
-- Cause: REN now drives the decoder's small enable input, so CLK to the read wordline fell
-  from 2.66 to about 2.0 ns at ss in the low-voltage range, while the whole read barely
-  moved. In bench macro at ss (`signoff sim`, schematic decoders of attempt 2) the read
-  wordline rose only 0.14 ns after PRE_B's 50% point in the low-voltage range (0.12 ns in
-  the full range), while the precharge PMOS still conducts: the cell discharges RBL
-  against it. Bench colread, which gives the model its RWL-to-SO stage, times PRE_B apart
-  from RWL, so the model misses the overlap.
-- Fix: not made in this issue. PRE_B must rise well ahead of the read wordline (a
-  stronger PRE_B gate, or RWL held until PRE_B is high); the row stands open in
-  signoff/pending.
+## 41. Model: 24.4% fast at ss in the low-voltage range
+- Seen: in the first clean-clone CI run with the decoders drawn (commit fa5c28f, and again
+  in that of 7444bbe), bench model read 3.748 ns at ss in the low-voltage range against
+  4.958 ns on transistors, 24.4% fast, over the specification's 15%. Its stages: CLK to
+  REN 1.163 ns (1.807 before), REN to RWL 0.772, RWL to SO 0.609, SO to RD 1.205 ns.
+- Measured so far: REN now drives the decoder's small enable input, so CLK to the read
+  wordline fell from 2.66 to 2.08 ns at ss in the low-voltage range, while the whole read
+  moved from 4.87 to 4.98 ns: in the macro the wordline-to-RD part grew by about 0.7 ns,
+  which the stage benches do not show. The read wordline now rises 0.14 ns after PRE_B's
+  50% point (bench macro at ss, schematic decoders of attempt 2). A faster PRE_B gate
+  (or2_4 in place of or2_2, a scratch copy, bench model at ss) moved the transistor read
+  only to 4.900 ns and the error to 23.5%, so that overlap is not the main cause.
+- Fix: none yet; the cause is not found. The row stands open in signoff/pending.
