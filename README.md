@@ -158,7 +158,7 @@ sign-off run.
 
 The datasheet, doc/datasheet.md, gives the pins, the operation and timing in both ranges
 with access at every corner, the electrical characteristics per corner, the noise margin
-against supply, the drawn column and its area, the model and how it was compared, the
+against supply, the drawn column, decoders and write driver with their areas, the model and how it was compared, the
 logic's flow, and the restrictions. The design review table is doc/design_review.rst, and
 each design failure met on the way, with its cause and fix, is in doc/failures.md.
 
