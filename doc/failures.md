@@ -445,3 +445,11 @@ script's output and mended in layout/finro_column.py.
   (or2_4 in place of or2_2, a scratch copy, bench model at ss) moved the transistor read
   only to 4.900 ns and the error to 23.5%, so that overlap is not the main cause.
 - Fix: none yet; the cause is not found. The row stands open in signoff/pending.
+
+## 42. Model benches: a kit cell that the flow added and no list named
+- Seen: after the enable gates became and2_4, benches model_stages and model stopped at
+  every corner with "unknown subckt ... sky130_fd_sc_hd__buf_12" in their logic-stage deck
+  (`signoff sim signoff/finro.toml model_stages --corner ss`).
+- Cause: the flow's repair put a buf_12 on RST_N, and command benches get only the kit
+  cells that their cell list names.
+- Fix: buf_12 listed for extraction and in both benches' cell lists (review table, D4).
