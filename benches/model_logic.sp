@@ -1,4 +1,4 @@
-Finro model stages: the logic's CLK to REN and SO to RD, one range a run
+Finro model stages: the logic's CLK to REN, SO to RD and CLK to RD, one range a run
 * ----------------------------------------------------------------------------
 * model_logic.sp: logic stage delays of the read path
 * ----------------------------------------------------------------------------
@@ -11,8 +11,9 @@ Finro model stages: the logic's CLK to REN and SO to RD, one range a run
 * ----------------------------------------------------------------------------
 * One range: logic with its read-path loads
 * ----------------------------------------------------------------------------
-* Two reads after reset, RA = 0 and WE = 0: c1 reads a one (SO stays low), c2 a zero
-* (RBL falls into the sense 0.1*per after the CLK rise, so SO rises and RD falls).
+* Two reads after reset, RA = 0 and WE = 0: c1 reads a one (SO stays low and RD rises as the
+* latch's gate opens), c2 a zero (RBL falls into the sense 0.1*per after the CLK rise, so SO
+* rises and RD falls).
 .subckt model_logic_range vs=1.8 per=10n lv=0
 Vdut vd 0 {vs}
 Vdrv vdrv 0 {vs}
@@ -177,10 +178,28 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* CLK pin to RD in c1, slowest bit: the latch's gate opens on an SO that has not moved, so
+* RD rises from its reset zero through the gate alone. Counted only where it reads one late in c1.
+let gate_worst = 0
+let gate_bits = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran g trig v(xr.clk) val=$&half rise=1 targ v(xr.rd$bit) val=$&half rise=1
+  meas tran c1 find v(xr.rd$bit) at=$&c1_at
+  if c1 gt 1.6*half
+    let gate_bits = gate_bits + 1
+    if g gt gate_worst
+      let gate_worst = g
+    end
+  end
+end
+
 let a = clk_ren*1e9
 let b = worst*1e9
+let c = gate_worst*1e9
 echo "clk_ren_ns = $&a"
 echo "so_rd_ns = $&b"
 echo "so_rd_bits_n = $&bits"
+echo "clk_rd_ns = $&c"
+echo "clk_rd_bits_n = $&gate_bits"
 .endc
 .end

@@ -551,8 +551,11 @@ extraction was simulated, that no review had named.
        fault aimed at that row is not caught; the drawn decoder left the row 1.1 ns.
      - Medium
      - None in the design: the fault stays as a listed miss in signoff/pending. The
-       decoders' LVS refuses the slip (a 2 um PMOS against 8 um).
-     - Fault dec_weak_pullup (``signoff run signoff/finro.toml``); signoff/pending.
+       same slip is planted in the decoders' own configuration, where EN to wordline in
+       the low-voltage range catches it (1.32 ns at ss against 0.9), and the decoders' LVS
+       refuses it (a 2 um PMOS against 8 um).
+     - Fault dec_weak_pullup in ``signoff run signoff/finro.toml`` (a miss, in
+       signoff/pending) and in ``signoff run signoff/finro_dec.toml`` (caught).
    * - D4
      - With and2_4 enable gates the flow inserted a buf_12 on RST_N, a kit cell that the
        command benches model_stages and model did not list, so their logic-stage deck
@@ -563,10 +566,11 @@ extraction was simulated, that no review had named.
        in use is extracted.
    * - D5
      - The model reads 24.4% fast at ss in the low-voltage range, over the specification's
-       15%: with REN driving only the decoder's small enable input, CLK to the read
-       wordline fell by about 0.6 ns while the whole read grew by 0.1 ns, so the part from
-       the wordline to RD grew by about 0.7 ns in the macro and not in the stage benches.
+       15%. Its slowest transistor bits rise as the RD latches' slow gate opens on an SO
+       that does not move, 4.87 ns after CLK; the model moved them one SO-to-RD delay after
+       its late clock and so timed only the path through SO.
      - High
-     - Not found yet. A faster PRE_B gate, tried on a scratch copy, moved the error only
-       to 23.5% (Design failures, 41).
-     - Row model_lv (``signoff run signoff/finro.toml``), open in signoff/pending.
+     - A fifth stage, CLK to RD through the latch's gate (benches/model_logic.sp); the
+       model's access is the slower of the two paths. 2.9% at ss (Design failures, 41).
+     - Row model_lv at every corner (``signoff run signoff/finro.toml``); pytest's
+       test_model_access_is_the_slower_of_its_two_paths.

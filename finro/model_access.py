@@ -17,8 +17,10 @@ MODEL = ROOT / "model" / "finro_model.sv"
 RTL = ROOT / "rtl" / "finro_ctrl.sv"
 
 STAGES = ("clk_ren", "ren_wl", "wl_so", "so_rd")
+# CLK to RD through the RD latch's gate alone, for a bit whose SO does not move
+GATE = "clk_rd"
 RANGES = ("full", "lv")
-KEYS = tuple(f"{stage}_{name}_ns" for name in RANGES for stage in STAGES) + ("retention_v",)
+KEYS = tuple(f"{stage}_{name}_ns" for name in RANGES for stage in STAGES + (GATE,)) + ("retention_v",)
 SUPPLY_KEYS = tuple(f"vdd_{name}_v" for name in RANGES)
 LONGEST_STAGE_NS = 1000.0
 BUILD_JOBS = 2
@@ -63,8 +65,8 @@ def read_stages(path):
 
 
 def access_ns(stages, name):
-    """Sum of the four stage delays of one range."""
-    return sum(stages[f"{stage}_{name}_ns"] for stage in STAGES)
+    """The slower of one range's two paths: the four stages from CLK through SO, or CLK through the RD latch's gate."""
+    return max(sum(stages[f"{stage}_{name}_ns"] for stage in STAGES), stages[f"{GATE}_{name}_ns"])
 
 
 def plusargs(stages):

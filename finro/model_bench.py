@@ -153,13 +153,17 @@ def measure_stages(root, header, netlist):
         raise BenchError("colread: the column did not read its zero")
     for name, lv in (("full", 0), ("lv", 1)):
         logic = simulate("benches/model_logic.sp", root / f"logic_{name}", header, netlist,
-                         ["clk_ren_ns", "so_rd_ns", "so_rd_bits_n"], {"logic_lv": lv})
+                         ["clk_ren_ns", "so_rd_ns", "so_rd_bits_n", "clk_rd_ns", "clk_rd_bits_n"], {"logic_lv": lv})
         if logic["so_rd_bits_n"] != BITS:
             raise BenchError(f"model_logic: {logic['so_rd_bits_n']:g} of {BITS} RD pins fell in the {name} range")
+        if logic["clk_rd_bits_n"] != BITS:
+            raise BenchError(f"model_logic: {logic['clk_rd_bits_n']:g} of {BITS} RD pins rose as the gate opened "
+                             f"in the {name} range")
         stages[f"clk_ren_{name}_ns"] = logic["clk_ren_ns"]
         stages[f"ren_wl_{name}_ns"] = column[f"dec_{name}_ns"]
         stages[f"wl_so_{name}_ns"] = column[f"column_{name}_ns"]
         stages[f"so_rd_{name}_ns"] = logic["so_rd_ns"]
+        stages[f"clk_rd_{name}_ns"] = logic["clk_rd_ns"]
     stages["vdd_full_v"] = float(os.environ["SIGNOFF_VDD"])
     stages["vdd_lv_v"] = float(os.environ["SIGNOFF_VDD_LV"])
     return stages, nominal
@@ -172,6 +176,7 @@ def stage_figures(stages, nominal):
         out[f"ren_wl_{name}_ns"] = stages[f"ren_wl_{name}_ns"]
         out[f"column_{name}_ns"] = stages[f"wl_so_{name}_ns"]
         out[f"so_rd_{name}_ns"] = stages[f"so_rd_{name}_ns"]
+        out[f"clk_rd_{name}_ns"] = stages[f"clk_rd_{name}_ns"]
     out["retention_mv"] = 1000 * nominal
     out["retention_threshold_mv"] = 1000 * stages["retention_v"]
     return out

@@ -21,8 +21,8 @@ module automatic finro_model (
     // Stage delays and retention
     // ------------------------------------------------------------------------
     // Read at start-up from plusargs (+clk_ren_full_ns=0.8 ...), one set a range.
-    real clk_ren_full_ns, ren_wl_full_ns, wl_so_full_ns, so_rd_full_ns;
-    real clk_ren_lv_ns,   ren_wl_lv_ns,   wl_so_lv_ns,   so_rd_lv_ns;
+    real clk_ren_full_ns, ren_wl_full_ns, wl_so_full_ns, so_rd_full_ns, clk_rd_full_ns;
+    real clk_ren_lv_ns,   ren_wl_lv_ns,   wl_so_lv_ns,   so_rd_lv_ns,   clk_rd_lv_ns;
     real retention_v;
 
     function automatic real plusarg(input string name);
@@ -45,21 +45,25 @@ module automatic finro_model (
         ren_wl_full_ns  = stage("ren_wl_full_ns");
         wl_so_full_ns   = stage("wl_so_full_ns");
         so_rd_full_ns   = stage("so_rd_full_ns");
+        clk_rd_full_ns  = stage("clk_rd_full_ns");
         clk_ren_lv_ns   = stage("clk_ren_lv_ns");
         ren_wl_lv_ns    = stage("ren_wl_lv_ns");
         wl_so_lv_ns     = stage("wl_so_lv_ns");
         so_rd_lv_ns     = stage("so_rd_lv_ns");
+        clk_rd_lv_ns    = stage("clk_rd_lv_ns");
         retention_v     = plusarg("retention_v");
     end
 
-    // Stages of the range selected by LV. Read access = clk_ren + ren_wl + wl_so + so_rd,
-    // placed on the logic's clock, the column's SO and the RD pins below.
-    real clk_ren_ns, ren_wl_ns, wl_so_ns, so_rd_ns;
+    // Stages of the range selected by LV, placed on the logic's clock, the column's SO and
+    // the RD pins below. Read access = max(clk_ren + ren_wl + wl_so + so_rd, clk_rd): a bit
+    // whose SO moves, or one that the RD latch's opening gate alone moves.
+    real clk_ren_ns, ren_wl_ns, wl_so_ns, so_rd_ns, clk_rd_ns;
     always @* begin
         clk_ren_ns = LV ? clk_ren_lv_ns : clk_ren_full_ns;
         ren_wl_ns  = LV ? ren_wl_lv_ns  : ren_wl_full_ns;
         wl_so_ns   = LV ? wl_so_lv_ns   : wl_so_full_ns;
         so_rd_ns   = LV ? so_rd_lv_ns   : so_rd_full_ns;
+        clk_rd_ns  = LV ? clk_rd_lv_ns  : clk_rd_full_ns;
     end
 
     // ------------------------------------------------------------------------
@@ -163,13 +167,21 @@ module automatic finro_model (
     // The unknown flags pass a latch of the RD latches' gate and reset. Below retention the
     // RD latches lose their word too.
     logic [15:0] rd_lost, rd_pin, rd_pin_lost;
+    real         rd_not_before;
+
+    // RD moves one SO-to-RD delay after the latch's output, and no sooner than one
+    // CLK-to-RD delay after the CLK rise that opens the gate. A reset is not held to the
+    // gate's time, but it lands no sooner than a change queued before it.
+    initial rd_not_before = 0.0;
+    always @(posedge CLK) rd_not_before = $realtime + clk_rd_ns;
 
     always_latch
         if (!RST_N)                  rd_lost = '0;
         else if (u_ctrl.rdg)         rd_lost = so_lost;
         else if (below_retention)    rd_lost = '1;
 
-    finro_model_delay #(.WIDTH(32)) u_rd (.d({rd_lost, rd_q}), .delay_ns(so_rd_ns), .q({rd_pin_lost, rd_pin}));
+    finro_model_delay #(.WIDTH(32)) u_rd (.d({rd_lost, rd_q}), .delay_ns(so_rd_ns),
+                                          .not_before(RST_N ? rd_not_before : 0.0), .q({rd_pin_lost, rd_pin}));
 
     assign RD_X = rd_pin_lost;
     for (genvar i = 0; i < 16; i++) begin : g_rd
@@ -182,28 +194,40 @@ endmodule
 // ----------------------------------------------------------------------------
 // Transport delay
 // ----------------------------------------------------------------------------
-// Every change of d reaches q delay_ns later, however close the changes follow.
+// Every change of d reaches q delay_ns later, or at not_before or the change before it if
+// either is later, however close the changes follow.
 module automatic finro_model_delay #(
     parameter int WIDTH = 1
 ) (
     input  logic [WIDTH-1:0] d,
     input  real              delay_ns,
+    input  real              not_before = 0.0,
     output logic [WIDTH-1:0] q
 );
     real              due [$];
     logic [WIDTH-1:0] value [$];
     event             pushed;
 
+    real last_due = 0.0;
+
     always @(d) begin
-        due.push_back($realtime + delay_ns);
+        real at;
+        at = $realtime + delay_ns;
+        if (not_before > at) at = not_before;
+        if (last_due > at) at = last_due;
+        last_due = at;
+        due.push_back(at);
         value.push_back(d);
         -> pushed;
     end
 
+    // A change due within the simulator's 1 ps step lands now: a shorter wait would round to none.
     always begin
         if (due.size() == 0) @(pushed);
-        #(due[0] - $realtime);
-        q = value.pop_front();
-        void'(due.pop_front());
+        else if (due[0] - $realtime >= 1.0e-3) #(due[0] - $realtime);
+        else begin
+            q = value.pop_front();
+            void'(due.pop_front());
+        end
     end
 endmodule

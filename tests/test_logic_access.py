@@ -74,7 +74,14 @@ def test_garbled_waveform_fails(name):
 
 # Model runs
 
-def test_model_access_is_the_sum_of_the_stages(tmp_path):
+def test_model_access_is_the_slower_of_its_two_paths(tmp_path):
+    # full: the four stages are the slower; lv: the RD latch's gate is
+    stages = model_access.read_stages(CASES / "stages_uneven.json")
+    assert model_access.access_ns(stages, "full") == pytest.approx(2.708)
+    assert model_access.access_ns(stages, "lv") == pytest.approx(7.3089)
+
+
+def test_model_access_follows_the_stages(tmp_path):
     run = access_command(CASES / "stages_uneven.json", tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())

@@ -115,8 +115,10 @@ def test_reference_access_missing_vector_fails():
 BLOCKS = {
     "benches/colread.sp": {"dec_full_ns": 0.17, "dec_lv_ns": 0.32, "column_full_ns": 0.23, "column_lv_ns": 0.39,
                            "reads_full": 1, "reads_lv": 1},
-    "benches/model_logic.sp full": {"clk_ren_ns": 0.46, "so_rd_ns": 0.35, "so_rd_bits_n": 16},
-    "benches/model_logic.sp lv": {"clk_ren_ns": 0.82, "so_rd_ns": 0.63, "so_rd_bits_n": 16},
+    "benches/model_logic.sp full": {"clk_ren_ns": 0.46, "so_rd_ns": 0.35, "so_rd_bits_n": 16,
+                                    "clk_rd_ns": 0.91, "clk_rd_bits_n": 16},
+    "benches/model_logic.sp lv": {"clk_ren_ns": 0.82, "so_rd_ns": 0.63, "so_rd_bits_n": 16,
+                                  "clk_rd_ns": 1.73, "clk_rd_bits_n": 16},
 }
 
 
@@ -145,6 +147,7 @@ def test_stages_take_each_block_figure_and_guard_retention(tmp_path, monkeypatch
     stages, nominal = model_bench.measure_stages(tmp_path, "h", "n")
     assert stages["clk_ren_full_ns"] == 0.46 and stages["ren_wl_full_ns"] == 0.17
     assert stages["wl_so_lv_ns"] == 0.39 and stages["so_rd_lv_ns"] == 0.63
+    assert stages["clk_rd_full_ns"] == 0.91 and stages["clk_rd_lv_ns"] == 1.73
     assert nominal == pytest.approx(0.118)
     assert stages["retention_v"] == pytest.approx(0.118 + model_bench.RETENTION_GUARD_V)
     assert model_bench.RETENTION_GUARD_V >= 0.087      # fnsp, worst sample over nominal
@@ -158,7 +161,8 @@ def test_stages_take_each_block_figure_and_guard_retention(tmp_path, monkeypatch
     lambda b: b["benches/colread.sp"].update(reads_lv=0),
     lambda b: b["benches/model_logic.sp full"].update(so_rd_bits_n=15),
     lambda b: b["benches/model_logic.sp lv"].pop("so_rd_ns"),
-], ids=["column_read_wrong", "rd_pin_missing", "figure_missing"])
+    lambda b: b["benches/model_logic.sp lv"].update(clk_rd_bits_n=14),
+], ids=["column_read_wrong", "rd_pin_missing", "figure_missing", "gate_rise_missing"])
 def test_stages_from_a_failed_block_run_fail(tmp_path, monkeypatch, change):
     stub_blocks(monkeypatch, change)
     with pytest.raises(model_bench.BenchError):

@@ -310,16 +310,19 @@ and a 5 fF wire on each macro pin.
 
 model/finro_model.sv is a real-number SystemVerilog model of the macro. It contains
 rtl/finro_ctrl.sv itself on the kit's functional models (Verilator reads them), around a
-behavioural 16 x 16 array and read path. Read access is the sum of four stage delays, each
-given per range at run time: CLK to REN, REN to the read wordline, the wordline to SO, and
-SO to RD. The supply is a real input: below the retention voltage every stored word is
+behavioural 16 x 16 array and read path. Its stage delays are given per range at run time:
+CLK to REN, REN to the read wordline, the wordline to SO, SO to RD, and CLK to RD through
+the RD latch's gate alone. Read access is the slower of two paths: the sum of the first
+four, for a bit whose SO moves, and the fifth, for a bit that the opening gate alone moves
+(its latch holds the other value and its SO stays low). The supply is a real input: below the retention voltage every stored word is
 flagged unknown until it is written again, a read of an unknown word returns unknown (RD_X
 beside RD, since Verilator is two-state), and a read and a write of one row in one cycle
 return unknown.
 
 Bench model takes the stage delays from block runs at each corner, through signoff's
-models and netlists: CLK to REN and SO to RD from the logic's netlist with its decoder and
-RD loads, each RD latch fed by its own sense inverter (benches/model_logic.sp), REN to RWL
+models and netlists: CLK to REN, SO to RD and CLK to RD from the logic's netlist with its
+decoder and RD loads, each RD latch fed by its own sense inverter (benches/model_logic.sp),
+REN to RWL
 and RWL to SO from bench colread on the extracted column, and the retention voltage from
 bench retention on the nominal cell. The model then runs under Verilator and cocotb, and
 its access is compared with a whole-macro read on transistors at the same corner
@@ -330,28 +333,26 @@ with the cycle before it, the words that the rows hold then and the same inputs 
 same times in the cycle. The table gives the clean-clone CI run of commit 7444bbe
 (section 11).
 
-| Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | Model | Transistors | Error |
-|---|---|---|---|---|---|---|---|
-| tt, full | 0.314 | 0.266 | 0.221 | 0.359 | 1.159 ns | 1.137 ns | 1.9% |
-| tt, low-voltage | 0.556 | 0.453 | 0.379 | 0.584 | 1.972 ns | 1.993 ns | 1.1% |
-| ss, full | 0.502 | 0.387 | 0.329 | 0.539 | 1.756 ns | 1.824 ns | 3.7% |
-| ss, low-voltage | 1.163 | 0.772 | 0.609 | 1.205 | 3.748 ns | 4.958 ns | 24.4% |
-| ff, full | 0.231 | 0.199 | 0.149 | 0.253 | 0.832 ns | 0.804 ns | 3.5% |
-| ff, low-voltage | 0.410 | 0.354 | 0.262 | 0.422 | 1.447 ns | 1.451 ns | 0.2% |
-| snfp, full | 0.390 | 0.325 | 0.300 | 0.470 | 1.485 ns | 1.479 ns | 0.4% |
-| snfp, low-voltage | 0.605 | 0.479 | 0.469 | 0.700 | 2.253 ns | 2.296 ns | 1.9% |
-| fnsp, full | 0.277 | 0.245 | 0.191 | 0.310 | 1.023 ns | 1.008 ns | 1.4% |
-| fnsp, low-voltage | 0.447 | 0.392 | 0.305 | 0.488 | 1.633 ns | 1.624 ns | 0.5% |
+| Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | CLK-RD | Model | Transistors | Error |
+|---|---|---|---|---|---|---|---|---|
+| tt, full | 0.314 | 0.266 | 0.221 | 0.359 | 0.988 | 1.159 ns | 1.137 ns | 1.9% |
+| tt, low-voltage | 0.556 | 0.453 | 0.379 | 0.584 | 1.864 | 1.972 ns | 1.993 ns | 1.1% |
+| ss, full | 0.502 | 0.387 | 0.329 | 0.539 | 1.827 | 1.827 ns | 1.824 ns | 0.2% |
+| ss, low-voltage | 1.163 | 0.772 | 0.609 | 1.205 | 4.814 | 4.814 ns | 4.958 ns | 2.9% |
+| ff, full | 0.231 | 0.199 | 0.149 | 0.253 | 0.722 | 0.832 ns | 0.804 ns | 3.5% |
+| ff, low-voltage | 0.410 | 0.354 | 0.262 | 0.422 | 1.354 | 1.447 ns | 1.451 ns | 0.2% |
+| snfp, full | 0.390 | 0.325 | 0.300 | 0.470 | 1.129 | 1.485 ns | 1.479 ns | 0.4% |
+| snfp, low-voltage | 0.605 | 0.479 | 0.469 | 0.700 | 1.753 | 2.253 ns | 2.296 ns | 1.9% |
+| fnsp, full | 0.277 | 0.245 | 0.191 | 0.310 | 0.884 | 1.023 ns | 1.008 ns | 1.4% |
+| fnsp, low-voltage | 0.447 | 0.392 | 0.305 | 0.488 | 1.558 | 1.633 ns | 1.624 ns | 0.5% |
 
 Stage delays are in ns, and the error is the model's distance from the transistors, either
 way. The specification holds it within 15% at every corner; the project's rows hold the
 model's access to the budgets of 2.9 ns and 7.1 ns and its column stage to 0.8 ns and
-2.0 ns. The model sums the stages, so it misses what lies between them. At ss in the
-low-voltage range it reads 24.4% fast, over the specification's 15%. There CLK to the read
-wordline fell by about 0.6 ns when REN came to drive only the decoder's small enable
-input, while the whole transistor read grew by 0.1 ns, so the part from the wordline to RD
-grew by about 0.7 ns in the macro, which the stage benches do not show. Its cause is not
-found yet (Design failures, 41), and the row is open in signoff/pending.
+2.0 ns. Only at ss is the gate's path the slower: there the RD latches' gate, an and2_2
+into 16 latch gates, rises in 1.5 ns (10 to 90%) at 1.33 V and -40 C, and a bit whose SO
+stays low reaches half the supply 3.07 ns after it. Before that path was a stage, the
+model read 24.4% fast at ss in the low-voltage range (Design failures, 41).
 
 The reference matches bench macro's worst read in the same run: 1.137 against 1.137 ns
 (0.0%) and 1.993 against 2.011 ns (0.9%) at tt, 1.824 against 1.865 ns (2.2%) and 4.958
@@ -474,15 +475,14 @@ SIGNOFF OPEN on the rows listed in signoff/pending:
   after three recorded attempts (doc/attempts/clk_to_wl_1-3.md);
 - the supply current's 0.40 mA project row at tt, 0.481 mA, after three recorded attempts
   (doc/attempts/supply_current_1-3.md); the specification's 0.5 mA holds;
-- the specification's model agreement in the low-voltage range at ss, where the model
-  reads 24.4% fast (section 7), its cause not found yet;
-- the planted fault dec_weak_pullup, which its row does not catch.
+- the planted fault dec_weak_pullup, which its row does not catch in this configuration;
+  the decoders' configuration catches the same slip.
 
 Every other row of the specification is met at every corner that it names.
 
 | Fault (tests/faults/) | Slip | Caught by |
 |---|---|---|
-| dec_weak_pullup | the decoder's wordline pull-up drawn with one finger a row in place of four (layout/finro_dec.py) | not caught by row model_access_full (2.02 ns at ss against 2.9 ns); the decoders' LVS refuses it |
+| dec_weak_pullup | the decoder's wordline pull-up drawn with one finger a row in place of four (layout/finro_dec.py) | in signoff/finro.toml not caught by row model_access_full (2.02 ns at ss against 2.9 ns); in signoff/finro_dec.toml caught by row dec_en_to_wl_lv (1.32 ns at ss against 0.9 ns); the decoders' LVS refuses it |
 | dec_aliasing | row 2's predecode contact drawn on PL0 in place of PL2 (layout/finro_dec.py) | row dec_wrong_rows_full: 9 wrong rows at every corner |
 | logic_rd_gate | RD latches gated by the clock alone | row logic_bench: 39,628 failed checks |
 | logic_latch_open | address and enable latches tied transparent | row logic_bench: 99,444 failed checks |

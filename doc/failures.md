@@ -437,14 +437,30 @@ script's output and mended in layout/finro_column.py.
   in that of 7444bbe), bench model read 3.748 ns at ss in the low-voltage range against
   4.958 ns on transistors, 24.4% fast, over the specification's 15%. Its stages: CLK to
   REN 1.163 ns (1.807 before), REN to RWL 0.772, RWL to SO 0.609, SO to RD 1.205 ns.
-- Measured so far: REN now drives the decoder's small enable input, so CLK to the read
-  wordline fell from 2.66 to 2.08 ns at ss in the low-voltage range, while the whole read
-  moved from 4.87 to 4.98 ns: in the macro the wordline-to-RD part grew by about 0.7 ns,
-  which the stage benches do not show. The read wordline now rises 0.14 ns after PRE_B's
-  50% point (bench macro at ss, schematic decoders of attempt 2). A faster PRE_B gate
-  (or2_4 in place of or2_2, a scratch copy, bench model at ss) moved the transistor read
-  only to 4.900 ns and the error to 23.5%, so that overlap is not the main cause.
-- Fix: none yet; the cause is not found. The row stands open in signoff/pending.
+- First suspect, ruled out: the read wordline rises 0.14 ns after PRE_B's 50% point. A
+  faster PRE_B gate (or2_4 in place of or2_2, a scratch copy, bench model at ss) moved the
+  transistor read only to 4.900 ns and the error to 23.5%.
+- Cause: the slowest bits of the reference read are not those whose SO moves. The read of
+  0xAAAA after 0x5555 at ss, low-voltage range, rerun with the latch gate, SO, RBL and RD
+  saved (a scratch copy of bench model's deck): bit 0, whose RBL falls, reaches RD 3.77 ns
+  after CLK; bits 1, 5 and 15, whose SO stays low, rise from the zero that their latches
+  hold only when the RD latches' gate opens, 1.80 ns after CLK, and reach half the supply
+  3.07 ns later, 4.87 ns after CLK. The gate, an and2_2 into 16 latch gates, rises in
+  1.5 ns (10 to 90%) at 1.33 V and -40 C. The model moved such a bit one SO-to-RD delay
+  after its late clock, 2.37 ns after CLK, and so timed only the path through SO. Before
+  the decoders' enable drivers that path was 4.41 ns and the miss 9.8%; when CLK to REN
+  fell by 0.64 ns the gate's path was left alone as the slowest.
+- Fix: a fifth stage, CLK to RD through the latch's gate alone (benches/model_logic.sp,
+  cycle c1, where every RD rises from reset on an SO that does not move). The model's RD
+  moves one SO-to-RD delay after the latch, and no sooner than one CLK-to-RD delay after
+  the clock's rise, so its access is the slower of the two paths. Bench model at every
+  corner (signoff sim, extracted column): 2.9% at ss in the low-voltage range (4.814
+  against 4.958 ns), 0.2% in the full range (1.827 against 1.824 ns); the other corners
+  are unchanged, within 3.5%.
+- The model's delay line also lost a wait that rounded to nothing: two changes due in the
+  same picosecond left the second waiting until the next change of its input (seen as an
+  access of 12.5 ns in tests/test_logic_access.py). A change due within 1 ps now lands at
+  once.
 
 ## 42. Model benches: a kit cell that the flow added and no list named
 - Seen: after the enable gates became and2_4, benches model_stages and model stopped at
