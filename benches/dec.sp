@@ -36,16 +36,11 @@ Xc15 VARR VSS WL VSS VARR q15 qb15 VARR VSS finro_cell
 .ic v(qb8)=0  v(qb9)=0  v(qb10)=0 v(qb11)=0 v(qb12)=0 v(qb13)=0 v(qb14)=0 v(qb15)=0
 .ends dec_bench_cells
 
-* The same row seen from its wordline: the cells' 32 write access devices, each with
-* its bitline and storage node at the same level, and the wire. Rows 1 to 14 use it,
-* because full cells on all 16 rows make the bench five times slower. Its EN-to-wordline
-* delay is within 1 ps of a full row at 1.8 V typical and 10 ps (1.6%) faster at 1.33 V
-* slow -40 C, so the delay figures include rows 0 and 15.
-.subckt dec_bench_gates WL VARR VSS
-XW WL VSS finro_wload_wwl
-XA VARR WL VARR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
-XB VSS  WL VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
-.ends dec_bench_gates
+* The same row seen from its wordline (finro_wl_gates_w): rows 1 to 14 use it, because
+* full cells on all 16 rows make the bench five times slower. Its EN-to-wordline delay is
+* within 1 ps of a full row at 1.8 V typical and 10 ps (1.6%) faster at 1.33 V slow
+* -40 C, so the delay figures include rows 0 and 15.
+.include benches/wl_gates.sp
 
 * ----------------------------------------------------------------------------
 * Row checks
@@ -104,20 +99,20 @@ Xk14 wl14 addr stb g13 g14 w13 w14 n13 n14 0 dec_bench_check row=14 vs={vs}
 Xk15 wl15 addr stb g14 g15 w14 w15 n14 n15 0 dec_bench_check row=15 vs={vs}
 
 Xl0  wl0  varr 0 dec_bench_cells vs={vs}
-Xl1  wl1  varr 0 dec_bench_gates
-Xl2  wl2  varr 0 dec_bench_gates
-Xl3  wl3  varr 0 dec_bench_gates
-Xl4  wl4  varr 0 dec_bench_gates
-Xl5  wl5  varr 0 dec_bench_gates
-Xl6  wl6  varr 0 dec_bench_gates
-Xl7  wl7  varr 0 dec_bench_gates
-Xl8  wl8  varr 0 dec_bench_gates
-Xl9  wl9  varr 0 dec_bench_gates
-Xl10 wl10 varr 0 dec_bench_gates
-Xl11 wl11 varr 0 dec_bench_gates
-Xl12 wl12 varr 0 dec_bench_gates
-Xl13 wl13 varr 0 dec_bench_gates
-Xl14 wl14 varr 0 dec_bench_gates
+Xl1  wl1  varr 0 finro_wl_gates_w
+Xl2  wl2  varr 0 finro_wl_gates_w
+Xl3  wl3  varr 0 finro_wl_gates_w
+Xl4  wl4  varr 0 finro_wl_gates_w
+Xl5  wl5  varr 0 finro_wl_gates_w
+Xl6  wl6  varr 0 finro_wl_gates_w
+Xl7  wl7  varr 0 finro_wl_gates_w
+Xl8  wl8  varr 0 finro_wl_gates_w
+Xl9  wl9  varr 0 finro_wl_gates_w
+Xl10 wl10 varr 0 finro_wl_gates_w
+Xl11 wl11 varr 0 finro_wl_gates_w
+Xl12 wl12 varr 0 finro_wl_gates_w
+Xl13 wl13 varr 0 finro_wl_gates_w
+Xl14 wl14 varr 0 finro_wl_gates_w
 Xl15 wl15 varr 0 dec_bench_cells vs={vs}
 .ends dec_bench_range
 

@@ -9,19 +9,8 @@ Finro bench dec_en: EN to the selected wordline, both decoders, one range a run
 * ----------------------------------------------------------------------------
 * Wordline loads
 * ----------------------------------------------------------------------------
-* A write wordline seen from its driver: 32 write access gates of the 16 columns, each
-* with its bitline and storage node at the same level, and the drawn column's wire.
-.subckt dec_en_wwl WL VARR VSS
-XW WL VSS finro_wload_wwl
-XA VARR WL VARR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
-XB VSS  WL VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
-.ends dec_en_wwl
-
-* A read wordline: 16 read access gates with the precharged bitline on both sides.
-.subckt dec_en_rwl WL VARR VSS
-XW WL VSS finro_wload_rwl
-XA VARR WL VARR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16
-.ends dec_en_rwl
+* A row's access gates across the 16 columns, with the drawn column's wire.
+.include benches/wl_gates.sp
 
 * ----------------------------------------------------------------------------
 * The logic's enable path
@@ -29,8 +18,9 @@ XA VARR WL VARR VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * CLK at the pin through the clock root and the enable gate, as the logic has them,
 * with the clock root's other gates and the enable's other inputs (the latch-gate and
 * precharge interlocks) as loads, so that EN gets the logic's own edge at each corner.
-* The enable's wire to the decoder's pin is 10 um of met2 (1.5 fF).
-.subckt dec_en_logic CLK EN VL VSS
+* The clock root's and the enable's routed wiring and the enable's wire to the decoder's
+* pin are in benches/loads/dec_en.sp.
+.subckt dec_en_logic CLK EN clk_r VL VSS
 Xroot CLK VSS VSS VL VL clk_r sky130_fd_sc_hd__clkbuf_2
 Xen   clk_r VL VSS VSS VL VL EN sky130_fd_sc_hd__and2_4
 Xrdg  clk_r VL VSS VSS VL VL rdg sky130_fd_sc_hd__and2_2
@@ -38,8 +28,6 @@ Xoen  clk_r VSS VSS VSS VL VL oen sky130_fd_sc_hd__and2_4
 Xlg   clk_r EN VSS VSS VSS VL VL lg_n sky130_fd_sc_hd__or3_4
 Xpre  EN rdg VSS VSS VL VL rd_or sky130_fd_sc_hd__or2_1
 Xpb   clk_r VSS VSS VSS VL VL pre_b sky130_fd_sc_hd__or2_2
-Cclk  clk_r VSS 2.4f
-Cen   EN VSS 1.5f
 .ends dec_en_logic
 
 * ----------------------------------------------------------------------------
@@ -57,47 +45,47 @@ Ea   sa 0 UA 0 {vs}
 XBc  sclk 0 0 vlog vlog clk sky130_fd_sc_hd__buf_2
 XBa  sa 0 0 vlog vlog a sky130_fd_sc_hd__buf_2
 
-Xwl clk wen vlog 0 dec_en_logic
-Xrl clk ren vlog 0 dec_en_logic
+Xwl clk wen wclk_r vlog 0 dec_en_logic
+Xrl clk ren rclk_r vlog 0 dec_en_logic
 
 XW a a a a wen ww0 ww1 ww2 ww3 ww4 ww5 ww6 ww7 ww8 ww9 ww10 ww11 ww12 ww13 ww14 ww15
 + vdut 0 finro_decw
 XR a a a a ren rw0 rw1 rw2 rw3 rw4 rw5 rw6 rw7 rw8 rw9 rw10 rw11 rw12 rw13 rw14 rw15
 + vdut 0 finro_decr
 
-Xlw0  ww0  varr 0 dec_en_wwl
-Xlw1  ww1  varr 0 dec_en_wwl
-Xlw2  ww2  varr 0 dec_en_wwl
-Xlw3  ww3  varr 0 dec_en_wwl
-Xlw4  ww4  varr 0 dec_en_wwl
-Xlw5  ww5  varr 0 dec_en_wwl
-Xlw6  ww6  varr 0 dec_en_wwl
-Xlw7  ww7  varr 0 dec_en_wwl
-Xlw8  ww8  varr 0 dec_en_wwl
-Xlw9  ww9  varr 0 dec_en_wwl
-Xlw10 ww10 varr 0 dec_en_wwl
-Xlw11 ww11 varr 0 dec_en_wwl
-Xlw12 ww12 varr 0 dec_en_wwl
-Xlw13 ww13 varr 0 dec_en_wwl
-Xlw14 ww14 varr 0 dec_en_wwl
-Xlw15 ww15 varr 0 dec_en_wwl
+Xlw0  ww0  varr 0 finro_wl_gates_w
+Xlw1  ww1  varr 0 finro_wl_gates_w
+Xlw2  ww2  varr 0 finro_wl_gates_w
+Xlw3  ww3  varr 0 finro_wl_gates_w
+Xlw4  ww4  varr 0 finro_wl_gates_w
+Xlw5  ww5  varr 0 finro_wl_gates_w
+Xlw6  ww6  varr 0 finro_wl_gates_w
+Xlw7  ww7  varr 0 finro_wl_gates_w
+Xlw8  ww8  varr 0 finro_wl_gates_w
+Xlw9  ww9  varr 0 finro_wl_gates_w
+Xlw10 ww10 varr 0 finro_wl_gates_w
+Xlw11 ww11 varr 0 finro_wl_gates_w
+Xlw12 ww12 varr 0 finro_wl_gates_w
+Xlw13 ww13 varr 0 finro_wl_gates_w
+Xlw14 ww14 varr 0 finro_wl_gates_w
+Xlw15 ww15 varr 0 finro_wl_gates_w
 
-Xlr0  rw0  varr 0 dec_en_rwl
-Xlr1  rw1  varr 0 dec_en_rwl
-Xlr2  rw2  varr 0 dec_en_rwl
-Xlr3  rw3  varr 0 dec_en_rwl
-Xlr4  rw4  varr 0 dec_en_rwl
-Xlr5  rw5  varr 0 dec_en_rwl
-Xlr6  rw6  varr 0 dec_en_rwl
-Xlr7  rw7  varr 0 dec_en_rwl
-Xlr8  rw8  varr 0 dec_en_rwl
-Xlr9  rw9  varr 0 dec_en_rwl
-Xlr10 rw10 varr 0 dec_en_rwl
-Xlr11 rw11 varr 0 dec_en_rwl
-Xlr12 rw12 varr 0 dec_en_rwl
-Xlr13 rw13 varr 0 dec_en_rwl
-Xlr14 rw14 varr 0 dec_en_rwl
-Xlr15 rw15 varr 0 dec_en_rwl
+Xlr0  rw0  varr 0 finro_wl_gates_r
+Xlr1  rw1  varr 0 finro_wl_gates_r
+Xlr2  rw2  varr 0 finro_wl_gates_r
+Xlr3  rw3  varr 0 finro_wl_gates_r
+Xlr4  rw4  varr 0 finro_wl_gates_r
+Xlr5  rw5  varr 0 finro_wl_gates_r
+Xlr6  rw6  varr 0 finro_wl_gates_r
+Xlr7  rw7  varr 0 finro_wl_gates_r
+Xlr8  rw8  varr 0 finro_wl_gates_r
+Xlr9  rw9  varr 0 finro_wl_gates_r
+Xlr10 rw10 varr 0 finro_wl_gates_r
+Xlr11 rw11 varr 0 finro_wl_gates_r
+Xlr12 rw12 varr 0 finro_wl_gates_r
+Xlr13 rw13 varr 0 finro_wl_gates_r
+Xlr14 rw14 varr 0 finro_wl_gates_r
+Xlr15 rw15 varr 0 finro_wl_gates_r
 .ends dec_en_range
 
 * ----------------------------------------------------------------------------
@@ -113,6 +101,7 @@ VUa   ua 0 PWL(0 0 9n 0 9.1n 1)
 .param vs_lv = {vdd_lv}
 .param vs_run = {dec_lv ? vs_lv : vs_full}
 Xr uclk ua dec_en_range vs={vs_run}
+.include benches/loads/dec_en.sp
 
 .save v(xr.clk) v(xr.wen) v(xr.ren) v(xr.ww0) v(xr.ww15) v(xr.rw0) v(xr.rw15)
 .tran 10p {2*cyc} 0 0.1n

@@ -2,10 +2,6 @@
 # ----------------------------------------------------------------------------
 # finro_dec.py: the drawn row decoders, write port and read port
 # ----------------------------------------------------------------------------
-# One drawing serves both ports, made in d (the distance from the edge that abuts the
-# column) and the column's own y. The write decoder is it mirrored, so that its right edge
-# abuts the column's x = 0; the read decoder abuts x = 6.40 unmirrored. The wordlines leave
-# at their own port's heights, so the two are different layouts, not mirror images.
 import sys
 from pathlib import Path
 
@@ -605,6 +601,9 @@ def draw_core(layout, name, wl_heights):
 # ============================================================================
 # The two decoders
 # ============================================================================
+# Drawn in d, from the edge that abuts the column, and the column's own y. The write
+# decoder is mirrored (its right edge on the column's x = 0), the read decoder is not
+# (x = 6.40); each wordline leaves at its own port's height, so the two layouts differ.
 def build_port(layout, name, port, heights, mirror):
     core, a, marks = draw_core(layout, name + "_core", heights)
     top = layout.create_cell(name)

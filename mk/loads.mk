@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # mk/loads.mk: wire-load files of the benches
 # ----------------------------------------------------------------------------
-LOADS := benches/loads/macro.sp benches/loads/ctrl.sp benches/loads/model_logic.sp
+LOADS := benches/loads/macro.sp benches/loads/ctrl.sp benches/loads/model_logic.sp benches/loads/dec_en.sp
 
 .PHONY: loads
 

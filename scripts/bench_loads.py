@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # bench_loads.py: routed and estimated wire loads for the benches
 # ----------------------------------------------------------------------------
-"""Writes benches/loads/macro.sp, ctrl.sp and model_logic.sp (generated, committed):
-rerun `make loads` after the flow, the logic's netlist, the macro or those decks change.
+"""Writes benches/loads/macro.sp, ctrl.sp, model_logic.sp and dec_en.sp (generated,
+committed): rerun `make loads` after the flow, the logic's netlist, the macro or those
+decks change.
 
 The macro and build/finro_ctrl.sp are the reference netlists of the drawn macro and hold
 no ideal element, so every wire load sits in the decks. Capacitors reach nets inside an
@@ -72,6 +73,11 @@ PIN_ROUTES = [
 ]
 
 DECKS = {"ctrl": ROOT / "benches/ctrl.sp", "model_logic": ROOT / "benches/model_logic.sp"}
+# Bench dec_en's two copies of the logic's enable path, in its instance Xr: each enable
+# and its copy's clock root. Nets one level down only: signoff rewrites deeper names to a
+# flat extraction's.
+DEC_EN = {"WEN": "wclk_r", "REN": "rclk_r"}
+DEC_EN_RANGE = "xr"
 OUT = ROOT / "benches/loads"
 
 
@@ -306,6 +312,31 @@ def macro_loads(spef, ports, inner, macro_text):
     return "\n".join(lines + [""] + pins + body) + "\n", totals
 
 
+def dec_en_loads(spef, ports):
+    """Load lines for bench dec_en: on each copy of the logic's enable path, its clock
+    root's and its enable's routed wiring, and the enable's wire to the decoder."""
+    spef_by = {n.lower(): c for n, c in spef.items()}
+    wires = {port.lower(): (comment, c) for comment, loads in estimates(ports) for port, c in loads.items()}
+    if "clk_r" not in spef_by:
+        raise LoadError("no SPEF net clk_r, the logic's clock root")
+    body, total = [], 0.0
+    for enable, root in DEC_EN.items():
+        if enable.lower() not in spef_by or enable.lower() not in wires:
+            raise LoadError(f"no SPEF net or wire estimate for {enable}")
+        comment, wire = wires[enable.lower()]
+        node = f"{DEC_EN_RANGE}.{enable.lower()}"
+        body += ["", f"* {enable}'s copy of the enable path, its clock root on {root}",
+                 capacitor(f"s_{root}", f"{DEC_EN_RANGE}.{root}", "0", spef_by["clk_r"]),
+                 capacitor(f"s_{enable}", node, "0", spef_by[enable.lower()]),
+                 "* " + comment,
+                 capacitor(f"w_{enable}", node, "0", wire)]
+        total += spef_by["clk_r"] + spef_by[enable.lower()] + wire
+    summary = (f"* Included after bench dec_en's instance {DEC_EN_RANGE.capitalize()}, in its scope;"
+               f" {total:.1f} fF in all.")
+    lines = header("dec_en.sp", "wire loads of bench dec_en's enable paths", summary)
+    return "\n".join(lines + body) + "\n", total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the benches' wire-load files")
     parser.add_argument("--spef", type=Path, default=SPEF)
@@ -326,6 +357,9 @@ def main(argv=None):
             text, on_spef, on_wires = ctrl_loads(spef, ports, inner, instance, nets, f"{name}.sp")
             (args.out / f"{name}.sp").write_text(text)
             print(f"bench_loads.py: {name}.sp: SPEF {on_spef:.1f} fF, estimates {on_wires:.1f} fF")
+        text, total = dec_en_loads(spef, ports)
+        (args.out / "dec_en.sp").write_text(text)
+        print(f"bench_loads.py: dec_en.sp: {total:.1f} fF")
     except (LoadError, OSError) as error:
         sys.exit(f"bench_loads.py: error: {error}")
 

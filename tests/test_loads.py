@@ -121,6 +121,19 @@ def test_ctrl_loads_follow_the_deck():
         bench_loads.ctrl_loads(spef, ports, inner, "xdut", nets[:-1], "t.sp")
 
 
+def test_dec_en_loads_on_each_enable_copy():
+    spef, ports, inner = netlist()
+    text, total = bench_loads.dec_en_loads(spef, ports)
+    got = caps(text)
+    assert got[("xr.wclk_r", "Cs_wclk_r")] == pytest.approx(spef["clk_r"], abs=1e-4)
+    assert got[("xr.ren", "Cs_REN")] == pytest.approx(spef["REN"], abs=1e-4)
+    assert got[("xr.wen", "Cw_WEN")] == pytest.approx(0.1528 * 10.0, abs=1e-3)
+    assert total == pytest.approx(sum(got.values()), abs=1e-3)
+    del spef["clk_r"]
+    with pytest.raises(bench_loads.LoadError):
+        bench_loads.dec_en_loads(spef, ports)
+
+
 def test_instance_lookup():
     name, nets = bench_loads.find_instance("* deck\nXdut a b\n+ c finro_ctrl\nXo a x other\n", "finro_ctrl")
     assert name == "xdut" and nets == ["a", "b", "c"]

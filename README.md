@@ -81,7 +81,7 @@ in the same run, but for those marked open, which stand in signoff/pending.
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | CLK to the selected wordline, both ports, full / low-voltage | at most 0.8 / 2.0 ns | 0.935 / 2.080 ns (open, three recorded attempts) | ss | extracted |
-| Decoders: EN to the selected wordline on the logic's drive, full / low-voltage | at most 0.35 / 0.9 ns | 0.456 (open, three recorded attempts) / 0.888 ns | ss | extracted decoders (finro_dec.toml) |
+| Decoders: EN to the selected wordline on the logic's drive, full / low-voltage | at most 0.35 / 0.9 ns | 0.463 (open, three recorded attempts) / 0.895 ns | ss | extracted decoders (finro_dec.toml) |
 | Write driver: low write bitline through the drawn column, full / low-voltage | at most 250 mV | 172 / 112 mV | fnsp | extracted driver and column (finro_wdrv.toml) |
 | Write driver: row 15's state before, between and after two writes | 3 of 3 | 3 | every corner | extracted driver and column (finro_wdrv.toml) |
 | Highest unselected wordline, full / low-voltage range | at most 100 mV | 78.0 / 58.1 mV | fnsp / snfp | extracted |

@@ -107,8 +107,9 @@ CLK to wordline is the time from CLK rising through VDD/2 at the pin to the sele
 wordline's 50% point, the larger of both ports over bench macro's 117 write and read
 wordline rises a range. Its 0.8 / 2.0 ns budget is a project row, open at ss (section 11).
 The decoders' own share, EN at the decoder's pin to the wordline with EN driven by the
-logic's clock root and enable gate (bench dec_en, extracted decoders), is 0.33 / 0.51 ns at
-tt and 0.46 / 0.89 ns at ss against its 0.35 / 0.9 ns budget.
+logic's clock root and enable gate with their routed wiring and the enable's 10 um wire
+to the decoder (bench dec_en, extracted decoders), is 0.33 / 0.51 ns at tt and 0.46 /
+0.89 ns at ss against its 0.35 / 0.9 ns budget.
 
 Every corner reads all 1,072 bits of each range correctly. A range is 69 cycles: three
 full passes of writes, each row read after all 16 writes of its pass, cycles with WE = 0
@@ -470,7 +471,7 @@ of commit 7444bbe (`.ci/run` with an empty HOME, 58.5 minutes on 8 cores) finro_
 and finro_wdrv end SIGNOFF PASS, and finro_dec and finro end
 SIGNOFF OPEN on the rows listed in signoff/pending:
 
-- EN to the selected wordline in the full range, 0.456 ns at ss against 0.35 ns, and CLK
+- EN to the selected wordline in the full range, 0.463 ns at ss against 0.35 ns, and CLK
   to the selected wordline, 0.935 / 2.080 ns at ss against 0.8 / 2.0 ns, each
   after three recorded attempts (doc/attempts/clk_to_wl_1-3.md);
 - the supply current's 0.40 mA project row at tt, 0.481 mA, after three recorded attempts

@@ -469,3 +469,15 @@ script's output and mended in layout/finro_column.py.
 - Cause: the flow's repair put a buf_12 on RST_N, and command benches get only the kit
   cells that their cell list names.
 - Fix: buf_12 listed for extraction and in both benches' cell lists (review table, D4).
+
+## 43. Bench dec_en: the enable's load typed in at half the routed one
+- Seen: bench dec_en put 2.4 fF on the clock root and 1.5 fF on EN as literals, where the
+  flow's SPEF gives the clock root 2.56 fF and WEN and REN 2.25 and 1.49 fF of routed
+  wire, and the estimate of the enable's 10 um of met2 into the decoder adds 1.53 fF.
+- Cause: the bench's EN load was the 10 um met2 estimate alone, typed in, and left out
+  the logic's routed wire on the enable; its figures did not come from
+  scripts/bench_loads.py, which holds both.
+- Fix: scripts/bench_loads.py writes benches/loads/dec_en.sp from the SPEF and the wire
+  table, and the bench includes it. EN to wordline at ss rose from 0.456 to 0.463 ns in
+  the full range and from 0.888 to 0.895 ns in the low-voltage range (`signoff run
+  signoff/finro_dec.toml`); the low-voltage row still holds its 0.9 ns.
