@@ -223,7 +223,9 @@ made it and says whether it is from the schematic or the extracted column.
      - Medium
      - ``make idd-split`` (one supply a block, schematic or extracted). Write data moved into
        latches and the logic's gates shrank. Three recorded attempts reached 0.416 mA at tt
-       against the project's 0.40 mA row, which stands open; bench macro gives 0.415 mA.
+       against the project's 0.40 mA row, which stands open; bench macro gave 0.415 mA,
+       and gives 0.481 mA with the decoders' enable drivers (Design failures, 40), which
+       ``make idd-split`` on the drawn blocks splits by block.
      - Row supply_current_margin (pending; its attempts in doc/attempts/, Design failures
        32, 34 and 35); datasheet table.
    * - V7
@@ -325,11 +327,12 @@ made it and says whether it is from the schematic or the extracted column.
      - High
      - Both replanted as slips in layout/finro_dec.py, built by ``make -B layout``: a
        row's predecode contact on the wrong line, and the wordline pull-up drawn with one
-       finger. The second moves the model's full-range access only from 1.76 to 2.02 ns at
-       ss, inside its 2.9 ns row, so it stands as a listed miss (the decoders' LVS catches
-       it).
+       finger. The second moves the model's full-range access only from 1.83 to 2.02 ns at
+       ss, inside its 2.9 ns row, so it stands as a listed miss there; planted in the
+       decoders' configuration, their low-voltage EN-to-wordline row catches it (1.32 ns
+       at ss against 0.9), and their LVS refuses it.
      - Faults dec_aliasing and dec_weak_pullup (``signoff run signoff/finro.toml``);
-       signoff/pending.
+       signoff/pending; fault dec_weak_pullup (``signoff run signoff/finro_dec.toml``).
    * - F3
      - The column's top edge can't take SO and WD_Q, and the grid can't reach its VDD.
      - Medium
@@ -346,9 +349,11 @@ made it and says whether it is from the schematic or the extracted column.
      - The 50-minute CI aim and the serial chain of configurations.
      - Medium
      - As P5: the block configurations run beside finro.toml inside one memory budget.
-       The aim is not met: the clean-clone CI run of commit 7444bbe took 58.5 minutes,
-       bound by 334 core-minutes of rows over seven slots, bench macro's share grown by a
-       fourfold count of rejected time points whose place in the deck was not found.
+       The aim is not met: the clean-clone CI run of commit e134613 took 59.7 minutes:
+       350 core-minutes of rows over the seven slots that memory allows (50.3 minutes),
+       then 504 s of planted faults, which signoff runs on one job each. Bench macro's
+       share grew with a fourfold count of rejected time points that were not traced to
+       one part of the deck.
      - README, section 5; the clean-clone CI log.
 
 2. Write-bitline coupling into the read bitline
@@ -547,7 +552,7 @@ extraction was simulated, that no review had named.
        here and in the datasheet's section 4; the glitch rows hold at every CI corner.
    * - D3
      - The decoder's pull-up drawn with one finger of four moves the model's full-range
-       access only from 1.76 to 2.02 ns at ss, inside its 2.9 ns row, so the planted
+       access only from 1.83 to 2.02 ns at ss, inside its 2.9 ns row, so the planted
        fault aimed at that row is not caught; the drawn decoder left the row 1.1 ns.
      - Medium
      - None in the design: the fault stays as a listed miss in signoff/pending. The

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # mk/crossings.mk: block benches at the crossings of the ranges
 # ----------------------------------------------------------------------------
-# Outside CI; writes doc/crossings.md. One run took 11 minutes, two cores a signoff sim.
+# Outside CI; writes doc/crossings.md. One run took 16 minutes, two cores a signoff sim.
 CROSSINGS_CONFIG ?= signoff/finro.toml
 
 .PHONY: crossings

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # mk/idd_split.mk: supply current by block (outside CI)
 # ----------------------------------------------------------------------------
-IDD_SPLIT_VIEW ?= --schematic
+IDD_SPLIT_VIEW ?=
 IDD_SPLIT_RUN  := build/idd_split_run
 
 .PHONY: idd-split
@@ -12,8 +12,8 @@ benches/idd_split.sp: benches/idd_split_gen.py benches/macro_gen.py
 build/idd_split/finro_macro.sp: macro/finro_macro.sp scripts/split_supply.py
 	$(PYTHON) scripts/split_supply.py $< $@
 
-# Bench macro's steady cycles at tt, each block on its own supply; about 10 minutes on
-# one core. IDD_SPLIT_VIEW= runs the drawn column's extraction instead of the schematic.
+# Bench macro's steady cycles at tt, each block on its own supply, one core; the drawn
+# blocks' extraction, or IDD_SPLIT_VIEW=--schematic for the hand-written blocks.
 idd-split: build/idd_split/finro_macro.sp build/finro_ctrl.sp benches/idd_split.sp $(LOADS)
 	signoff sim benches/idd_split.toml idd_split --corner tt -j 1 $(IDD_SPLIT_VIEW) --out $(IDD_SPLIT_RUN) \
 	  > $(IDD_SPLIT_RUN).log 2>&1 || (tail -20 $(IDD_SPLIT_RUN).log; exit 1)

@@ -47,8 +47,10 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 ## 2. Results
 
 Every figure below comes from `signoff run` on the four configurations in signoff/ as
-`.ci/run` makes them, in a clean clone of commit 7444bbe on 2026-12-26 with an empty HOME
-(section 6 gives the verdicts). "Extracted" means the drawn column's, decoders' and write
+`.ci/run` makes them, in a clean clone of commit e134613 on 2026-12-27 with an empty HOME
+(section 6 gives the verdicts), except the decoders' EN-to-wordline row, which comes from
+`signoff run signoff/finro_dec.toml` at commit ad7c367, after its bench took the logic's
+routed wiring (doc/failures.md, 43). "Extracted" means the drawn column's, decoders' and write
 drivers' Magic extractions (capacitance only) in every position of the macro, with the
 logic as the OpenROAD flow's final netlist (its kit cells extracted from the kit's layout)
 with its routed wiring, and the floorplan's wire estimates on the nets between blocks that
@@ -92,7 +94,7 @@ in the same run, but for those marked open, which stand in signoff/pending.
 | Supply current at tt, 20% under the specification's limit | at most 0.40 mA | 0.481 mA (open, three recorded attempts) | tt | extracted |
 | Column read, RWL to SO, full / low-voltage | at most 0.8 / 2.0 ns | 0.329 / 0.609 ns | ss | extracted column and read decoder |
 | The same, 30 mismatch samples at ss and snfp | at most 0.8 / 2.0 ns | 0.345 / 0.653 ns | ss, samples 8 / 6 | extracted column and read decoder |
-| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.76 / 3.75 ns | ss | model from block runs |
+| Model's read access, full / low-voltage | at most 2.9 / 7.1 ns | 1.83 / 4.81 ns | ss | model from block runs |
 | Model's column stage, full / low-voltage | at most 0.8 / 2.0 ns | 0.329 / 0.609 ns | ss | extracted column |
 | Model's long traffic on the corner's own stage delays and retention | 0 failed checks | 0 of 100,932 | every corner | model from block runs |
 | Read-bitline hold, 30 mismatch samples, ff 125 C, full / low-voltage | at least 200 mV | 757 / 537 mV | samples 13 / 5 | extracted column |
@@ -111,10 +113,12 @@ in the decoders' layout script by bench dec's wrong-row row (9 rows at every cor
 missing contact on RBL in the column's layout script by the column's LVS, RD latches gated
 by the clock alone and address and enable latches tied transparent by the logic bench.
 The decoder's pull-up drawn with one finger of four moves the model's full-range access
-only to 2.02 ns at ss against its 2.9 ns row, so it stands in signoff/pending as a miss.
-Figures at the crossings of the ranges are in doc/crossings.md (run before
-the decoders and the write driver were drawn), and every figure per corner is in the
-datasheet.
+only from 1.83 to 2.02 ns at ss against its 2.9 ns row, so in signoff/finro.toml it stands
+in signoff/pending as a miss; the same slip planted in the decoders' own configuration is
+caught by their low-voltage EN-to-wordline row (1.32 ns at ss against 0.9 ns).
+Figures at the crossings of the ranges, with the decoders and the write driver extracted,
+are in doc/crossings.md (`make crossings`, outside CI; every bench met its rows there), and
+every figure per corner is in the datasheet.
 
 ## 3. Commands
 
@@ -144,7 +148,7 @@ of the benches (scripts/bench_loads.py) and the generated benches (benches/macro
 benches/model_read_gen.py, benches/standby_gen.py). Outside CI, `make snm-sweep` records
 the hold noise margin against supply (doc/snm_sweep.csv and its plots, about 8 minutes),
 `make crossings` runs each block's shortest bench at the crossings of the ranges and
-writes doc/crossings.md (11 minutes), `make idd-split` splits bench macro's steady cycles
+writes doc/crossings.md (16 minutes), `make idd-split` splits bench macro's steady cycles
 at tt into one supply a block, `make pins` and `make standby` measure the input
 capacitance and the standby current, `make glitch-fine` reruns the glitch's worst cycles
 at a 0.05 ns step (GLITCH_CORNER and GLITCH_AT choose the corner and temperature),
@@ -164,48 +168,55 @@ each design failure met on the way, with its cause and fix, is in doc/failures.m
 
 ## 5. CI budget
 
-The whole of `.ci/run` took 58.5 minutes (3,508 s) of wall time in the clean clone of
-section 2, with an empty HOME, on this machine's 8 cores: about 90 s to install and build,
-2,886 s for the rows of signoff/finro.toml and 542 s for its planted faults. The block
+The whole of `.ci/run` took 59.7 minutes (3,582 s) of wall time in the clean clone of
+section 2, with an empty HOME, on this machine's 8 cores: about 70 s to install and build,
+3,018 s for the rows of signoff/finro.toml and 504 s for its planted faults. The block
 configurations (finro_column, finro_dec, finro_wdrv) ran beside them on one core and ended
-about 6 minutes in, and pytest and the Icarus testbench ran beside the sign-off too. That
-is 8.5 minutes over the 50 that CI aims at, and the aim is not met.
+4.4 minutes in, and pytest and the Icarus testbench ended 3.9 minutes in. That is 9.7
+minutes over the 50 that CI aims at, and the aim is not met. The same macro took 58.5
+minutes in the run of commit 7444bbe and 55.6 in the landing run of commit 1f301fe, so
+runs of it spread by a few minutes on this machine.
 
-The rows are 334 core-minutes of simulation, so seven slots need at least 47.7 minutes,
-and they ended after 48.1: the run is bound by the work, not by its order. The work grew
-from 265 core-minutes in the run of commit 0ae9371. Bench macro went from 164.8 to 203.5
-core-minutes (36 to 44 minutes a corner): with the decoders and write drivers extracted
-its matrix has 21,815 equations against 21,235, and the whole deck takes about 19,000 to
-22,000 accepted and 5,000 to 6,500 rejected time points against 16,199 and 1,283 (ss, the
-run of the finished brief). Eleven cycles of bench macro alone, run from their set states
-at tt, took 10% longer than before the decoders were drawn, with the same number of time
-points, so the extra rejected points lie in the parts of the deck that such short decks
-leave out (the start, the range change and the longer stretches); they were not found in
-this issue. The benches that simulate the extracted decoders grew with them: colread from
-17.9 to 24.4 core-minutes, model from 15.5 to 20.2, hold from 7.1 to 12.3, dec from 4.4 to
-7.8. The faults take as long as dec_weak_pullup, which runs bench model_stages at its five
-corners on one core (542 s). The core-minutes of each bench in the run of section 2 follow
-(`make ci-budget`).
+Two parts make up the time, and neither depends on the order of the runs:
+
+- The rows are 350 core-minutes of simulation, so seven slots need at least 50.0 minutes,
+  and they ended after 50.3. Seven is what memory allows: bench macro's five runs (3.0 GB
+  each) and bench model's five reference reads (2.8 GB each) are all of the macro's size,
+  and eight of them at once overrun the machine's 24 GB.
+- The faults take as long as dec_weak_pullup, which signoff runs on one job: bench
+  model_stages at its five corners one after another, about 100 s each (504 s).
+
+Bench macro grew from 164.8 core-minutes in the run of commit 0ae9371 to 211.0 (37 to 46
+minutes a corner): with the decoders and write drivers extracted its matrix has 21,815
+equations against 21,235, and the whole deck takes 18,900 to 21,800 accepted and 5,100 to
+6,500 rejected time points against 16,199 and 1,283 (ss, the run of the finished brief).
+Eleven cycles of bench macro alone, run from their set states at tt, took 10% longer than
+before the decoders were drawn, with the same number of time points, and the accepted
+points of the whole deck are spread evenly over its cycles (the ss run: about 140 a cycle in
+the full range and 155 in the low-voltage range), so the extra rejected points were not traced to one part of the deck. The benches
+that simulate the extracted decoders grew with them: colread from 17.9 to 26.6
+core-minutes, model from 15.5 to 20.0, hold from 7.1 to 12.6, dec from 4.4 to 7.9. The
+core-minutes of each bench in the run of section 2 follow (`make ci-budget`).
 
 | Bench | Runs | Core-minutes | Longest run | Notes |
 |---|---|---|---|---|
-| macro | 5 corners | 203.5 | 43.9 min | 36 to 44 minutes a corner, 3.0 GB each |
-| colread | 5 corners, and 30 samples at ss and snfp | 24.4 | 0.4 min | |
-| ctrl | 5 corners | 22.3 | 4.5 min | the flow's netlist on transistors, both ranges in one transient, 1.4 GB |
-| model | 5 corners | 20.2 | 4.9 min | the block runs, the reference read on the whole macro and the model under Verilator |
-| retention | 5 corners x 30 samples | 20.1 | 0.2 min | 31 supplies, two sweeps each |
-| hold | ff, 125 C, nominal and 30 samples | 12.3 | 0.9 min | two DC trip sweeps and a 28 ns transient a run |
-| model_stages | 5 corners | 11.0 | 2.3 min | the block runs, the model's access and 100,891 cycles of traffic |
-| dec | 5 corners x 2 ranges | 7.8 | 1.0 min | |
-| write | 2 nominal and 60 samples | 5.4 | 0.1 min | |
-| snm | 5 corners x 30 samples | 4.3 | under 0.1 min | |
+| macro | 5 corners | 211.0 | 45.5 min | 37 to 46 minutes a corner, 3.0 GB each |
+| colread | 5 corners, and 30 samples at ss and snfp | 26.6 | 0.4 min | |
+| ctrl | 5 corners | 24.6 | 5.0 min | the flow's netlist on transistors, both ranges in one transient, 1.4 GB |
+| retention | 5 corners x 30 samples | 23.9 | 0.2 min | 31 supplies, two sweeps each |
+| model | 5 corners | 20.0 | 4.3 min | the block runs, the reference read on the whole macro and the model under Verilator |
+| hold | ff, 125 C, nominal and 30 samples | 12.6 | 0.5 min | two DC trip sweeps and a 28 ns transient a run |
+| model_stages | 5 corners | 11.7 | 2.5 min | the block runs, the model's access and 100,891 cycles of traffic |
+| dec | 5 corners x 2 ranges | 7.9 | 1.0 min | |
+| write | 2 nominal and 60 samples | 5.0 | 0.1 min | |
+| snm | 5 corners x 30 samples | 3.9 | under 0.1 min | |
 | wdrv, logic, flow, leak | 5, 1, 1 and 1 | under 3 each | | |
-| Total | 496 | 334.1 | | |
+| Total | 496 | 350.0 | | |
 
 Measured first, while the decoders were still being sized, a whole-macro run at ff with
 both blocks extracted took 4,276 s of CPU (71 minutes of wall time, with four other runs
 sharing the machine) and held 3.13 GB at its peak (`/usr/bin/time`); in CI the final
-design's ff run took 2,613 s of transient and 3.0 GB.
+design's ff run took 2,714 s of transient and 3.0 GB (run of section 2).
 
 Bench macro, the model's reference read and the supply-current split run at a truncation
 error tolerance of 2 with a 0.5 ns largest step and device bypass; against a run at

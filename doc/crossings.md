@@ -1,6 +1,6 @@
 # Finro at the crossings of its ranges
 
-The corners of the specification pair slow transistors with cold and fast ones with the top of each supply range. The crossings below pair them the other way, within what the ranges allow, and each block's shortest bench is run once at each of them outside CI, with the column extracted from its layout and the other blocks on their schematics. Every figure is nominal, without mismatch samples. A block that stops working or misses a row at a crossing is listed in the findings, and the design is not changed here to mend it.
+The corners of the specification pair slow transistors with cold and fast ones with the top of each supply range. The crossings below pair them the other way, within what the ranges allow, and each block's shortest bench is run once at each of them outside CI, with the column, the row decoders and the write driver extracted from their layouts and the bit cell's own benches on its schematic. Every figure is nominal, without mismatch samples. A block that stops working or misses a row at a crossing is listed in the findings, and the design is not changed here to mend it.
 
 The runs were made by `python3 scripts/crossings.py --config signoff/finro.toml --out build/crossings --doc doc/crossings.md`, one `signoff sim` for each bench and case as listed below, on the configuration `signoff/finro.toml`.
 
@@ -53,10 +53,10 @@ The run ss_dec_lv_0_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figure
 |---|---|
 | dec.wrong_rows | 0 |
 | dec.wrong_rows_checked | 1040 |
-| dec.glitch_mv | 0.3328 |
+| dec.glitch_mv | 0.7696 |
 | dec.addresses | 65 |
-| dec.en_to_wl_ns | 0.3701 |
-| dec.wl_fall_ns | 0.3198 |
+| dec.en_to_wl_ns | 0.4531 |
+| dec.wl_fall_ns | 0.5574 |
 
 The run ss_dec_lv_1_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
@@ -64,19 +64,19 @@ The run ss_dec_lv_1_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figure
 |---|---|
 | dec.wrong_rows | 0 |
 | dec.wrong_rows_checked | 1040 |
-| dec.glitch_mv | 0.1417 |
+| dec.glitch_mv | 0.3034 |
 | dec.addresses | 65 |
-| dec.en_to_wl_ns | 0.8366 |
-| dec.wl_fall_ns | 0.727 |
+| dec.en_to_wl_ns | 0.8993 |
+| dec.wl_fall_ns | 1.018 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ss dec_lv=0 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ss dec_lv=1 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.33277 | mV | ss dec_lv=0 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.33277 | 0.33277 | met on the schematic |
-| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.14172 | mV | ss dec_lv=1 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.14172 | 0.14172 | met on the schematic |
+| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, extracted decoder, every corner | at most 0 | 0 | rows | ss dec_lv=0 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, extracted decoder, every corner | at most 0 | 0 | rows | ss dec_lv=1 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, extracted decoder, every corner | at most 100 | 0.76956 | mV | ss dec_lv=0 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.76956 | 0.76956 | met on the schematic |
+| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, extracted decoder, every corner | at most 100 | 0.30342 | mV | ss dec_lv=1 temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.30342 | 0.30342 | met on the schematic |
 
 ### 2.2 Bench wdrv
 
@@ -90,25 +90,25 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| wdrv.d_to_wbl_ns_full | 0.1992 |
-| wdrv.d_to_wblb_ns_full | 0.1749 |
-| wdrv.skew_ps_full | 24.3 |
-| wdrv.write_ns_full | 0.09795 |
-| wdrv.wbl_low_mv_full | 87.52 |
+| wdrv.d_to_wbl_ns_full | 0.2283 |
+| wdrv.d_to_wblb_ns_full | 0.2087 |
+| wdrv.skew_ps_full | 28.51 |
+| wdrv.write_ns_full | 0.09875 |
+| wdrv.wbl_low_mv_full | 95.76 |
 | wdrv.write_checks_ok_full | 3 |
-| wdrv.d_to_wbl_ns_lv | 0.4052 |
-| wdrv.d_to_wblb_ns_lv | 0.4034 |
-| wdrv.skew_ps_lv | 20.79 |
-| wdrv.write_ns_lv | 0.2417 |
-| wdrv.wbl_low_mv_lv | 56.45 |
+| wdrv.d_to_wbl_ns_lv | 0.4662 |
+| wdrv.d_to_wblb_ns_lv | 0.4925 |
+| wdrv.skew_ps_lv | 52.16 |
+| wdrv.write_ns_lv | 0.2439 |
+| wdrv.wbl_low_mv_lv | 62.32 |
 | wdrv.write_checks_ok_lv | 3 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 87.52 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 87.52 | 87.52 | met on the schematic |
-| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 56.446 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 56.446 | 56.446 | met on the schematic |
+| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, extracted driver and schematic cells, every corner | at most 250 | 95.759 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 95.759 | 95.759 | met on the schematic |
+| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, extracted driver and schematic cells, every corner | at most 250 | 62.316 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 62.316 | 62.316 | met on the schematic |
 
 ### 2.3 Bench write
 
@@ -160,21 +160,21 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 | hold.trip_lv_v | 0.8235 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 768.7 |
+| hold.full_quiet_mv | 769.4 |
 | hold.full_wblb_falls_mv | 769.6 |
 | hold.full_wbl_falls_mv | 769.3 |
-| hold.full_mv | 768.7 |
-| hold.lv_quiet_mv | 508.4 |
-| hold.lv_wblb_falls_mv | 506.6 |
-| hold.lv_wbl_falls_mv | 505.9 |
-| hold.lv_mv | 505.9 |
+| hold.full_mv | 769.3 |
+| hold.lv_quiet_mv | 508.7 |
+| hold.lv_wblb_falls_mv | 506.9 |
+| hold.lv_wbl_falls_mv | 506.1 |
+| hold.lv_mv | 506.1 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 768.72 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 768.72 | 768.72 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 505.93 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 505.93 | 505.93 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 769.32 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 769.32 | 769.32 | met |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 506.11 | mV | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 506.11 | 506.11 | met |
 
 ### 2.5 Bench snm
 
@@ -216,15 +216,15 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.3644 |
-| colread.column_lv_ns | 0.6978 |
+| colread.column_full_ns | 0.3286 |
+| colread.column_lv_ns | 0.6085 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.36437 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.36437 | 0.36437 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.69776 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.69776 | 0.69776 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.32861 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.32861 | 0.32861 | met |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.60854 | ns | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.60854 | 0.60854 | met |
 
 ### 2.7 Bench leak
 
@@ -270,18 +270,18 @@ The run ss_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| ctrl.rd_hold_ns | 1.697 |
+| ctrl.rd_hold_ns | 1.729 |
 | ctrl.rd_hold_checked | 32 |
-| ctrl.clk_rise_to_ren_rise_ps | 567.1 |
-| ctrl.rdg_fall_to_pre_b_fall_ps | 1713 |
-| ctrl.so_to_rd_ns | 0.5823 |
+| ctrl.clk_rise_to_ren_rise_ps | 511.2 |
+| ctrl.rdg_fall_to_pre_b_fall_ps | 1687 |
+| ctrl.so_to_rd_ns | 0.5871 |
 | ctrl.ctrl_failures | 0 |
 | ctrl.ctrl_checks | 40 |
-| ctrl.rd_hold_ns_lv | 4.486 |
+| ctrl.rd_hold_ns_lv | 4.575 |
 | ctrl.rd_hold_checked_lv | 32 |
-| ctrl.clk_rise_to_ren_rise_ps_lv | 1368 |
-| ctrl.rdg_fall_to_pre_b_fall_ps_lv | 4522 |
-| ctrl.so_to_rd_ns_lv | 1.437 |
+| ctrl.clk_rise_to_ren_rise_ps_lv | 1205 |
+| ctrl.rdg_fall_to_pre_b_fall_ps_lv | 4444 |
+| ctrl.so_to_rd_ns_lv | 1.458 |
 | ctrl.ctrl_failures_lv | 0 |
 | ctrl.ctrl_checks_lv | 40 |
 
@@ -291,10 +291,10 @@ The rows of the configuration that use these figures were judged by signoff as f
 |---|---|---|---|---|---|---|---|
 | Logic on transistors, full range, 100 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks, every corner | at most 0 | 0 | checks | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
 | Logic on transistors, low-voltage range, 40 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks_lv, every corner | at most 0 | 0 | checks | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
-| Logic on transistors, full range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 567.11 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 567.11 | 567.11 | met |
-| Logic on transistors, low-voltage range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 1368 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 1368 | 1368 | met |
-| Logic on transistors, full range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 1712.5 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 1712.5 | 1712.5 | met |
-| Logic on transistors, low-voltage range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 4521.7 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 4521.7 | 4521.7 | met |
+| Logic on transistors, full range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 511.23 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 511.23 | 511.23 | met |
+| Logic on transistors, low-voltage range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 1204.6 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 1204.6 | 1204.6 | met |
+| Logic on transistors, full range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 1687.2 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 1687.2 | 1687.2 | met |
+| Logic on transistors, low-voltage range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 4443.8 | ps | ss temp=-40.0 vdd=1.62 vdd_lv=1.33 | 4443.8 | 4443.8 | met |
 
 ## 3. Fast and hot, bottom of each range
 
@@ -312,10 +312,10 @@ The run ff_dec_lv_0_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figure
 |---|---|
 | dec.wrong_rows | 0 |
 | dec.wrong_rows_checked | 1040 |
-| dec.glitch_mv | 0.5776 |
+| dec.glitch_mv | 1.472 |
 | dec.addresses | 65 |
-| dec.en_to_wl_ns | 0.254 |
-| dec.wl_fall_ns | 0.2083 |
+| dec.en_to_wl_ns | 0.3248 |
+| dec.wl_fall_ns | 0.4012 |
 
 The run ff_dec_lv_1_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
@@ -323,19 +323,19 @@ The run ff_dec_lv_1_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figure
 |---|---|
 | dec.wrong_rows | 0 |
 | dec.wrong_rows_checked | 1040 |
-| dec.glitch_mv | 0.4068 |
+| dec.glitch_mv | 1.144 |
 | dec.addresses | 65 |
-| dec.en_to_wl_ns | 0.3691 |
-| dec.wl_fall_ns | 0.3066 |
+| dec.en_to_wl_ns | 0.4502 |
+| dec.wl_fall_ns | 0.5438 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ff dec_lv=0 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, schematic, every corner | at most 0 | 0 | rows | ff dec_lv=1 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
-| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.57765 | mV | ff dec_lv=0 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.57765 | 0.57765 | met on the schematic |
-| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, schematic, every corner | at most 100 | 0.40675 | mV | ff dec_lv=1 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.40675 | 0.40675 | met on the schematic |
+| Row decoder, full range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, extracted decoder, every corner | at most 0 | 0 | rows | ff dec_lv=0 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, low-voltage range: wordlines wrong at the strobe (selected row low or another row high), 65 addresses taking every one-bit step in both directions, of dec.wrong_rows_checked compared, extracted decoder, every corner | at most 0 | 0 | rows | ff dec_lv=1 temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met on the schematic |
+| Row decoder, full range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, extracted decoder, every corner | at most 100 | 1.4716 | mV | ff dec_lv=0 temp=125.0 vdd=1.62 vdd_lv=1.33 | 1.4716 | 1.4716 | met on the schematic |
+| Row decoder, low-voltage range: highest unselected write wordline while the addresses move with EN low and EN pulses, over dec.addresses addresses, extracted decoder, every corner | at most 100 | 1.1435 | mV | ff dec_lv=1 temp=125.0 vdd=1.62 vdd_lv=1.33 | 1.1435 | 1.1435 | met on the schematic |
 
 ### 3.2 Bench wdrv
 
@@ -349,25 +349,25 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| wdrv.d_to_wbl_ns_full | 0.1275 |
-| wdrv.d_to_wblb_ns_full | 0.1144 |
-| wdrv.skew_ps_full | 20.29 |
-| wdrv.write_ns_full | 0.05968 |
-| wdrv.wbl_low_mv_full | 120.5 |
+| wdrv.d_to_wbl_ns_full | 0.1422 |
+| wdrv.d_to_wblb_ns_full | 0.1291 |
+| wdrv.skew_ps_full | 27.69 |
+| wdrv.write_ns_full | 0.05967 |
+| wdrv.wbl_low_mv_full | 123.4 |
 | wdrv.write_checks_ok_full | 3 |
-| wdrv.d_to_wbl_ns_lv | 0.1792 |
-| wdrv.d_to_wblb_ns_lv | 0.1732 |
-| wdrv.skew_ps_lv | 28.84 |
-| wdrv.write_ns_lv | 0.09841 |
-| wdrv.wbl_low_mv_lv | 90.58 |
+| wdrv.d_to_wbl_ns_lv | 0.2007 |
+| wdrv.d_to_wblb_ns_lv | 0.1976 |
+| wdrv.skew_ps_lv | 40.27 |
+| wdrv.write_ns_lv | 0.09859 |
+| wdrv.wbl_low_mv_lv | 92.99 |
 | wdrv.write_checks_ok_lv | 3 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 120.47 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 120.47 | 120.47 | met on the schematic |
-| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, schematic, every corner | at most 250 | 90.578 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 90.578 | 90.578 | met on the schematic |
+| Write driver, full range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, extracted driver and schematic cells, every corner | at most 250 | 123.36 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 123.36 | 123.36 | met on the schematic |
+| Write driver, low-voltage range: highest level of the low write bitline while it sinks the written cell's current (WBL writing 0, WBLB writing 1), one column's load, extracted driver and schematic cells, every corner | at most 250 | 92.991 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 92.991 | 92.991 | met on the schematic |
 
 ### 3.3 Bench write
 
@@ -419,11 +419,11 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 | hold.trip_lv_v | 0.8076 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 652.7 |
-| hold.full_wblb_falls_mv | 652.9 |
+| hold.full_quiet_mv | 652.8 |
+| hold.full_wblb_falls_mv | 653 |
 | hold.full_wbl_falls_mv | 652.6 |
 | hold.full_mv | 652.6 |
-| hold.lv_quiet_mv | 523 |
+| hold.lv_quiet_mv | 523.1 |
 | hold.lv_wblb_falls_mv | 522 |
 | hold.lv_wbl_falls_mv | 521.5 |
 | hold.lv_mv | 521.5 |
@@ -432,8 +432,8 @@ The rows of the configuration that use these figures were judged by signoff as f
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 652.59 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 652.59 | 652.59 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 521.49 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 521.49 | 521.49 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 652.6 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 652.6 | 652.6 | met |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 521.52 | mV | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 521.52 | 521.52 | met |
 
 ### 3.5 Bench snm
 
@@ -475,15 +475,15 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.2422 |
-| colread.column_lv_ns | 0.3549 |
+| colread.column_full_ns | 0.2235 |
+| colread.column_lv_ns | 0.3245 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.24224 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.24224 | 0.24224 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.35492 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.35492 | 0.35492 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.22345 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.22345 | 0.22345 | met |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.32445 | ns | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0.32445 | 0.32445 | met |
 
 ### 3.7 Bench leak
 
@@ -529,18 +529,18 @@ The run ff_temp_125.0_vdd_1.62_vdd_lv_1.33 printed the following figures.
 
 | Figure | Value |
 |---|---|
-| ctrl.rd_hold_ns | 0.9143 |
+| ctrl.rd_hold_ns | 0.9324 |
 | ctrl.rd_hold_checked | 32 |
-| ctrl.clk_rise_to_ren_rise_ps | 344.2 |
-| ctrl.rdg_fall_to_pre_b_fall_ps | 872.5 |
-| ctrl.so_to_rd_ns | 0.3526 |
+| ctrl.clk_rise_to_ren_rise_ps | 328.7 |
+| ctrl.rdg_fall_to_pre_b_fall_ps | 860.5 |
+| ctrl.so_to_rd_ns | 0.3628 |
 | ctrl.ctrl_failures | 0 |
 | ctrl.ctrl_checks | 40 |
-| ctrl.rd_hold_ns_lv | 1.321 |
+| ctrl.rd_hold_ns_lv | 1.346 |
 | ctrl.rd_hold_checked_lv | 32 |
-| ctrl.clk_rise_to_ren_rise_ps_lv | 482.6 |
-| ctrl.rdg_fall_to_pre_b_fall_ps_lv | 1313 |
-| ctrl.so_to_rd_ns_lv | 0.5232 |
+| ctrl.clk_rise_to_ren_rise_ps_lv | 470.3 |
+| ctrl.rdg_fall_to_pre_b_fall_ps_lv | 1292 |
+| ctrl.so_to_rd_ns_lv | 0.5372 |
 | ctrl.ctrl_failures_lv | 0 |
 | ctrl.ctrl_checks_lv | 40 |
 
@@ -550,10 +550,10 @@ The rows of the configuration that use these figures were judged by signoff as f
 |---|---|---|---|---|---|---|---|
 | Logic on transistors, full range, 100 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks, every corner | at most 0 | 0 | checks | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
 | Logic on transistors, low-voltage range, 40 MHz: failed checks of the enables, latched addresses, WD_Q, RD and reset, of ctrl.ctrl_checks_lv, every corner | at most 0 | 0 | checks | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 0 | 0 | met |
-| Logic on transistors, full range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 344.25 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 344.25 | 344.25 | met |
-| Logic on transistors, low-voltage range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 482.63 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 482.63 | 482.63 | met |
-| Logic on transistors, full range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 872.49 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 872.49 | 872.49 | met |
-| Logic on transistors, low-voltage range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 1312.5 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 1312.5 | 1312.5 | met |
+| Logic on transistors, full range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 328.66 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 328.66 | 328.66 | met |
+| Logic on transistors, low-voltage range: CLK rising to REN rising, so the read address latch closes before the read wordline is enabled, least of two reads, every corner | at least 0 | 470.25 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 470.25 | 470.25 | met |
+| Logic on transistors, full range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 860.51 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 860.51 | 860.51 | met |
+| Logic on transistors, low-voltage range: at CLK fall the RD latch gate falls before PRE_B, least of two reads, every corner | at least 0 | 1292.4 | ps | ff temp=125.0 vdd=1.62 vdd_lv=1.33 | 1292.4 | 1292.4 | met |
 
 ## 4. Fast transistors, high wiring capacitance
 
@@ -573,11 +573,11 @@ The run ff_wiring_high_temp_125.0_vdd_1.98_vdd_lv_1.47 printed the following fig
 | hold.trip_lv_v | 0.8821 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 791.9 |
+| hold.full_quiet_mv | 792 |
 | hold.full_wblb_falls_mv | 792.2 |
 | hold.full_wbl_falls_mv | 791.7 |
 | hold.full_mv | 791.7 |
-| hold.lv_quiet_mv | 587.9 |
+| hold.lv_quiet_mv | 588 |
 | hold.lv_wblb_falls_mv | 587.5 |
 | hold.lv_wbl_falls_mv | 587 |
 | hold.lv_mv | 587 |
@@ -586,8 +586,8 @@ The rows of the configuration that use these figures were judged by signoff as f
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 791.67 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 791.67 | 791.67 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 586.95 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 586.95 | 586.95 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 791.68 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 791.68 | 791.68 | met |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 586.98 | mV | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 586.98 | 586.98 | met |
 
 ### 4.2 Bench colread
 
@@ -605,15 +605,15 @@ The run ff_wiring_high_temp_125.0_vdd_1.98_vdd_lv_1.47 printed the following fig
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.1802 |
-| colread.column_lv_ns | 0.2878 |
+| colread.column_full_ns | 0.1677 |
+| colread.column_lv_ns | 0.2642 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.18018 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.18018 | 0.18018 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.28776 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.28776 | 0.28776 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.16772 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.16772 | 0.16772 | met |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.26416 | ns | ff_wiring_high temp=125.0 vdd=1.98 vdd_lv=1.47 | 0.26416 | 0.26416 | met |
 
 ## 5. Slow transistors, low wiring capacitance
 
@@ -633,21 +633,21 @@ The run ss_wiring_low_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figu
 | hold.trip_lv_v | 0.8235 |
 | hold.states_full | 16 |
 | hold.states_lv | 16 |
-| hold.full_quiet_mv | 768.7 |
+| hold.full_quiet_mv | 769.4 |
 | hold.full_wblb_falls_mv | 769.6 |
 | hold.full_wbl_falls_mv | 769.3 |
-| hold.full_mv | 768.7 |
-| hold.lv_quiet_mv | 508.4 |
-| hold.lv_wblb_falls_mv | 506.6 |
-| hold.lv_wbl_falls_mv | 505.9 |
-| hold.lv_mv | 505.9 |
+| hold.full_mv | 769.3 |
+| hold.lv_quiet_mv | 508.7 |
+| hold.lv_wblb_falls_mv | 506.9 |
+| hold.lv_wbl_falls_mv | 506.1 |
+| hold.lv_mv | 506.1 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 768.72 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 768.72 | 768.72 | met on the schematic |
-| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 505.93 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 505.93 | 505.93 | met on the schematic |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.98 V, both keeper legs, through 10 ns, fast corner, 125 C, extracted column | at least 200 | 769.32 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 769.32 | 769.32 | met |
+| Read-bitline hold: a read one stays above the sense trip point, 15 unselected cells leaking, 1.47 V (vdd_lv), one keeper leg (LV = 1), through 25 ns, fast corner, 125 C, extracted column | at least 200 | 506.11 | mV | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 506.11 | 506.11 | met |
 
 ### 5.2 Bench colread
 
@@ -665,15 +665,15 @@ The run ss_wiring_low_temp_-40.0_vdd_1.62_vdd_lv_1.33 printed the following figu
 | colread.reads_lv | 1 |
 | colread.states_full | 16 |
 | colread.states_lv | 16 |
-| colread.column_full_ns | 0.3644 |
-| colread.column_lv_ns | 0.6978 |
+| colread.column_full_ns | 0.3286 |
+| colread.column_lv_ns | 0.6085 |
 
 The rows of the configuration that use these figures were judged by signoff as follows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.36437 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.36437 | 0.36437 | met on the schematic |
-| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.69776 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.69776 | 0.69776 | met on the schematic |
+| Column read of a zero, full range (vdd, LV = 0): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, both keeper legs against the read, every corner | at most 0.8 | 0.32861 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.32861 | 0.32861 | met |
+| Column read of a zero, low-voltage range (vdd_lv, LV = 1): RWL0 rising through half the supply to SO rising through half the supply, at the column's ports, 15 unselected cells holding zero, one keeper leg against the read, every corner | at most 2 | 0.60854 | ns | ss_wiring_low temp=-40.0 vdd=1.62 vdd_lv=1.33 | 0.60854 | 0.60854 | met |
 
 ## 6. Findings
 

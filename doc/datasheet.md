@@ -143,18 +143,21 @@ tt, 1.8 V, 27 C, to 0.5 mA; the project's own row asks for 0.40 mA there and is 
 
 `make idd-split` runs the same steady cycles at tt on a copy of the macro netlist with one
 supply for each block (the product keeps its one VDD pin). The table gives each block's
-share, with the read column extracted and on its schematic, from the run made before the
-decoders and the write drivers were drawn; it has not been rerun since, so the decoders'
-enable drivers are not in it.
+share with the drawn column, decoders and write drivers extracted (`make idd-split`, on
+this revision's blocks, outside CI), and on the hand-written blocks from the run made
+before the decoders and the write drivers were drawn, whose decoders had no enable driver
+of their own. The extracted split adds up to bench macro's 0.481 mA. Each decoder's share
+is about 0.03 mA above the earlier run's; its enable driver, switching its enable spine
+every cycle, accounts for about 24 uA of that by estimate (Design failures, 40).
 
 | Block, mA at tt | Extracted, full | Extracted, low-voltage | Schematic, full | Schematic, low-voltage |
 |---|---|---|---|---|
-| 16 columns: cells, precharge, keeper, sense | 0.070 | 0.021 | 0.050 | 0.015 |
-| 16 write drivers | 0.069 | 0.021 | 0.058 | 0.017 |
-| Write decoder | 0.022 | 0.007 | 0.014 | 0.004 |
-| Read decoder | 0.017 | 0.005 | 0.012 | 0.004 |
-| Logic (kit cells) | 0.238 | 0.073 | 0.167 | 0.050 |
-| Total | 0.416 | 0.126 | 0.301 | 0.090 |
+| 16 columns: cells, precharge, keeper, sense | 0.069 | 0.021 | 0.050 | 0.015 |
+| 16 write drivers | 0.075 | 0.023 | 0.058 | 0.017 |
+| Write decoder | 0.051 | 0.016 | 0.014 | 0.004 |
+| Read decoder | 0.047 | 0.014 | 0.012 | 0.004 |
+| Logic (kit cells) | 0.239 | 0.073 | 0.167 | 0.050 |
+| Total | 0.481 | 0.146 | 0.301 | 0.090 |
 
 The logic's share is its storage and its outputs: the 16 RD pins change in every steady
 cycle, each into a kit inverter, 10 fF and its wire, and its 42 latches clock their own
@@ -331,7 +334,7 @@ its access is compared with a whole-macro read on transistors at the same corner
 read of each range, cycle 51 of the full range (row 0 after all 16 writes of its pass,
 with WE = 0) and cycle 21 of the low-voltage range (row 4 read while row 3 is written),
 with the cycle before it, the words that the rows hold then and the same inputs at the
-same times in the cycle. The table gives the clean-clone CI run of commit 7444bbe
+same times in the cycle. The table gives the clean-clone CI run of commit e134613
 (section 11).
 
 | Corner | CLK-REN | REN-RWL | RWL-SO | SO-RD | CLK-RD | Model | Transistors | Error |
@@ -467,7 +470,7 @@ signoff/finro_column.toml (the column's DRC, LVS, extraction and its read-bitlin
 signoff/finro_dec.toml (both decoders' DRC, LVS, extraction and EN to the selected
 wordline on the extraction alone) and signoff/finro_wdrv.toml (the driver's DRC, LVS,
 extraction and its low write bitline through the drawn column). In the clean-clone CI run
-of commit 7444bbe (`.ci/run` with an empty HOME, 58.5 minutes on 8 cores) finro_column
+of commit e134613 (`.ci/run` with an empty HOME, 59.7 minutes on 8 cores) finro_column
 and finro_wdrv end SIGNOFF PASS, and finro_dec and finro end
 SIGNOFF OPEN on the rows listed in signoff/pending:
 

@@ -454,7 +454,7 @@ script's output and mended in layout/finro_column.py.
   cycle c1, where every RD rises from reset on an SO that does not move). The model's RD
   moves one SO-to-RD delay after the latch, and no sooner than one CLK-to-RD delay after
   the clock's rise, so its access is the slower of the two paths. Bench model at every
-  corner (signoff sim, extracted column): 2.9% at ss in the low-voltage range (4.814
+  corner (the clean-clone CI run of commit e134613): 2.9% at ss in the low-voltage range (4.814
   against 4.958 ns), 0.2% in the full range (1.827 against 1.824 ns); the other corners
   are unchanged, within 3.5%.
 - The model's delay line also lost a wait that rounded to nothing: two changes due in the
