@@ -49,8 +49,8 @@ RD = not SO. At CLK fall the latch closes first, then PRE_B falls and precharges
 Every figure below comes from `signoff run` on the four configurations in signoff/ as
 `.ci/run` makes them, in a clean clone of commit e134613 on 2026-12-27 with an empty HOME
 (section 6 gives the verdicts), except the decoders' EN-to-wordline row, which comes from
-`signoff run signoff/finro_dec.toml` at commit ad7c367, after its bench took the logic's
-routed wiring (doc/failures.md, 43). "Extracted" means the drawn column's, decoders' and write
+the clean-clone CI run of commit 2d99b01, after its bench took the logic's routed wiring
+(doc/failures.md, 43); every other row read the same there. "Extracted" means the drawn column's, decoders' and write
 drivers' Magic extractions (capacitance only) in every position of the macro, with the
 logic as the OpenROAD flow's final netlist (its kit cells extracted from the kit's layout)
 with its routed wiring, and the floorplan's wire estimates on the nets between blocks that
@@ -174,8 +174,9 @@ section 2, with an empty HOME, on this machine's 8 cores: about 70 s to install 
 configurations (finro_column, finro_dec, finro_wdrv) ran beside them on one core and ended
 4.4 minutes in, and pytest and the Icarus testbench ended 3.9 minutes in. That is 9.7
 minutes over the 50 that CI aims at, and the aim is not met. The same macro took 58.5
-minutes in the run of commit 7444bbe and 55.6 in the landing run of commit 1f301fe, so
-runs of it spread by a few minutes on this machine.
+minutes in the run of commit 7444bbe, 55.6 in the landing run of commit 1f301fe and 60.6
+in the run of commit 2d99b01 (rows 2,978 s, faults 592 s), so runs of it spread by a few
+minutes on this machine.
 
 Two parts make up the time, and neither depends on the order of the runs:
 

@@ -355,7 +355,8 @@ way. The specification holds it within 15% at every corner; the project's rows h
 model's access to the budgets of 2.9 ns and 7.1 ns and its column stage to 0.8 ns and
 2.0 ns. Only at ss is the gate's path the slower: there the RD latches' gate, an and2_2
 into 16 latch gates, rises in 1.5 ns (10 to 90%) at 1.33 V and -40 C, and a bit whose SO
-stays low reaches half the supply 3.07 ns after it. Before that path was a stage, the
+stays low reaches half the supply 3.07 ns after it (bench model's reference read at ss
+rerun with those nets saved, Design failures, 41). Before that path was a stage, the
 model read 24.4% fast at ss in the low-voltage range (Design failures, 41).
 
 The reference matches bench macro's worst read in the same run: 1.137 against 1.137 ns
