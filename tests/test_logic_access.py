@@ -74,7 +74,7 @@ def test_garbled_waveform_fails(name):
 
 # Model runs
 
-def test_model_access_is_the_slower_of_its_two_paths(tmp_path):
+def test_model_access_is_the_slower_of_its_two_paths():
     # full: the four stages are the slower; lv: the RD latch's gate is
     stages = model_access.read_stages(CASES / "stages_uneven.json")
     assert model_access.access_ns(stages, "full") == pytest.approx(2.708)

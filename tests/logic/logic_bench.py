@@ -9,7 +9,7 @@ from collections import Counter
 import cocotb
 from cocotb.triggers import Timer
 
-from finro.model_access import read_stages
+from finro.model_access import access_ns, read_stages
 
 ALL = 0xFFFF
 STOP_PS = 20_000
@@ -58,9 +58,8 @@ class Bench:
         self.period, self.setup, self.hold = RANGES[name]
         self.supply = self.supplies[name]
         self.high = self.period // 2
-        stage = {key: self.stages[f"{key}_{name}_ns"] * 1e3 for key in ("clk_ren", "ren_wl", "wl_so", "so_rd", "clk_rd")}
-        wordline = stage["clk_ren"] + stage["ren_wl"]
-        access = max(wordline + stage["wl_so"] + stage["so_rd"], stage["clk_rd"])
+        stage = {key: self.stages[f"{key}_{name}_ns"] * 1e3 for key in ("clk_ren", "ren_wl")}
+        access = access_ns(self.stages, name) * 1e3
         if access >= self.high:
             raise ValueError(f"{name}: access {access:.0f} ps does not end inside the high phase")
         # The model's logic sees CLK one CLK-to-REN delay late, so its latches close then.
