@@ -579,3 +579,24 @@ extraction was simulated, that no review had named.
        model's access is the slower of the two paths. 2.9% at ss (Design failures, 41).
      - Row model_lv at every corner (``signoff run signoff/finro.toml``); pytest's
        test_model_access_is_the_slower_of_its_two_paths.
+
+7. Found in the datasheet
+=========================
+
+One fault showed in the datasheet's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - The datasheet's ss low-voltage output hold came from bench ctrl's late driven SO;
+       the standby table predated the decoders' resizing.
+     - Low
+     - Figure withdrawn; the table replaced by a statement.
+     - None: documents only (datasheet, sections 3 and 4).

@@ -88,16 +88,20 @@ hold time after the next such edge, and it holds its word through cycles with RE
 between, right after a rising edge that reads, each RD pin shows the precharged value (one)
 until its sense output settles. Read access is the time from CLK rising through VDD/2 at
 the pin to RD's last crossing of VDD/2 toward its final value, and output hold is the least
-time from CLK rising to any RD pin moving, each RD pin loaded by a kit inverter and 10 fF.
-Access is the worst of up to 890 RD transitions a range in bench macro (extracted column,
-the logic's final netlist, its routed wiring and the wire estimates between blocks), and
-output hold the least of 32 transitions a range in bench ctrl (the logic's netlist on
-transistors with the same loads), both from the clean-clone CI run of section 11.
+time from CLK rising to any RD pin moving, that is, crossing VDD/2, each RD pin loaded by a
+kit inverter and 10 fF. Access is the worst of up to 890 RD transitions a range in bench
+macro (extracted column, the logic's final netlist, its routed wiring and the wire
+estimates between blocks), and output hold the least of 32 transitions a range in bench
+ctrl (the logic's netlist on transistors with the same loads, each sense output a driven
+source that rises a fixed 0.15 of a period after CLK), both from the clean-clone CI run of
+section 11. At ss in the low-voltage range the sense output rises earlier in the whole
+macro than in bench ctrl, and an RD pin falling from 1 to 0 moves before bench ctrl's
+4.58 ns, so that figure is withdrawn. Use the ff figure of each range as its output hold.
 
 | Corner | Access, full | Access, low-voltage | Output hold, full | Output hold, low-voltage | CLK to wordline, full | CLK to wordline, low-voltage |
 |---|---|---|---|---|---|---|
 | tt, 1.80 / 1.40 V, 27 C | 1.14 ns | 2.01 ns | 0.93 ns | 1.77 ns | 0.60 ns | 1.07 ns |
-| ss, 1.62 / 1.33 V, -40 C | 1.86 ns | 4.98 ns | 1.73 ns | 4.58 ns | 0.94 ns | 2.08 ns |
+| ss, 1.62 / 1.33 V, -40 C | 1.86 ns | 4.98 ns | 1.73 ns | withdrawn (above) | 0.94 ns | 2.08 ns |
 | ff, 1.98 / 1.47 V, -40 C | 0.81 ns | 1.46 ns | 0.67 ns | 1.27 ns | 0.45 ns | 0.80 ns |
 | snfp, 1.62 / 1.33 V, 125 C | 1.49 ns | 2.32 ns | 1.08 ns | 1.69 ns | 0.75 ns | 1.13 ns |
 | fnsp, 1.98 / 1.47 V, 125 C | 1.01 ns | 1.65 ns | 0.83 ns | 1.48 ns | 0.55 ns | 0.89 ns |
@@ -164,18 +168,11 @@ cycle, each into a kit inverter, 10 fF and its wire, and its 42 latches clock th
 gate inverters every cycle. The extracted view takes every kit cell from the kit's layout,
 whose own wiring adds 0.07 mA to the logic.
 
-Standby current is the macro's VDD with CLK stopped low, every input low and the
-checkerboard stored, averaged over the last 500 ns of 4 us in each range (`make standby`,
-whole macro with the extracted column). The last two 500 ns windows agree within 3.2%,
-except ss in the full range, where 3.5 nA still moved by 6%.
-
-| Corner | Full range | Low-voltage range |
-|---|---|---|
-| tt, 1.80 / 1.40 V, 27 C | 42 nA | 16 nA |
-| ss, 1.62 / 1.33 V, -40 C | 3.5 nA | 2.5 nA |
-| ff, 1.98 / 1.47 V, -40 C | 16 nA | 4.3 nA |
-| snfp, 1.62 / 1.33 V, 125 C | 9.2 uA | 6.3 uA |
-| fnsp, 1.98 / 1.47 V, 125 C | 2.2 uA | 0.98 uA |
+Standby current, the macro's VDD with CLK stopped low, every input low and the
+checkerboard stored, averaged over the last 500 ns of 4 us in each range (`make standby`),
+was measured before the row decoders were resized, given their enable drivers and drawn.
+The present decoders leak more, so those figures understate the macro's standby current,
+most at 125 C, and they are not given here.
 
 The cell's static figures follow, on the schematic cell. Hold noise margin and retention
 are the worst of 30 fixed-seed mismatch samples at each corner; retention is the supply at
