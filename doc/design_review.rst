@@ -583,7 +583,7 @@ extraction was simulated, that no review had named.
 7. Found in the datasheet
 =========================
 
-One fault showed in the datasheet's figures.
+Two of the datasheet's statements were false for this revision; one row covers both.
 
 .. list-table::
    :header-rows: 1

@@ -171,8 +171,8 @@ whose own wiring adds 0.07 mA to the logic.
 Standby current, the macro's VDD with CLK stopped low, every input low and the
 checkerboard stored, averaged over the last 500 ns of 4 us in each range (`make standby`),
 was measured before the row decoders were resized, given their enable drivers and drawn.
-The present decoders leak more, so those figures understate the macro's standby current,
-most at 125 C, and they are not given here.
+The present decoders leak more, so that run's figures understate the macro's standby
+current, most at 125 C, and they are not given here.
 
 The cell's static figures follow, on the schematic cell. Hold noise margin and retention
 are the worst of 30 fixed-seed mismatch samples at each corner; retention is the supply at
